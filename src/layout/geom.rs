@@ -137,6 +137,10 @@ impl Rect {
     pub fn centre(&self) -> (i64, i64) {
         ((self.x0 + self.x1) / 2, (self.y0 + self.y1) / 2)
     }
+
+    pub fn moved(&self, dx: i64, dy: i64) -> Rect {
+        Rect::new(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
+    }
 }
 
 // ----------------------------------------------------------------------------
@@ -204,6 +208,21 @@ impl Cell {
         let mut rects = self.shapes.iter().map(|s| s.rect);
         let first = rects.next().unwrap_or(Rect::new(0, 0, 0, 0));
         rects.fold(first, |b, r| b.union(&r))
+    }
+
+    /// Move every shape, pin and label.
+    pub fn translate(&mut self, dx: i64, dy: i64) {
+        for s in &mut self.shapes {
+            s.rect = s.rect.moved(dx, dy);
+        }
+        for p in &mut self.pins {
+            for r in &mut p.rects {
+                *r = r.moved(dx, dy);
+            }
+        }
+        for l in &mut self.labels {
+            l.rect = l.rect.moved(dx, dy);
+        }
     }
 
     /// Every shape must lie on the manufacturing grid.

@@ -1,0 +1,671 @@
+// ============================================================================
+// sa_latch.rs  StrongARM latch sense amplifier: sizes, netlist, drawing
+// ============================================================================
+
+use std::collections::BTreeMap;
+use std::path::Path;
+
+use anyhow::{bail, Context, Result};
+use serde::Deserialize;
+
+use crate::layout::geom::{Cell, Layer, Pin, PinDirection, PinUse, Rect};
+use crate::layout::mos::{self, GateSpec, HalfRow, Row, Side};
+use crate::layout::rules::*;
+use crate::layout::wire::{self, PAD_MET1, RAIL_HEIGHT, STRIPE_WIDTH, TRACK_HEIGHT, TRACK_PITCH, TRUNK_PITCH};
+use crate::spice::{self, Finger, Model};
+
+pub const CELL: &str = "sa_latch";
+pub const PORTS: [&str; 7] = ["CLK", "INP", "INN", "OUTP", "OUTN", "VDD", "VSS"];
+
+// ----------------------------------------------------------------------------
+// Sizes
+// ----------------------------------------------------------------------------
+
+const GRID_NM: i64 = 10;
+const WIDTH_RANGE_NM: (i64, i64) = (GATE_MIN_W, 5000);
+const LENGTH_RANGE_NM: (i64, i64) = (150, 1000);
+const MAX_FINGERS: i64 = 32;
+
+/// One device group: finger width, finger count and length.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct DeviceSize {
+    pub width_nm:  i64,
+    pub fingers:   usize,
+    pub length_nm: i64,
+}
+
+/// Sizes of the latch. Input, latch and reset counts are per side or per
+/// switch; the tail count is the total.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Sizes {
+    pub tail:    DeviceSize,
+    pub input:   DeviceSize,
+    pub latch_n: DeviceSize,
+    pub latch_p: DeviceSize,
+    pub reset:   DeviceSize,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct SizeEntry {
+    finger_width_um: f64,
+    fingers:         i64,
+    length_um:       f64,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct DesignFile {
+    cell:    String,
+    tail:    SizeEntry,
+    input:   SizeEntry,
+    latch_n: SizeEntry,
+    latch_p: SizeEntry,
+    reset:   SizeEntry,
+}
+
+/// Nanometres from microns, which must lie on the 10 nm sizing grid.
+fn grid_nm(value_um: f64, what: &str) -> Result<i64> {
+    let nm = value_um * 1000.0;
+    if !nm.is_finite() || (nm - nm.round()).abs() > 1e-6 || nm.round() as i64 % GRID_NM != 0 {
+        bail!("{what} = {value_um} um is off the {GRID_NM} nm grid");
+    }
+    Ok(nm.round() as i64)
+}
+
+impl SizeEntry {
+    fn check(&self, group: &str) -> Result<DeviceSize> {
+        let width_nm = grid_nm(self.finger_width_um, &format!("[{group}] finger_width_um"))?;
+        let length_nm = grid_nm(self.length_um, &format!("[{group}] length_um"))?;
+        if width_nm < WIDTH_RANGE_NM.0 || width_nm > WIDTH_RANGE_NM.1 {
+            bail!(
+                "[{group}] finger_width_um = {} um lies outside {} to {} um",
+                self.finger_width_um,
+                spice::microns(WIDTH_RANGE_NM.0),
+                spice::microns(WIDTH_RANGE_NM.1)
+            );
+        }
+        if length_nm < LENGTH_RANGE_NM.0 || length_nm > LENGTH_RANGE_NM.1 {
+            bail!(
+                "[{group}] length_um = {} um lies outside {} to {} um",
+                self.length_um,
+                spice::microns(LENGTH_RANGE_NM.0),
+                spice::microns(LENGTH_RANGE_NM.1)
+            );
+        }
+        if self.fingers < 1 || self.fingers > MAX_FINGERS {
+            bail!("[{group}] fingers = {} lies outside 1 to {MAX_FINGERS}", self.fingers);
+        }
+        Ok(DeviceSize { width_nm, fingers: self.fingers as usize, length_nm })
+    }
+}
+
+impl Sizes {
+    /// Read and check a design file.
+    pub fn load(path: &Path) -> Result<Sizes> {
+        let text = std::fs::read_to_string(path).with_context(|| format!("cannot read design file {}", path.display()))?;
+        Sizes::parse(&text).with_context(|| format!("design file {}", path.display()))
+    }
+
+    pub fn parse(text: &str) -> Result<Sizes> {
+        let file: DesignFile = toml::from_str(text).context("not a valid sense amplifier design")?;
+        if file.cell != CELL {
+            bail!("cell = \"{}\", expected \"{CELL}\"", file.cell);
+        }
+        let sizes = Sizes {
+            tail:    file.tail.check("tail")?,
+            input:   file.input.check("input")?,
+            latch_n: file.latch_n.check("latch_n")?,
+            latch_p: file.latch_p.check("latch_p")?,
+            reset:   file.reset.check("reset")?,
+        };
+        if sizes.input.fingers % 2 != 0 {
+            bail!("[input] fingers = {} must be even so that the pair interdigitates", sizes.input.fingers);
+        }
+        if sizes.tail.fingers % 2 != 0 {
+            bail!("[tail] fingers = {} must be even so that the halves mirror", sizes.tail.fingers);
+        }
+        Ok(sizes)
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Finger list, shared by the netlist and the drawing
+// ----------------------------------------------------------------------------
+
+/// Device groups as (name, model, drain, gate, source, size, count).
+fn devices(s: &Sizes) -> Vec<(&'static str, Model, &'static str, &'static str, &'static str, DeviceSize, usize)> {
+    vec![
+        ("MTAIL", Model::Nfet, "TAIL", "CLK", "VSS", s.tail, s.tail.fingers),
+        ("MINP", Model::Nfet, "DP", "INP", "TAIL", s.input, s.input.fingers),
+        ("MINN", Model::Nfet, "DN", "INN", "TAIL", s.input, s.input.fingers),
+        ("MDUM", Model::Nfet, "TAIL", "VSS", "TAIL", s.input, 2),
+        ("MNLN", Model::Nfet, "OUTN", "OUTP", "DP", s.latch_n, s.latch_n.fingers),
+        ("MNLP", Model::Nfet, "OUTP", "OUTN", "DN", s.latch_n, s.latch_n.fingers),
+        ("MPLN", Model::Pfet, "OUTN", "OUTP", "VDD", s.latch_p, s.latch_p.fingers),
+        ("MPLP", Model::Pfet, "OUTP", "OUTN", "VDD", s.latch_p, s.latch_p.fingers),
+        ("MRON", Model::Pfet, "OUTN", "CLK", "VDD", s.reset, s.reset.fingers),
+        ("MROP", Model::Pfet, "OUTP", "CLK", "VDD", s.reset, s.reset.fingers),
+        ("MRDP", Model::Pfet, "DP", "CLK", "VDD", s.reset, s.reset.fingers),
+        ("MRDN", Model::Pfet, "DN", "CLK", "VDD", s.reset, s.reset.fingers),
+    ]
+}
+
+fn body(model: Model) -> &'static str {
+    match model {
+        Model::Nfet => "VSS",
+        Model::Pfet => "VDD",
+    }
+}
+
+/// Every finger of the latch, one netlist instance each.
+pub fn fingers(sizes: &Sizes) -> Vec<Finger> {
+    let mut list = vec![];
+    for (name, model, drain, gate, source, size, count) in devices(sizes) {
+        for k in 0..count {
+            list.push(Finger {
+                name:      format!("{name}_{k}"),
+                model,
+                drain:     drain.into(),
+                gate:      gate.into(),
+                source:    source.into(),
+                body:      body(model).into(),
+                width_nm:  size.width_nm,
+                length_nm: size.length_nm,
+            });
+        }
+    }
+    list
+}
+
+/// Schematic netlist of the latch.
+pub fn netlist(sizes: &Sizes, design: &str) -> String {
+    let header = vec![
+        "=".repeat(76),
+        format!("{CELL}.spice  StrongARM latch sense amplifier, one instance per finger"),
+        format!("Generated by madlatch build from {design}; edit the sizes there."),
+        "=".repeat(76),
+    ];
+    spice::subckt(CELL, &PORTS, &fingers(sizes), &header)
+}
+
+// ----------------------------------------------------------------------------
+// Floorplan
+// ----------------------------------------------------------------------------
+
+/// Left-right mirror of a net or device name.
+fn swap(name: &str) -> String {
+    let pairs = [
+        ("INP", "INN"),
+        ("DP", "DN"),
+        ("OUTP", "OUTN"),
+        ("MINP", "MINN"),
+        ("MNLN", "MNLP"),
+        ("MPLN", "MPLP"),
+        ("MRON", "MROP"),
+        ("MRDP", "MRDN"),
+    ];
+    for (a, b) in pairs {
+        if name == a {
+            return b.into();
+        }
+        if name == b {
+            return a.into();
+        }
+    }
+    name.into()
+}
+
+fn spec(device: &str, gate: &str, side: Side, size: DeviceSize) -> GateSpec {
+    GateSpec { device: device.into(), gate: gate.into(), side, width_nm: size.width_nm, length_nm: size.length_nm }
+}
+
+/// A row of the floorplan with the supply its stripes run to, if any.
+struct RowPlan {
+    row:  Row,
+    rail: Option<(&'static str, Side)>,
+}
+
+/// Rows from bottom to top: tail, input pair, nfet latch, pfet latch with reset.
+fn floorplan(s: &Sizes) -> Result<Vec<RowPlan>> {
+    let mut tail = HalfRow::new();
+    tail.group(&spec("MTAIL", "CLK", Side::Bottom, s.tail), s.tail.fingers / 2, "VSS", "TAIL");
+
+    // Input pair: the left half holds the first n gates of (AABB)...; the
+    // mirrored half takes its straps on the other side, so INP and INN
+    // straps never cross.
+    let mut input = HalfRow::new();
+    input.gate(spec("MDUM", "VSS", Side::Bottom, s.input), "TAIL", "TAIL");
+    for k in 0..s.input.fingers {
+        let (device, gate, drain) = if (k / 2) % 2 == 0 { ("MINP", "INP", "DP") } else { ("MINN", "INN", "DN") };
+        let side = if device == "MINP" { Side::Top } else { Side::Bottom };
+        let (left, right) = if k % 2 == 0 { ("TAIL", drain) } else { (drain, "TAIL") };
+        input.gate(spec(device, gate, side, s.input), left, right);
+    }
+
+    let mut latch_n = HalfRow::new();
+    latch_n.group(&spec("MNLN", "OUTP", Side::Bottom, s.latch_n), s.latch_n.fingers, "DP", "OUTN");
+
+    let mut latch_p = HalfRow::new();
+    latch_p.group(&spec("MPLN", "OUTP", Side::Bottom, s.latch_p), s.latch_p.fingers, "VDD", "OUTN");
+    latch_p.group(&spec("MRON", "CLK", Side::Top, s.reset), s.reset.fingers, "VDD", "OUTN");
+    latch_p.group(&spec("MRDP", "CLK", Side::Top, s.reset), s.reset.fingers, "VDD", "DP");
+
+    Ok(vec![
+        RowPlan { row: Row::place(Model::Nfet, &mos::mirror_row(&tail, &swap, false)?)?, rail: Some(("VSS", Side::Bottom)) },
+        RowPlan { row: Row::place(Model::Nfet, &mos::mirror_row(&input, &swap, true)?)?, rail: None },
+        RowPlan { row: Row::place(Model::Nfet, &mos::mirror_row(&latch_n, &swap, false)?)?, rail: None },
+        RowPlan { row: Row::place(Model::Pfet, &mos::mirror_row(&latch_p, &swap, false)?)?, rail: Some(("VDD", Side::Top)) },
+    ])
+}
+
+/// Met3 trunks from the outer edge inwards, on the left; the right mirrors them.
+const LEFT_TRUNKS: [&str; 7] = ["VSS", "CLK", "TAIL", "INP", "DP", "OUTN", "OUTP"];
+
+/// Order of the met2 tracks in a channel, from the bottom.
+/// DP and DN each get one neighbour of their own half and the shared TAIL
+/// or the other of the pair, so their coupling mirrors.
+const TRACK_ORDER: [&str; 5] = ["OUTN", "DP", "TAIL", "DN", "OUTP"];
+
+// ----------------------------------------------------------------------------
+// Drawing
+// ----------------------------------------------------------------------------
+
+/// Where each net's met3 trunks stand and which heights they must reach.
+struct Trunks {
+    x:     BTreeMap<(String, bool), i64>,
+    reach: BTreeMap<(String, bool), Vec<i64>>,
+}
+
+impl Trunks {
+    fn has(&self, net: &str, right: bool) -> bool {
+        self.x.contains_key(&(net.to_string(), right))
+    }
+
+    /// Land a met2 run at height y on the trunk of `net` on one side.
+    fn land(&mut self, cell: &mut Cell, net: &str, right: bool, from_x: i64, y: i64) -> Result<()> {
+        let Some(&x) = self.x.get(&(net.to_string(), right)) else {
+            bail!("net {net} has no trunk on the {} side", if right { "right" } else { "left" });
+        };
+        wire::track(cell, from_x, x, y);
+        wire::via2(cell, x, y);
+        self.reach.entry((net.to_string(), right)).or_default().push(y);
+        Ok(())
+    }
+}
+
+/// Draw the latch. Returns the cell and the finger list read back from the
+/// drawn rows.
+pub fn draw(sizes: &Sizes) -> Result<(Cell, Vec<Finger>)> {
+    let mut cell = Cell::new(CELL);
+    let mut rows = floorplan(sizes)?;
+
+    // centre every row on x = 0
+    for plan in &mut rows {
+        let shift = wire::snap_down(-(plan.row.x0() + plan.row.x1()) / 2);
+        plan.row.shift(shift);
+    }
+
+    // trunks stand outside the widest row and its gate pads
+    let outer = rows.iter().map(|p| p.row.x1() + mos::pad_offset(p.row.model)).max().unwrap_or(0);
+    let inner_trunk = wire::snap_down(outer + PAD_MET1 / 2 + TRUNK_PITCH);
+    let mut trunks = Trunks { x: BTreeMap::new(), reach: BTreeMap::new() };
+    for (i, net) in LEFT_TRUNKS.iter().enumerate() {
+        let offset = inner_trunk + (LEFT_TRUNKS.len() - 1 - i) as i64 * TRUNK_PITCH;
+        trunks.x.insert((net.to_string(), false), -offset);
+        trunks.x.insert((swap(net), true), offset);
+    }
+    let edge = inner_trunk + LEFT_TRUNKS.len() as i64 * TRUNK_PITCH;
+
+    // supply rails with substrate and well taps
+    let vss_y = 0;
+    let vss_rail = wire::tap_rail(&mut cell, false, -edge, edge, vss_y);
+    let mut y = vss_rail.y1 + MET1_SPACE + PAD_MET1 / 2;
+
+    let mut drawn = vec![];
+    let mut counters: BTreeMap<String, usize> = BTreeMap::new();
+    let mut last_track = 0;
+    let mut pfet_diff_y0 = None;
+    for plan in &rows {
+        let row = &plan.row;
+        let diff_y = y + mos::STRAP_OFFSET;
+        if row.model == Model::Pfet {
+            pfet_diff_y0 = Some(diff_y);
+        }
+        let mcons = row.draw(&mut cell, diff_y);
+
+        // straps and gate pads
+        draw_straps(&mut cell, row, diff_y, &mut trunks)?;
+
+        // tracks of the channel above the row
+        let mut channel: Vec<&str> = TRACK_ORDER
+            .iter()
+            .copied()
+            .filter(|net| row.columns.iter().any(|c| c.net == *net))
+            .collect();
+        if channel.is_empty() {
+            channel.push("");
+        }
+        let first_track = row.strap_y(diff_y, Side::Top) + TRACK_HEIGHT + MET2_SPACE;
+        let track_y: BTreeMap<&str, i64> =
+            channel.iter().enumerate().map(|(i, net)| (*net, first_track + i as i64 * TRACK_PITCH)).collect();
+        last_track = first_track + (channel.len() as i64 - 1) * TRACK_PITCH;
+
+        for (column, mcon) in row.columns.iter().zip(&mcons) {
+            let bottom = mcon.y0 - MET1_MCON_ENC_END;
+            let top = mcon.y1 + MET1_MCON_ENC_END;
+            let stripe = |y0: i64, y1: i64| Rect::new(column.x - STRIPE_WIDTH / 2, y0, column.x + STRIPE_WIDTH / 2, y1);
+            match plan.rail {
+                Some((net, Side::Bottom)) if net == column.net => cell.add(Layer::Met1, stripe(vss_rail.y0, top)),
+                Some((net, Side::Top)) if net == column.net => {
+                    // reaches the top rail, which is drawn after the rows
+                    cell.add(Layer::Met1, stripe(bottom, top_rail_y(last_track)));
+                }
+                _ => {
+                    let Some(&ty) = track_y.get(column.net.as_str()) else {
+                        bail!("row net {} has no channel track", column.net);
+                    };
+                    cell.add(Layer::Met1, stripe(bottom, ty + VIA_SIZE / 2 + MET1_VIA_ENC_END));
+                    wire::via1(&mut cell, column.x, ty);
+                }
+            }
+        }
+
+        // each track runs over its stripes and out to the net's trunks
+        for (net, &ty) in &track_y {
+            let xs: Vec<i64> = row.columns.iter().filter(|c| c.net == *net).map(|c| c.x).collect();
+            if xs.is_empty() {
+                continue;
+            }
+            let (x0, x1) = (*xs.iter().min().unwrap(), *xs.iter().max().unwrap());
+            let mut landed = false;
+            for right in [false, true] {
+                if trunks.has(net, right) {
+                    trunks.land(&mut cell, net, right, if right { x1 } else { x0 }, ty)?;
+                    landed = true;
+                }
+            }
+            if !landed {
+                bail!("net {net} has no trunk");
+            }
+            wire::track(&mut cell, x0, x1, ty);
+        }
+
+        // read the fingers back from the drawn row
+        for g in &row.gates {
+            let k = counters.entry(g.spec.device.clone()).or_default();
+            drawn.push(Finger {
+                name:      format!("{}_{}", g.spec.device, k),
+                model:     row.model,
+                drain:     g.right.clone(),
+                gate:      g.spec.gate.clone(),
+                source:    g.left.clone(),
+                body:      body(row.model).into(),
+                width_nm:  g.spec.width_nm,
+                length_nm: g.spec.length_nm,
+            });
+            *k += 1;
+        }
+
+        y = last_track + VIA_SIZE / 2 + MET1_VIA_ENC_END + MET1_SPACE + PAD_MET1 / 2;
+    }
+
+    // top rail over the well tap, and the well
+    let vdd_y = top_rail_y(last_track);
+    let vdd_rail = wire::tap_rail(&mut cell, true, -edge, edge, vdd_y);
+    let Some(pfet_y0) = pfet_diff_y0 else { bail!("the floorplan has no pfet row") };
+    let tap_top = vdd_y + LICON_SIZE / 2 + LICON_TAP_ENC_END;
+    cell.add(Layer::Nwell, Rect::new(-edge - NTAP_NWELL_ENC, pfet_y0 - PDIFF_NWELL_ENC, edge + NTAP_NWELL_ENC, tap_top + NTAP_NWELL_ENC));
+
+    // VSS trunks drop onto the substrate rail
+    for right in [false, true] {
+        let x = trunks.x[&("VSS".to_string(), right)];
+        let inward = if right { x - TRUNK_PITCH } else { x + TRUNK_PITCH };
+        wire::via1(&mut cell, inward, vss_y);
+        trunks.land(&mut cell, "VSS", right, inward, vss_y)?;
+    }
+
+    // trunks, with ports on met3
+    let mut port_rects: BTreeMap<String, Vec<Rect>> = BTreeMap::new();
+    for ((net, right), ys) in &trunks.reach {
+        let x = trunks.x[&(net.clone(), *right)];
+        let (lo, hi) = (*ys.iter().min().unwrap(), *ys.iter().max().unwrap());
+        let mut rect = wire::trunk(lo, hi, x);
+        let short = (MET3_AREA / rect.width() - rect.height()).max(0);
+        rect = rect.grow_xy(0, wire::snap_down(short / 2 + GRID));
+        cell.add(Layer::Met3, rect);
+        if PORTS.contains(&net.as_str()) && net != "VSS" {
+            port_rects.entry(net.clone()).or_default().push(rect);
+        }
+    }
+    for (name, rects) in port_rects {
+        let (direction, usage) = match name.as_str() {
+            "CLK" => (PinDirection::Input, PinUse::Clock),
+            "INP" | "INN" => (PinDirection::Input, PinUse::Signal),
+            _ => (PinDirection::Output, PinUse::Signal),
+        };
+        cell.pins.push(Pin { name, layer: Layer::Met3, rects, direction, usage });
+    }
+    cell.pins.push(Pin { name: "VDD".into(), layer: Layer::Met1, rects: vec![vdd_rail], direction: PinDirection::Inout, usage: PinUse::Power });
+    cell.pins.push(Pin { name: "VSS".into(), layer: Layer::Met1, rects: vec![vss_rail], direction: PinDirection::Inout, usage: PinUse::Ground });
+    for port in PORTS {
+        if !cell.pins.iter().any(|p| p.name == port) {
+            bail!("port {port} was not drawn");
+        }
+    }
+
+    // origin at the lower left corner
+    let bbox = cell.bbox();
+    cell.translate(-bbox.x0, -bbox.y0);
+    cell.check_grid(GRID)?;
+    Ok((cell, drawn))
+}
+
+/// Centre of the top rail above the last channel.
+fn top_rail_y(last_track: i64) -> i64 {
+    last_track + VIA_SIZE / 2 + MET1_VIA_ENC_END + MET1_SPACE + RAIL_HEIGHT / 2
+}
+
+/// Join the gates of each net on each side with a poly strap, and take the
+/// strap to contact pads beyond the row ends and on to the net's trunks.
+fn draw_straps(cell: &mut Cell, row: &Row, diff_y: i64, trunks: &mut Trunks) -> Result<()> {
+    let mut groups: BTreeMap<(String, bool), (i64, i64)> = BTreeMap::new();
+    for g in &row.gates {
+        let key = (g.spec.gate.clone(), g.spec.side == Side::Top);
+        let span = groups.entry(key).or_insert((g.x0, g.x1));
+        span.0 = span.0.min(g.x0);
+        span.1 = span.1.max(g.x1);
+    }
+    let offset = mos::pad_offset(row.model);
+    let mut drawn: Vec<(bool, i64, i64)> = vec![];
+    for ((net, top), (gx0, gx1)) in groups {
+        let side = if top { Side::Top } else { Side::Bottom };
+        let strap_y = row.strap_y(diff_y, side);
+        let left = trunks.has(&net, false) && gx0 < 0;
+        let right = trunks.has(&net, true) && gx1 > 0;
+        if !left && !right {
+            bail!("gate net {net} has no trunk to reach");
+        }
+        let left_pad = row.x0() - offset;
+        let right_pad = row.x1() + offset;
+        let x0 = if left { left_pad } else { gx0 };
+        let x1 = if right { right_pad } else { gx1 };
+
+        // a strap must not touch gates of another net on its side
+        for g in &row.gates {
+            if g.spec.side == side && g.spec.gate != net && g.x1 + POLY_SPACE > x0 && g.x0 - POLY_SPACE < x1 {
+                bail!("strap of {net} crosses gate {} of {}", g.spec.device, g.spec.gate);
+            }
+        }
+        let reach = LICON_SIZE / 2 + LICON_POLY_ENC_END;
+        for &(other_top, ox0, ox1) in &drawn {
+            if other_top == top && ox1 + POLY_SPACE > x0 - reach && ox0 - POLY_SPACE < x1 + reach {
+                bail!("two gate straps of one row overlap");
+            }
+        }
+        drawn.push((top, x0 - reach, x1 + reach));
+
+        let mut pads = vec![];
+        if left {
+            pads.push(left_pad);
+        }
+        if right {
+            pads.push(right_pad);
+        }
+        mos::strap(cell, x0, x1, strap_y, &pads);
+        if left {
+            trunks.land(cell, &net, false, left_pad, strap_y)?;
+        }
+        if right {
+            trunks.land(cell, &net, true, right_pad, strap_y)?;
+        }
+    }
+    Ok(())
+}
+
+// ----------------------------------------------------------------------------
+// Tests
+// ----------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use std::collections::BTreeSet;
+
+    use super::*;
+
+    const FIRST_CUT: &str = r#"
+cell = "sa_latch"
+[tail]
+finger_width_um = 1.0
+fingers = 4
+length_um = 0.15
+[input]
+finger_width_um = 1.5
+fingers = 4
+length_um = 0.15
+[latch_n]
+finger_width_um = 1.0
+fingers = 2
+length_um = 0.15
+[latch_p]
+finger_width_um = 1.0
+fingers = 2
+length_um = 0.15
+[reset]
+finger_width_um = 0.84
+fingers = 1
+length_um = 0.15
+"#;
+
+    fn sizes() -> Sizes {
+        Sizes::parse(FIRST_CUT).unwrap()
+    }
+
+    fn unordered(f: &Finger) -> (String, String, BTreeSet<String>, String, Model, i64, i64) {
+        let sd: BTreeSet<String> = [f.drain.clone(), f.source.clone()].into();
+        (f.name.clone(), f.gate.clone(), sd, f.body.clone(), f.model, f.width_nm, f.length_nm)
+    }
+
+    fn assert_fails(text: &str, expected: &str) {
+        let message = format!("{:#}", Sizes::parse(text).unwrap_err());
+        assert!(message.contains(expected), "'{message}' lacks '{expected}'");
+    }
+
+    #[test]
+    fn finger_list_matches_netlist() {
+        for (input, tail, latch, reset) in [(4, 4, 2, 1), (2, 2, 1, 2), (6, 6, 3, 3), (8, 2, 4, 1)] {
+            let mut s = sizes();
+            s.input.fingers = input;
+            s.tail.fingers = tail;
+            s.latch_n.fingers = latch;
+            s.latch_p.fingers = latch + 1;
+            s.reset.fingers = reset;
+            s.latch_p.width_nm = 420;
+            let (_, drawn) = draw(&s).unwrap();
+            let mut from_layout: Vec<_> = drawn.iter().map(unordered).collect();
+            let mut from_netlist: Vec<_> = fingers(&s).iter().map(unordered).collect();
+            from_layout.sort();
+            from_netlist.sort();
+            assert_eq!(from_layout, from_netlist, "sizes {input} {tail} {latch} {reset}");
+        }
+    }
+
+    #[test]
+    fn netlist_has_one_instance_per_finger() {
+        let s = sizes();
+        let text = netlist(&s, "designs/sense_amp.toml");
+        let instances = text.lines().filter(|l| l.starts_with('X')).count();
+        assert_eq!(instances, 4 + 2 * 4 + 2 + 2 * 2 + 2 * 2 + 4);
+        assert!(text.contains(".subckt sa_latch CLK INP INN OUTP OUTN VDD VSS"));
+        assert!(text.contains("XMINP_3 DP INP TAIL VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15"));
+        assert!(text.contains("XMRDN_0 DN CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15"));
+        assert!(!text.contains(" m="));
+    }
+
+    #[test]
+    fn input_pair_is_interdigitated_with_dummies_at_both_ends() {
+        let rows = floorplan(&sizes()).unwrap();
+        let devices: Vec<&str> = rows[1].row.gates.iter().map(|g| g.spec.device.as_str()).collect();
+        assert_eq!(devices, ["MDUM", "MINP", "MINP", "MINN", "MINN", "MINP", "MINP", "MINN", "MINN", "MDUM"]);
+    }
+
+    #[test]
+    fn drawing_lies_on_the_grid_and_starts_at_the_origin() {
+        let (cell, _) = draw(&sizes()).unwrap();
+        let bbox = cell.bbox();
+        assert_eq!((bbox.x0, bbox.y0), (0, 0));
+        cell.check_grid(GRID).unwrap();
+        let names: BTreeSet<&str> = cell.pins.iter().map(|p| p.name.as_str()).collect();
+        assert_eq!(names, PORTS.iter().copied().collect());
+    }
+
+    #[test]
+    fn halves_mirror_each_other() {
+        // diffusion mirrors exactly; trunks stand at mirrored places
+        let (cell, _) = draw(&sizes()).unwrap();
+        let bbox = cell.bbox();
+        let axis2 = bbox.x0 + bbox.x1;
+        let rects = |layer: Layer| -> Vec<Rect> { cell.shapes.iter().filter(|s| s.layer == layer).map(|s| s.rect).collect() };
+        let diff = rects(Layer::Diff);
+        for r in &diff {
+            let m = Rect::new(axis2 - r.x1, r.y0, axis2 - r.x0, r.y1);
+            assert!(diff.iter().any(|d| (d.x0 - m.x0).abs() <= GRID && d.y0 == m.y0 && d.y1 == m.y1), "{r:?} has no mirror");
+        }
+        let trunks = rects(Layer::Met3);
+        for r in &trunks {
+            assert!(trunks.iter().any(|t| (t.x0 + r.x1 - axis2).abs() <= GRID), "trunk {r:?} has no mirror");
+        }
+    }
+
+    #[test]
+    fn width_off_the_grid_fails() {
+        assert_fails(&FIRST_CUT.replacen("finger_width_um = 1.5", "finger_width_um = 1.505", 1), "off the 10 nm grid");
+    }
+
+    #[test]
+    fn finger_under_the_smallest_width_fails() {
+        assert_fails(&FIRST_CUT.replacen("finger_width_um = 0.84", "finger_width_um = 0.41", 1), "lies outside 0.42 to 5 um");
+        Sizes::parse(&FIRST_CUT.replacen("finger_width_um = 0.84", "finger_width_um = 0.42", 1)).unwrap();
+    }
+
+    #[test]
+    fn lengths_and_counts_out_of_range_fail() {
+        assert_fails(&FIRST_CUT.replacen("length_um = 0.15", "length_um = 0.14", 1), "lies outside 0.15 to 1 um");
+        assert_fails(&FIRST_CUT.replacen("length_um = 0.15", "length_um = 1.01", 1), "lies outside 0.15 to 1 um");
+        assert_fails(&FIRST_CUT.replacen("fingers = 4", "fingers = 0", 1), "fingers = 0");
+    }
+
+    #[test]
+    fn odd_input_finger_count_fails() {
+        assert_fails(&FIRST_CUT.replacen("fingers = 4\nlength_um = 0.15\n[latch_n]", "fingers = 3\nlength_um = 0.15\n[latch_n]", 1), "must be even");
+    }
+
+    #[test]
+    fn garbled_or_missing_design_file_fails() {
+        assert_fails("cell = \"sa_latch\"\n[tail\n", "not a valid sense amplifier design");
+        assert_fails(&FIRST_CUT.replace("[reset]", "[rest]"), "not a valid sense amplifier design");
+        assert_fails(&FIRST_CUT.replace("cell = \"sa_latch\"", "cell = \"nokit_latch\""), "expected \"sa_latch\"");
+        let missing = Sizes::load(Path::new("designs/no_such_design.toml")).unwrap_err();
+        assert!(format!("{missing:#}").contains("cannot read design file"));
+    }
+}

@@ -1,0 +1,10 @@
+// ============================================================================
+// layout/mod.rs  sky130 layout: rules, devices, wiring and views
+// ============================================================================
+
+pub mod gds;
+pub mod geom;
+pub mod lef;
+pub mod mos;
+pub mod rules;
+pub mod wire;

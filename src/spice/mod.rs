@@ -1,0 +1,106 @@
+// ============================================================================
+// spice/mod.rs  Transistor fingers and the SPICE netlist writer
+// ============================================================================
+
+use std::fmt::Write as _;
+
+// ----------------------------------------------------------------------------
+// Devices
+// ----------------------------------------------------------------------------
+
+/// Transistor flavours of sky130A used by the project.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub enum Model {
+    Nfet,
+    Pfet,
+}
+
+impl Model {
+    pub fn subckt(self) -> &'static str {
+        match self {
+            Model::Nfet => "sky130_fd_pr__nfet_01v8",
+            Model::Pfet => "sky130_fd_pr__pfet_01v8",
+        }
+    }
+}
+
+/// One drawn finger, which is one instance in the netlist.
+#[derive(Clone, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub struct Finger {
+    pub name:      String,
+    pub model:     Model,
+    pub drain:     String,
+    pub gate:      String,
+    pub source:    String,
+    pub body:      String,
+    pub width_nm:  i64,
+    pub length_nm: i64,
+}
+
+// ----------------------------------------------------------------------------
+// Netlist writer
+// ----------------------------------------------------------------------------
+
+/// Microns from nanometres, printed with no trailing zeros.
+pub fn microns(nm: i64) -> String {
+    let text = format!("{:.3}", nm as f64 / 1000.0);
+    let text = text.trim_end_matches('0');
+    text.trim_end_matches('.').to_string()
+}
+
+/// A subcircuit with one instance per finger; `m=` is never written.
+pub fn subckt(name: &str, ports: &[&str], fingers: &[Finger], header: &[String]) -> String {
+    let mut text = String::new();
+    for line in header {
+        let _ = writeln!(text, "* {line}");
+    }
+    let _ = writeln!(text, ".subckt {} {}", name, ports.join(" "));
+    for f in fingers {
+        let _ = writeln!(
+            text,
+            "X{} {} {} {} {} {} w={} l={}",
+            f.name,
+            f.drain,
+            f.gate,
+            f.source,
+            f.body,
+            f.model.subckt(),
+            microns(f.width_nm),
+            microns(f.length_nm)
+        );
+    }
+    let _ = writeln!(text, ".ends {name}");
+    text
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn microns_prints_short_values() {
+        assert_eq!(microns(420), "0.42");
+        assert_eq!(microns(1000), "1");
+        assert_eq!(microns(150), "0.15");
+        assert_eq!(microns(4995), "4.995");
+    }
+
+    #[test]
+    fn subckt_writes_one_line_per_finger() {
+        let finger = Finger {
+            name:      "MTAIL_0".into(),
+            model:     Model::Nfet,
+            drain:     "TAIL".into(),
+            gate:      "CLK".into(),
+            source:    "VSS".into(),
+            body:      "VSS".into(),
+            width_nm:  1000,
+            length_nm: 150,
+        };
+        let text = subckt("cell", &["CLK", "VSS"], &[finger.clone(), finger], &[]);
+        assert!(text.contains(".subckt cell CLK VSS\n"));
+        assert_eq!(text.matches("XMTAIL_0 TAIL CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15").count(), 2);
+        assert!(!text.contains("m="));
+        assert!(text.ends_with(".ends cell\n"));
+    }
+}
