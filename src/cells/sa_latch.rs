@@ -11,7 +11,7 @@ use serde::Deserialize;
 use crate::layout::geom::{Cell, Layer, Pin, PinDirection, PinUse, Rect};
 use crate::layout::mos::{self, GateSpec, HalfRow, Row, Side};
 use crate::layout::rules::*;
-use crate::layout::wire::{self, PAD_MET1, RAIL_HEIGHT, STRIPE_WIDTH, TRACK_HEIGHT, TRACK_PITCH, TRUNK_PITCH};
+use crate::layout::wire::{self, PAD_MET1, RAIL_HEIGHT, STRIPE_WIDTH, TRACK_HEIGHT, TRACK_PITCH, TRUNK_PITCH, TRUNK_WIDTH};
 use crate::spice::{self, Finger, Model};
 
 pub const CELL: &str = "sa_latch";
@@ -220,20 +220,61 @@ fn spec(device: &str, gate: &str, side: Side, size: DeviceSize) -> GateSpec {
     GateSpec { device: device.into(), gate: gate.into(), side, width_nm: size.width_nm, length_nm: size.length_nm }
 }
 
-/// A row of the floorplan with the supply its stripes run to, if any.
-struct RowPlan {
-    row:  Row,
-    rail: Option<(&'static str, Side)>,
+/// Where the source and drain stripes of a net run from their row.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+enum Reach {
+    Up,
+    Down,
+    Both,
+    Rail,
 }
 
-/// Rows from bottom to top: tail, input pair, nfet latch, pfet latch with reset.
+/// A met2 lane of a channel: one net across the cell, or one net on each half.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+enum Lane {
+    Full(&'static str),
+    Split(&'static str, &'static str),
+}
+
+/// A row of the floorplan, how its stripes leave it, and the lanes of the
+/// channel above it from the bottom.
+struct RowPlan {
+    row:   Row,
+    reach: Vec<(&'static str, Reach)>,
+    lanes: Vec<Lane>,
+}
+
+/// Half the distance between the two gate contact pads at the centre of a row.
+const INNER_PAD: i64 = max3(
+    (LICON_SIZE + 2 * LICON_POLY_ENC_END + POLY_SPACE) / 2,
+    (LICON_SIZE + 2 * NPC_LICON_ENC + NPC_SPACE) / 2,
+    (PAD_MET1 + MET1_SPACE) / 2,
+);
+
+const fn max3(a: i64, b: i64, c: i64) -> i64 {
+    let ab = if a > b { a } else { b };
+    if ab > c {
+        ab
+    } else {
+        c
+    }
+}
+
+/// Diffusion gap at the centre of a row whose halves are cross-coupled
+/// through gate pads placed there.
+fn centre_gap(model: Model) -> i64 {
+    2 * (mos::pad_offset(model) + INNER_PAD + GRID)
+}
+
+/// Rows from bottom to top: tail, input pair, nfet latch, pfet latch with
+/// reset. The input row is point-symmetric, so DP runs up and DN down and each
+/// crosses the strap of its own input. The latch rows mirror, and their
+/// cross-coupled gates meet at the centre.
 fn floorplan(s: &Sizes) -> Result<Vec<RowPlan>> {
     let mut tail = HalfRow::new();
     tail.group(&spec("MTAIL", "CLK", Side::Bottom, s.tail), s.tail.fingers / 2, "VSS", "TAIL");
 
-    // Input pair: the left half holds the first n gates of (AABB)...; the
-    // mirrored half takes its straps on the other side, so INP and INN
-    // straps never cross.
+    // the left half holds the first n gates of AABB...
     let mut input = HalfRow::new();
     input.gate(spec("MDUM", "VSS", Side::Bottom, s.input), "TAIL", "TAIL");
     for k in 0..s.input.fingers {
@@ -247,25 +288,48 @@ fn floorplan(s: &Sizes) -> Result<Vec<RowPlan>> {
     latch_n.group(&spec("MNLN", "OUTP", Side::Bottom, s.latch_n), s.latch_n.fingers, "DP", "OUTN");
 
     let mut latch_p = HalfRow::new();
-    latch_p.group(&spec("MPLN", "OUTP", Side::Bottom, s.latch_p), s.latch_p.fingers, "VDD", "OUTN");
-    latch_p.group(&spec("MRON", "CLK", Side::Top, s.reset), s.reset.fingers, "VDD", "OUTN");
     latch_p.group(&spec("MRDP", "CLK", Side::Top, s.reset), s.reset.fingers, "VDD", "DP");
+    latch_p.group(&spec("MRON", "CLK", Side::Top, s.reset), s.reset.fingers, "VDD", "OUTN");
+    latch_p.group(&spec("MPLN", "OUTP", Side::Bottom, s.latch_p), s.latch_p.fingers, "VDD", "OUTN");
 
+    let halves = [Lane::Split("OUTN", "OUTP"), Lane::Split("DP", "DN")];
+    let rising = |nets: &[&'static str]| nets.iter().map(|n| (*n, Reach::Up)).collect::<Vec<_>>();
     Ok(vec![
-        RowPlan { row: Row::place(Model::Nfet, &mos::mirror_row(&tail, &swap, false)?)?, rail: Some(("VSS", Side::Bottom)) },
-        RowPlan { row: Row::place(Model::Nfet, &mos::mirror_row(&input, &swap, true)?)?, rail: None },
-        RowPlan { row: Row::place(Model::Nfet, &mos::mirror_row(&latch_n, &swap, false)?)?, rail: None },
-        RowPlan { row: Row::place(Model::Pfet, &mos::mirror_row(&latch_p, &swap, false)?)?, rail: Some(("VDD", Side::Top)) },
+        RowPlan {
+            row:   Row::place(Model::Nfet, &mos::mirror_row(&tail, &swap, false, None)?)?,
+            reach: vec![("VSS", Reach::Rail), ("TAIL", Reach::Up)],
+            lanes: vec![Lane::Full("TAIL"), Lane::Full("DN")],
+        },
+        RowPlan {
+            row:   Row::place(Model::Nfet, &mos::mirror_row(&input, &swap, true, None)?)?,
+            reach: vec![("DP", Reach::Up), ("DN", Reach::Down), ("TAIL", Reach::Both)],
+            lanes: vec![Lane::Full("DP"), Lane::Full("TAIL")],
+        },
+        RowPlan {
+            row:   Row::place(Model::Nfet, &mos::mirror_row(&latch_n, &swap, false, Some(centre_gap(Model::Nfet)))?)?,
+            reach: rising(&["DP", "DN", "OUTN", "OUTP"]),
+            lanes: halves.to_vec(),
+        },
+        RowPlan {
+            row:   Row::place(Model::Pfet, &mos::mirror_row(&latch_p, &swap, false, Some(centre_gap(Model::Pfet)))?)?,
+            reach: [("VDD", Reach::Rail)].into_iter().chain(rising(&["DP", "DN", "OUTN", "OUTP"])).collect(),
+            lanes: halves.to_vec(),
+        },
     ])
 }
 
 /// Met3 trunks from the outer edge inwards, on the left; the right mirrors them.
-const LEFT_TRUNKS: [&str; 7] = ["VSS", "CLK", "TAIL", "INP", "DP", "OUTN", "OUTP"];
+const LEFT_TRUNKS: [&str; 6] = ["VSS", "CLK", "TAIL", "INP", "DP", "OUTN"];
 
-/// Order of the met2 tracks in a channel, from the bottom.
-/// DP and DN each get one neighbour of their own half and the shared TAIL
-/// or the other of the pair, so their coupling mirrors.
-const TRACK_ORDER: [&str; 5] = ["OUTN", "DP", "TAIL", "DN", "OUTP"];
+/// Centre pitch of lanes, which leaves met1 spacing between a stripe that
+/// rises to one lane and a stripe that drops to the next.
+const LANE_PITCH: i64 = wire::max(TRACK_PITCH, 2 * (VIA_SIZE / 2 + MET1_VIA_ENC_END) + MET1_SPACE);
+
+/// Rise of the met1 tab that takes one inner gate pad over the other's met2.
+const TAB_RISE: i64 = TRACK_HEIGHT + MET2_SPACE;
+
+/// Distance of the met3 risers of the inner gate pads from the centre.
+const RISER_X: i64 = INNER_PAD + (TRUNK_WIDTH + MET3_SPACE) / 2;
 
 // ----------------------------------------------------------------------------
 // Drawing
@@ -294,6 +358,16 @@ impl Trunks {
     }
 }
 
+/// Heights of one row and of the channel above it.
+struct Level {
+    bottom_strap: i64,
+    diff_y:       i64,
+    lanes:        Vec<i64>,
+}
+
+/// Points where stripes and risers land, by channel, lane and net.
+type Landings = BTreeMap<(usize, usize, String), Vec<i64>>;
+
 /// Draw the latch. Returns the cell and the finger list read back from the
 /// drawn rows.
 pub fn draw(sizes: &Sizes) -> Result<(Cell, Vec<Finger>)> {
@@ -317,78 +391,62 @@ pub fn draw(sizes: &Sizes) -> Result<(Cell, Vec<Finger>)> {
     }
     let edge = inner_trunk + LEFT_TRUNKS.len() as i64 * TRUNK_PITCH;
 
-    // supply rails with substrate and well taps
+    // heights, from the substrate rail up
     let vss_y = 0;
     let vss_rail = wire::tap_rail(&mut cell, false, -edge, edge, vss_y);
-    let mut y = vss_rail.y1 + MET1_SPACE + PAD_MET1 / 2;
+    let mut levels = vec![];
+    let mut bottom_strap = vss_rail.y1 + MET1_SPACE + PAD_MET1 / 2;
+    for plan in &rows {
+        let diff_y = bottom_strap + mos::STRAP_OFFSET;
+        let first = plan.row.strap_y(diff_y, Side::Top) + TRACK_HEIGHT + MET2_SPACE;
+        let lanes: Vec<i64> = (0..plan.lanes.len() as i64).map(|k| first + k * LANE_PITCH).collect();
+        let last = *lanes.last().unwrap_or(&first);
+        levels.push(Level { bottom_strap, diff_y, lanes });
+        bottom_strap = last + VIA_SIZE / 2 + MET1_VIA_ENC_END + MET1_SPACE + PAD_MET1 / 2;
+    }
+    let last_lane = *levels.last().and_then(|l| l.lanes.last()).unwrap_or(&0);
+    let vdd_y = top_rail_y(last_lane);
 
+    // devices, straps and stripes of each row
+    let mut landings: Landings = BTreeMap::new();
     let mut drawn = vec![];
     let mut counters: BTreeMap<String, usize> = BTreeMap::new();
-    let mut last_track = 0;
-    let mut pfet_diff_y0 = None;
-    for plan in &rows {
+    for (r, plan) in rows.iter().enumerate() {
         let row = &plan.row;
-        let diff_y = y + mos::STRAP_OFFSET;
-        if row.model == Model::Pfet {
-            pfet_diff_y0 = Some(diff_y);
-        }
-        let mcons = row.draw(&mut cell, diff_y);
-
-        // straps and gate pads
-        draw_straps(&mut cell, row, diff_y, &mut trunks)?;
-
-        // tracks of the channel above the row
-        let mut channel: Vec<&str> = TRACK_ORDER
-            .iter()
-            .copied()
-            .filter(|net| row.columns.iter().any(|c| c.net == *net))
-            .collect();
-        if channel.is_empty() {
-            channel.push("");
-        }
-        let first_track = row.strap_y(diff_y, Side::Top) + TRACK_HEIGHT + MET2_SPACE;
-        let track_y: BTreeMap<&str, i64> =
-            channel.iter().enumerate().map(|(i, net)| (*net, first_track + i as i64 * TRACK_PITCH)).collect();
-        last_track = first_track + (channel.len() as i64 - 1) * TRACK_PITCH;
+        let level = &levels[r];
+        debug_assert_eq!(level.bottom_strap, row.strap_y(level.diff_y, Side::Bottom));
+        let mcons = row.draw(&mut cell, level.diff_y);
+        draw_straps(&mut cell, r, row, level, &plan.lanes, &mut trunks, &mut landings)?;
 
         for (column, mcon) in row.columns.iter().zip(&mcons) {
+            let Some(&(_, reach)) = plan.reach.iter().find(|(net, _)| *net == column.net) else {
+                bail!("row {r}: net {} has no stripe direction", column.net);
+            };
+            let x = column.x;
+            let stripe = |y0: i64, y1: i64| Rect::new(x - STRIPE_WIDTH / 2, y0, x + STRIPE_WIDTH / 2, y1);
             let bottom = mcon.y0 - MET1_MCON_ENC_END;
             let top = mcon.y1 + MET1_MCON_ENC_END;
-            let stripe = |y0: i64, y1: i64| Rect::new(column.x - STRIPE_WIDTH / 2, y0, column.x + STRIPE_WIDTH / 2, y1);
-            match plan.rail {
-                Some((net, Side::Bottom)) if net == column.net => cell.add(Layer::Met1, stripe(vss_rail.y0, top)),
-                Some((net, Side::Top)) if net == column.net => {
-                    // reaches the top rail, which is drawn after the rows
-                    cell.add(Layer::Met1, stripe(bottom, top_rail_y(last_track)));
-                }
-                _ => {
-                    let Some(&ty) = track_y.get(column.net.as_str()) else {
-                        bail!("row net {} has no channel track", column.net);
-                    };
-                    cell.add(Layer::Met1, stripe(bottom, ty + VIA_SIZE / 2 + MET1_VIA_ENC_END));
-                    wire::via1(&mut cell, column.x, ty);
-                }
-            }
-        }
-
-        // each track runs over its stripes and out to the net's trunks
-        for (net, &ty) in &track_y {
-            let xs: Vec<i64> = row.columns.iter().filter(|c| c.net == *net).map(|c| c.x).collect();
-            if xs.is_empty() {
+            let via_reach = VIA_SIZE / 2 + MET1_VIA_ENC_END;
+            if reach == Reach::Rail {
+                let rect = if column.net == "VSS" { stripe(vss_rail.y0, top) } else { stripe(bottom, vdd_y) };
+                cell.add(Layer::Met1, rect);
                 continue;
             }
-            let (x0, x1) = (*xs.iter().min().unwrap(), *xs.iter().max().unwrap());
-            let mut landed = false;
-            for right in [false, true] {
-                if trunks.has(net, right) {
-                    trunks.land(&mut cell, net, right, if right { x1 } else { x0 }, ty)?;
-                    landed = true;
+            if matches!(reach, Reach::Up | Reach::Both) {
+                let (k, y) = find_lane(&plan.lanes, &level.lanes, &column.net, x)?;
+                cell.add(Layer::Met1, stripe(bottom, y + via_reach));
+                wire::via1(&mut cell, x, y);
+                landings.entry((r, k, column.net.clone())).or_default().push(x);
+            }
+            if matches!(reach, Reach::Down | Reach::Both) {
+                if r == 0 {
+                    bail!("the bottom row has no channel below it");
                 }
+                let (k, y) = find_lane(&rows[r - 1].lanes, &levels[r - 1].lanes, &column.net, x)?;
+                cell.add(Layer::Met1, stripe(y - via_reach, top));
+                wire::via1(&mut cell, x, y);
+                landings.entry((r - 1, k, column.net.clone())).or_default().push(x);
             }
-            if !landed {
-                bail!("net {net} has no trunk");
-            }
-            wire::track(&mut cell, x0, x1, ty);
         }
 
         // read the fingers back from the drawn row
@@ -406,16 +464,38 @@ pub fn draw(sizes: &Sizes) -> Result<(Cell, Vec<Finger>)> {
             });
             *k += 1;
         }
+    }
 
-        y = last_track + VIA_SIZE / 2 + MET1_VIA_ENC_END + MET1_SPACE + PAD_MET1 / 2;
+    // lanes run over their landings and out to their trunks
+    for ((r, k, net), xs) in &landings {
+        let y = levels[*r].lanes[*k];
+        let (mut x0, mut x1) = (*xs.iter().min().unwrap(), *xs.iter().max().unwrap());
+        let sides: Vec<bool> = match rows[*r].lanes[*k] {
+            Lane::Full(_) => vec![false, true],
+            Lane::Split(left, _) if left == net => vec![false],
+            Lane::Split(..) => vec![true],
+        };
+        let mut landed = false;
+        for right in sides {
+            if trunks.has(net, right) {
+                let from = if right { x1 } else { x0 };
+                trunks.land(&mut cell, net, right, from, y)?;
+                landed = true;
+                x0 = x0.min(trunks.x[&(net.clone(), right)]);
+                x1 = x1.max(trunks.x[&(net.clone(), right)]);
+            }
+        }
+        if !landed {
+            bail!("lane of {net} in channel {r} reaches no trunk");
+        }
+        wire::track(&mut cell, x0, x1, y);
     }
 
     // top rail over the well tap, and the well
-    let vdd_y = top_rail_y(last_track);
     let vdd_rail = wire::tap_rail(&mut cell, true, -edge, edge, vdd_y);
-    let Some(pfet_y0) = pfet_diff_y0 else { bail!("the floorplan has no pfet row") };
+    let Some(pfet) = rows.iter().position(|p| p.row.model == Model::Pfet) else { bail!("the floorplan has no pfet row") };
     let tap_top = vdd_y + LICON_SIZE / 2 + LICON_TAP_ENC_END;
-    cell.add(Layer::Nwell, Rect::new(-edge - NTAP_NWELL_ENC, pfet_y0 - PDIFF_NWELL_ENC, edge + NTAP_NWELL_ENC, tap_top + NTAP_NWELL_ENC));
+    cell.add(Layer::Nwell, Rect::new(-edge - NTAP_NWELL_ENC, levels[pfet].diff_y - PDIFF_NWELL_ENC, edge + NTAP_NWELL_ENC, tap_top + NTAP_NWELL_ENC));
 
     // VSS trunks drop onto the substrate rail
     for right in [false, true] {
@@ -461,14 +541,39 @@ pub fn draw(sizes: &Sizes) -> Result<(Cell, Vec<Finger>)> {
     Ok((cell, drawn))
 }
 
-/// Centre of the top rail above the last channel.
-fn top_rail_y(last_track: i64) -> i64 {
-    last_track + VIA_SIZE / 2 + MET1_VIA_ENC_END + MET1_SPACE + RAIL_HEIGHT / 2
+/// The lane of a channel that a stripe of `net` at x lands on.
+fn find_lane(lanes: &[Lane], heights: &[i64], net: &str, x: i64) -> Result<(usize, i64)> {
+    for (k, lane) in lanes.iter().enumerate() {
+        let found = match *lane {
+            Lane::Full(n) => n == net,
+            Lane::Split(left, right) => (left == net && x < 0) || (right == net && x > 0),
+        };
+        if found {
+            return Ok((k, heights[k]));
+        }
+    }
+    bail!("no lane takes {net} at x = {x} nm")
 }
 
-/// Join the gates of each net on each side with a poly strap, and take the
-/// strap to contact pads beyond the row ends and on to the net's trunks.
-fn draw_straps(cell: &mut Cell, row: &Row, diff_y: i64, trunks: &mut Trunks) -> Result<()> {
+/// Centre of the top rail above the last channel.
+fn top_rail_y(last_lane: i64) -> i64 {
+    last_lane + VIA_SIZE / 2 + MET1_VIA_ENC_END + MET1_SPACE + RAIL_HEIGHT / 2
+}
+
+/// Join the gates of each net on each side with a poly strap. A strap whose
+/// net has a trunk on its side is taken to a pad beyond the row end and on
+/// to the trunk. The cross-coupled straps of a latch row end in pads at the
+/// centre instead, and risers take each to its net's half of the lowest lane
+/// above the row.
+fn draw_straps(
+    cell: &mut Cell,
+    r: usize,
+    row: &Row,
+    level: &Level,
+    lanes: &[Lane],
+    trunks: &mut Trunks,
+    landings: &mut Landings,
+) -> Result<()> {
     let mut groups: BTreeMap<(String, bool), (i64, i64)> = BTreeMap::new();
     for g in &row.gates {
         let key = (g.spec.gate.clone(), g.spec.side == Side::Top);
@@ -478,48 +583,107 @@ fn draw_straps(cell: &mut Cell, row: &Row, diff_y: i64, trunks: &mut Trunks) -> 
     }
     let offset = mos::pad_offset(row.model);
     let mut drawn: Vec<(bool, i64, i64)> = vec![];
+    let mut inner: Vec<(String, bool, i64)> = vec![];
     for ((net, top), (gx0, gx1)) in groups {
         let side = if top { Side::Top } else { Side::Bottom };
-        let strap_y = row.strap_y(diff_y, side);
-        let left = trunks.has(&net, false) && gx0 < 0;
-        let right = trunks.has(&net, true) && gx1 > 0;
-        if !left && !right {
-            bail!("gate net {net} has no trunk to reach");
+        let strap_y = row.strap_y(level.diff_y, side);
+        let in_left = gx0 < 0;
+        let in_right = gx1 > 0;
+        let left = trunks.has(&net, false) && in_left;
+        let right = trunks.has(&net, true) && in_right;
+        let mut pads = vec![];
+        let (mut x0, mut x1) = (gx0, gx1);
+        if left {
+            pads.push(row.x0() - offset);
+            x0 = row.x0() - offset;
         }
-        let left_pad = row.x0() - offset;
-        let right_pad = row.x1() + offset;
-        let x0 = if left { left_pad } else { gx0 };
-        let x1 = if right { right_pad } else { gx1 };
+        if right {
+            pads.push(row.x1() + offset);
+            x1 = row.x1() + offset;
+        }
+        if !left && !right {
+            if in_left == in_right {
+                bail!("row {r}: gate net {net} spans both halves and reaches no trunk");
+            }
+            let x = if in_left { -INNER_PAD } else { INNER_PAD };
+            pads.push(x);
+            x0 = x0.min(x);
+            x1 = x1.max(x);
+            inner.push((net.clone(), in_right, strap_y));
+        }
 
         // a strap must not touch gates of another net on its side
         for g in &row.gates {
             if g.spec.side == side && g.spec.gate != net && g.x1 + POLY_SPACE > x0 && g.x0 - POLY_SPACE < x1 {
-                bail!("strap of {net} crosses gate {} of {}", g.spec.device, g.spec.gate);
+                bail!("row {r}: strap of {net} crosses gate {} of {}", g.spec.device, g.spec.gate);
             }
         }
         let reach = LICON_SIZE / 2 + LICON_POLY_ENC_END;
         for &(other_top, ox0, ox1) in &drawn {
             if other_top == top && ox1 + POLY_SPACE > x0 - reach && ox0 - POLY_SPACE < x1 + reach {
-                bail!("two gate straps of one row overlap");
+                bail!("row {r}: two gate straps overlap");
             }
         }
         drawn.push((top, x0 - reach, x1 + reach));
 
-        let mut pads = vec![];
-        if left {
-            pads.push(left_pad);
-        }
-        if right {
-            pads.push(right_pad);
-        }
         mos::strap(cell, x0, x1, strap_y, &pads);
         if left {
-            trunks.land(cell, &net, false, left_pad, strap_y)?;
+            wire::via1(cell, pads[0], strap_y);
+            trunks.land(cell, &net, false, pads[0], strap_y)?;
         }
         if right {
-            trunks.land(cell, &net, true, right_pad, strap_y)?;
+            let x = *pads.last().unwrap();
+            wire::via1(cell, x, strap_y);
+            trunks.land(cell, &net, true, x, strap_y)?;
         }
     }
+
+    match inner.as_slice() {
+        [] => Ok(()),
+        [(a, false, ya), (b, true, yb)] | [(b, true, yb), (a, false, ya)] if ya == yb => {
+            cross_inner_pads(cell, r, lanes, &level.lanes, a, b, *ya, landings)
+        }
+        _ => bail!("row {r}: centre gate pads must come as one pair on one strap"),
+    }
+}
+
+/// Take the inner pad of the left half (net `a`, at -INNER_PAD) and of the
+/// right half (net `b`) across each other to the lowest lane that holds both
+/// as halves: `a` lands on the right half of that lane and `b` on the left.
+/// The left pad runs right on met2 at the strap; the right pad first climbs a
+/// met1 tab, runs left on met2 above the other run, and both rise on met3.
+fn cross_inner_pads(
+    cell: &mut Cell,
+    r: usize,
+    lanes: &[Lane],
+    heights: &[i64],
+    a: &str,
+    b: &str,
+    strap_y: i64,
+    landings: &mut Landings,
+) -> Result<()> {
+    let Some(k) = lanes.iter().position(|lane| matches!(lane, Lane::Split(left, right) if *left == b && *right == a)) else {
+        bail!("row {r}: no lane holds {b} on the left and {a} on the right");
+    };
+    let lane_y = heights[k];
+
+    // left pad, net a
+    wire::via1(cell, -INNER_PAD, strap_y);
+    wire::track(cell, -INNER_PAD, RISER_X, strap_y);
+    wire::via2(cell, RISER_X, strap_y);
+    cell.add(Layer::Met3, wire::trunk(strap_y, lane_y, RISER_X));
+    wire::via2(cell, RISER_X, lane_y);
+    landings.entry((r, k, a.to_string())).or_default().push(RISER_X);
+
+    // right pad, net b
+    let tab_y = strap_y + TAB_RISE;
+    cell.add(Layer::Met1, Rect::new(INNER_PAD - PAD_MET1 / 2, strap_y - PAD_MET1 / 2, INNER_PAD + PAD_MET1 / 2, tab_y + PAD_MET1 / 2));
+    wire::via1(cell, INNER_PAD, tab_y);
+    wire::track(cell, INNER_PAD, -RISER_X, tab_y);
+    wire::via2(cell, -RISER_X, tab_y);
+    cell.add(Layer::Met3, wire::trunk(tab_y, lane_y, -RISER_X));
+    wire::via2(cell, -RISER_X, lane_y);
+    landings.entry((r, k, b.to_string())).or_default().push(-RISER_X);
     Ok(())
 }
 

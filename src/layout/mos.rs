@@ -65,12 +65,13 @@ pub struct GateSpec {
     pub length_nm: i64,
 }
 
-/// Items of a row from left to right.
+/// Items of a row from left to right. A break leaves a gap of the given
+/// width in the diffusion.
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub enum Item {
     Sd(String),
     Gate(GateSpec),
-    Break,
+    Break(i64),
 }
 
 // ----------------------------------------------------------------------------
@@ -107,7 +108,7 @@ impl HalfRow {
         let shares = self.last_sd() == Some(left) && self.last_width().map_or(true, |(w, _)| w == spec.width_nm);
         if !shares {
             if !self.items.is_empty() {
-                self.items.push(Item::Break);
+                self.items.push(Item::Break(DIFF_SPACE));
             }
             self.items.push(Item::Sd(left.to_string()));
         }
@@ -133,21 +134,26 @@ impl HalfRow {
 /// The full row: the left half, then its mirror image with every net and
 /// device renamed by `swap`. With `flip_straps` the mirrored gates take their
 /// straps on the other side, which makes the row point-symmetric instead.
-pub fn mirror_row(left: &HalfRow, swap: &dyn Fn(&str) -> String, flip_straps: bool) -> Result<Vec<Item>> {
+/// The halves share their centre region where its net is its own mirror,
+/// unless `centre_gap` asks for a gap of that width between them.
+pub fn mirror_row(left: &HalfRow, swap: &dyn Fn(&str) -> String, flip_straps: bool, centre_gap: Option<i64>) -> Result<Vec<Item>> {
     let centre = match left.items.last() {
         Some(Item::Sd(net)) => net.clone(),
         _ => bail!("a half row must end on a source or drain region"),
     };
     let mut items = left.items.clone();
-    if swap(&centre) == centre {
-        items.pop();
-    } else {
-        items.push(Item::Break);
+    match centre_gap {
+        Some(gap) if gap < DIFF_SPACE => bail!("a centre gap of {gap} nm is below the diffusion spacing"),
+        Some(gap) => items.push(Item::Break(gap)),
+        None if swap(&centre) == centre => {
+            items.pop();
+        }
+        None => items.push(Item::Break(DIFF_SPACE)),
     }
     for item in left.items.iter().rev() {
         items.push(match item {
             Item::Sd(net) => Item::Sd(swap(net)),
-            Item::Break => Item::Break,
+            Item::Break(gap) => Item::Break(*gap),
             Item::Gate(g) => Item::Gate(GateSpec {
                 device:    swap(&g.device),
                 gate:      swap(&g.gate),
@@ -244,15 +250,18 @@ impl Row {
                     let x0 = licon_x1 + LICON_DIFF_GATE_SPACE;
                     pending_gate = Some((spec.clone(), x0, x0 + spec.length_nm));
                 }
-                Item::Break => {
+                Item::Break(gap) => {
+                    if *gap < DIFF_SPACE {
+                        bail!("row item {k}: a break of {gap} nm is below the diffusion spacing");
+                    }
                     let end = close_segment(&mut row, segment_x0, last_licon_x1, segment_width, segment_columns, k)?;
-                    cursor = end + DIFF_SPACE;
+                    cursor = end + gap;
                     segment_width = None;
                     segment_columns = 0;
                     last_licon_x1 = None;
                 }
             }
-            if pending_gate.is_some() && matches!(item, Item::Break) {
+            if pending_gate.is_some() && matches!(item, Item::Break(_)) {
                 bail!("row item {k}: a break right after a gate");
             }
         }
@@ -368,8 +377,8 @@ fn close_segment(row: &mut Row, x0: i64, licon_x1: Option<i64>, width: Option<i6
 // ----------------------------------------------------------------------------
 
 /// A poly strap from x0 to x1 centred on y, with a contact pad at each x of
-/// `pads`. Each pad climbs licon, li1, mcon and met1 to a via1 cut; the met2
-/// above is the caller's.
+/// `pads`. Each pad climbs licon, li1 and mcon to a square of met1; the vias
+/// above are the caller's.
 pub fn strap(cell: &mut Cell, x0: i64, x1: i64, y: i64, pads: &[i64]) {
     cell.add(Layer::Poly, Rect::new(x0, y - STRAP_HEIGHT / 2, x1, y - STRAP_HEIGHT / 2 + STRAP_HEIGHT));
     for &x in pads {
@@ -380,7 +389,6 @@ pub fn strap(cell: &mut Cell, x0: i64, x1: i64, y: i64, pads: &[i64]) {
         cell.add(Layer::Li1, licon.grow_xy(LI_LICON_ENC, LI_LICON_ENC_END));
         cell.add(Layer::Mcon, Rect::centred(x, y, MCON_SIZE, MCON_SIZE));
         cell.add(Layer::Met1, Rect::centred(x, y, PAD_MET1, PAD_MET1));
-        wire::via1(cell, x, y);
     }
 }
 
@@ -427,7 +435,7 @@ mod tests {
     fn mirror_merges_a_shared_centre_and_breaks_otherwise() {
         let mut half = HalfRow::new();
         half.group(&spec("MA", "G", 1000), 2, "S", "A");
-        let items = mirror_row(&half, &swap, false).unwrap();
+        let items = mirror_row(&half, &swap, false, None).unwrap();
         let row = Row::place(Model::Nfet, &items).unwrap();
         assert_eq!(row.segments.len(), 1);
         assert_eq!(row.gates.len(), 4);
@@ -435,11 +443,19 @@ mod tests {
 
         let mut half = HalfRow::new();
         half.group(&spec("MA", "G", 1000), 1, "S", "A");
-        let items = mirror_row(&half, &swap, true).unwrap();
+        let items = mirror_row(&half, &swap, true, None).unwrap();
         let row = Row::place(Model::Nfet, &items).unwrap();
         assert_eq!(row.segments.len(), 2);
         assert_eq!(row.gates[1].spec.side, Side::Top);
         assert_eq!((row.gates[1].left.as_str(), row.gates[1].right.as_str()), ("B", "S"));
+
+        let mut half = HalfRow::new();
+        half.group(&spec("MA", "G", 1000), 2, "S", "A");
+        let items = mirror_row(&half, &swap, false, Some(1000)).unwrap();
+        let row = Row::place(Model::Nfet, &items).unwrap();
+        assert_eq!(row.segments.len(), 2);
+        assert_eq!(row.segments[1].x0 - row.segments[0].x1, 1000);
+        assert!(mirror_row(&half, &swap, false, Some(DIFF_SPACE - GRID)).is_err());
     }
 
     #[test]

@@ -30,7 +30,7 @@ pub const PAD_MET1: i64 = max(VIA_SIZE + 2 * MET1_VIA_ENC_END, MCON_SIZE + 2 * M
 /// Height of a tap rail in met1.
 pub const RAIL_HEIGHT: i64 = 480;
 
-const fn max(a: i64, b: i64) -> i64 {
+pub const fn max(a: i64, b: i64) -> i64 {
     if a > b {
         a
     } else {

@@ -1,0 +1,181 @@
+Design review
+=============
+
+The following table is the project's record of failure cases found in review
+of the plan. Rows R1 to R10 come from the first review of the architecture and
+rows S1 to S3 from a second review. Each case is kept until the part it
+concerns is built and its covering test runs.
+
+.. list-table:: Failure cases and their fixes
+   :header-rows: 1
+   :widths: 4 30 7 30 12 17
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - status
+     - covering test or run
+   * - R1
+     - The sizer simulated one wide device while the layout draws fingers that
+       LVS merges. At tt, four 1 µm nfet_01v8 fingers carry 61 to 95% of the
+       current of one 4 µm device and 63 to 79% of its gm, so a point at
+       0.9 ns decision delay comes out near 1.1 ns after extraction.
+     - high
+     - The sizing variables are finger width and finger count. The netlister
+       and the layout generator share one finger list, and every simulated
+       netlist carries one instance per drawn finger (Architecture,
+       section 6).
+     - in force
+     - Unit test ``finger_list_matches_netlist`` in the ``cells`` module.
+       LVS in ``signoff run``.
+   * - R2
+     - Reading "largest square in the butterfly" as the larger lobe lets the
+       narrowed pull-down pass. At sf_hot over 40 samples the smaller lobe
+       gives mean − 3σ of 69 mV (caught) and the larger lobe 139 mV (passes).
+     - high
+     - The read SNM of a sample is the side of the largest square in its
+       smaller lobe (Architecture, section 4).
+     - open: bitcell and arrays not built
+     - ``madlatch snm`` tests on an analytic butterfly with unequal lobes, in
+       both orders. The narrowed_pulldown fault in ``signoff run``, caught at
+       sf_hot.
+   * - R3
+     - Under a layout fault a bench can probe only nets labelled in the top
+       cell. The read SNM bench forces Q and QB, which are inner nets, so the
+       fault run errors and the crash does not count as a catch.
+     - medium
+     - Q and QB are labelled on metal in the bitcell top cell with their
+       schematic names (Architecture, section 7).
+     - open: bitcell and arrays not built
+     - ``signoff run --only faults`` on the array configuration (cell
+       ``sram_bitcell``).
+   * - R4
+     - Energy left out the clock load, which the sizer itself sets. Four reset
+       switches of 4.19/0.93 µm hold 120 fF at ff_cold, which is 470 fJ per
+       decision from the clock driver against the 250 fJ limit.
+     - medium
+     - Energy per decision includes VDD times the charge that CLK delivers on
+       its rising edge, and the clock share is printed apart as clock_fj.
+       ∫V·I of the ideal clock source is not used because it is near zero
+       over a full cycle on a capacitive load (Architecture, section 4).
+     - in force
+     - Hand calculation of gate capacitance times VDD² in the Sense amplifier
+       datasheet, section "Energy", against the bench's clock_fj figure.
+   * - R5
+     - Kicking every device on a full time grid at two corners costs 80 to 420
+       transients, or 4 to 15 core-seconds per evaluation. 10,000 evaluations
+       then take 1.4 to 5 hours on 8 cores.
+     - medium
+     - Kicks go on nodes, and a device's sensitivity is its drain node's less
+       its source node's. Inside the optimizer noise is taken at ss_hot only
+       on about 16 kick times around the sensitivity peak, symmetric halves
+       share kicks, and each worker keeps one ngspice process per corner
+       (Architecture, section 5.1).
+     - open: impulse sensitivity noise not built
+     - Measured core-seconds per evaluation, recorded with every sizing run.
+   * - R6
+     - The Pelgrom rule with the models' 3.356 mV·µm coefficient leaves out
+       their size factor and predicts 12 mV at 1.05/0.15 µm, where the models
+       give 27.5 mV (probe 28.4 mV). Separately extracted fingers each draw
+       their own mismatch, and a 0.42/0.15 µm nfet latch pair adds 10 to 13 mV
+       at the input.
+     - high
+     - The offset estimate evaluates the models' own mismatch expression for
+       each drawn finger and adds both latch pairs referred to the input.
+       Sizing targets 9.5 mV or less because a 40-sample sigma has about 11%
+       standard error (Architecture, section 6).
+     - open: offset Monte Carlo and offset estimate not built
+     - Monte Carlo on the extracted netlist at the chosen point and at a point
+       with minimum latch devices, each compared with the estimate.
+   * - R7
+     - The halved input pair may leave every row met. A sample beyond ±60 mV
+       leaves the bisection without a bracket, so the run errors instead of
+       failing the row.
+     - medium
+     - The offset search widens its bracket toward the supply until the
+       decision changes. Both fault patches are run on a point before it is
+       committed, and the fault names the row that it fails with margin. The
+       design is not weakened to catch the fault, and a miss is listed
+       (Architecture, section 8).
+     - open: offset Monte Carlo and halved input pair fault not built
+     - Offset search tests with a sample beyond 60 mV. The faults check in
+       ``signoff run``.
+   * - R8
+     - trnoise does not repeat under any seed in ngspice 45 (``set rndseed``,
+       ``setseed`` and ``.options seed`` were tried), so noise_agreement
+       changes at every run. With 700 comparisons the σ fit has 6.6% standard
+       error.
+     - medium
+     - The transient noise bench keeps trnoise and runs at least 2,000
+       comparisons, for about 4% standard error. The noise study records the
+       spread over five runs at the chosen point (Architecture, section 5.2).
+     - open: transient noise bench not built
+     - Noise study run with five repeats at the chosen point, spread reported.
+   * - R9
+     - CI does not fit 60 minutes on 2 cores. The 16x16 pattern test at five
+       corners costs 35 to 55 CPU-minutes and read_snm_mismatch 200 processes
+       of at least 3.8 s, for 84 to 116 minutes if benches run one at a time.
+     - high
+     - The 16x16 pattern bench and the read SNM Monte Carlo are timed on
+       2 cores at schematic level before the array layout is built. The
+       pattern writes even and odd rows as two groups (36 cycles instead of
+       64), each transient ends at its last read, and both configurations run
+       at once (Architecture, section 10).
+     - in force for the sense amplifier configuration
+
+       open: 16x16 pattern bench and read SNM Monte Carlo not built
+     - CI wall time on 2 cores, printed by the CI job at every landing.
+   * - R10
+     - Under logic rules a 6T cell with 0.84 µm pull-downs and ties in every
+       cell is 4.2 to 4.7 µm², over the 4.0 µm² stretch row. The 16x16 array
+       then comes to 1,710 to 1,900 µm² against 1,600 µm².
+     - medium
+     - Bitcell ties may move to strap rows no more than 15 µm apart, with a
+       pull-down near 0.6 µm if read_snm_mismatch holds there. Both area rows
+       stay stretch rows with their limits (Architecture, section 7).
+     - open: bitcell and arrays not built
+     - Area figures of ``signoff run`` on both arrays.
+   * - S1
+     - The sense enable of the array comes at a fixed delay that the bench
+       chooses, and no minimum bit line split is set. With SAE at a 20 mV
+       split and offset sigma at its allowed 12 mV, 9.6% of columns misread
+       one data value, so about 80% of 16x16 arrays hold a bad column while
+       the pattern and read access rows, run without mismatch, still pass.
+     - high
+     - The pattern and read access benches use one SAE delay, and both fail
+       unless the smallest bit line split at SAE, at every corner, is at least
+       six times the measured offset sigma.
+     - open: arrays not built
+     - Pattern and read access benches of the array configuration. A row in
+       the pending list holds the case until then.
+   * - S2
+     - A latch that only just meets the reset row keeps part of its last
+       decision. At ss_hot, 90% of VDD after 1 ns leaves 162 mV between the
+       outputs, about 2.9 fC on 18 fF, which acts like 18 mV at the input
+       towards the old decision. An opposite 20 mV split in the next cycle
+       then decides late or wrong, and a bench with a long reset phase hides
+       it.
+     - medium
+     - The ``alternating`` bench runs eight cycles with CLK 1 ns high and
+       1 ns low and the split alternating between +20 mV and −20 mV. It
+       prints the slowest decision (slowest_ns, below 1 ns) and the count of
+       wrong decisions (wrong, at most 0) as project rows of the sense
+       amplifier configuration at every corner.
+     - in force
+     - The ``alternating`` bench in ``signoff run``, at tt, ss_hot and
+       ff_cold on the extracted latch.
+   * - S3
+     - Both noise methods take each device's noise at its bias in mid
+       integration, where the reset switches are off, so the kT/C noise that
+       they leave on the outputs when CLK rises is missing. At 125 °C and
+       about 18 fF this is near 90 µV at the input, so a latch reported at
+       295 µV has about 308 µV. The agreement row cannot show it, because
+       both methods omit the same source.
+     - medium
+     - Both methods give the reset switches their on-state noise density
+       until they turn off, and the kicks and noise sources start several
+       reset time constants before CLK rises.
+     - open: noise methods not built
+     - Noise bench and agreement study. A row in the pending list holds the
+       case until then.
