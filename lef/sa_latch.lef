@@ -5,14 +5,14 @@ MACRO sa_latch
     CLASS BLOCK  ;
     FOREIGN sa_latch 0.000 0.000 ;
     ORIGIN 0.000 0.000 ;
-    SIZE 16.830 BY 14.095 ;
+    SIZE 10.830 BY 13.035 ;
     PIN CLK
         DIRECTION INPUT ;
         USE CLOCK ;
         PORT
             LAYER met3 ;
-                RECT 1.275 0.700 1.605 12.460 ;
-                RECT 15.225 0.700 15.555 12.460 ;
+                RECT 1.275 0.700 1.605 11.400 ;
+                RECT 9.225 0.700 9.555 11.400 ;
         END
     END CLK
     PIN INN
@@ -20,7 +20,7 @@ MACRO sa_latch
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 13.965 3.195 14.295 3.925 ;
+                RECT 8.595 3.195 8.925 3.925 ;
         END
     END INN
     PIN INP
@@ -28,7 +28,7 @@ MACRO sa_latch
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 2.535 5.545 2.865 6.275 ;
+                RECT 1.905 5.045 2.235 5.775 ;
         END
     END INP
     PIN OUTN
@@ -36,7 +36,7 @@ MACRO sa_latch
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 3.795 9.350 4.125 12.880 ;
+                RECT 3.165 8.450 3.495 11.820 ;
         END
     END OUTN
     PIN OUTP
@@ -44,7 +44,7 @@ MACRO sa_latch
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 12.705 9.350 13.035 12.880 ;
+                RECT 7.335 8.450 7.665 11.820 ;
         END
     END OUTP
     PIN VDD
@@ -52,7 +52,7 @@ MACRO sa_latch
         USE POWER ;
         PORT
             LAYER met1 ;
-                RECT 0.180 13.470 16.650 13.950 ;
+                RECT 0.180 12.410 10.650 12.890 ;
         END
     END VDD
     PIN VSS
@@ -60,163 +60,157 @@ MACRO sa_latch
         USE GROUND ;
         PORT
             LAYER met1 ;
-                RECT 0.180 0.090 16.650 0.570 ;
+                RECT 0.180 0.090 10.650 0.570 ;
         END
     END VSS
     OBS
         LAYER li1 ;
-            RECT 0.260 0.245 16.570 0.415 ;
-            RECT 7.900 1.380 8.070 1.710 ;
-            RECT 8.330 1.380 8.500 1.710 ;
-            RECT 8.760 1.380 8.930 1.710 ;
-            RECT 7.470 0.705 7.640 1.035 ;
-            RECT 9.190 0.705 9.360 1.035 ;
-            RECT 6.180 4.060 6.350 5.410 ;
-            RECT 6.610 4.060 6.780 5.410 ;
-            RECT 7.040 4.060 7.210 5.410 ;
-            RECT 7.470 4.060 7.640 5.410 ;
-            RECT 7.900 4.060 8.070 5.410 ;
-            RECT 8.330 4.060 8.500 5.410 ;
-            RECT 8.760 4.060 8.930 5.410 ;
-            RECT 9.190 4.060 9.360 5.410 ;
-            RECT 9.620 4.060 9.790 5.410 ;
-            RECT 10.050 4.060 10.220 5.410 ;
-            RECT 10.480 4.060 10.650 5.410 ;
-            RECT 10.910 3.395 11.080 3.725 ;
-            RECT 5.750 5.745 5.920 6.075 ;
-            RECT 5.750 3.395 5.920 3.725 ;
-            RECT 10.910 5.745 11.080 6.075 ;
-            RECT 6.715 7.670 6.885 8.680 ;
-            RECT 7.145 7.670 7.315 8.680 ;
-            RECT 7.575 7.670 7.745 8.680 ;
-            RECT 9.085 7.670 9.255 8.680 ;
-            RECT 9.515 7.670 9.685 8.680 ;
-            RECT 9.945 7.670 10.115 8.680 ;
-            RECT 8.650 7.085 8.820 7.415 ;
-            RECT 8.010 7.085 8.180 7.415 ;
-            RECT 5.130 10.830 5.300 11.500 ;
-            RECT 5.560 10.830 5.730 11.500 ;
-            RECT 6.120 10.830 6.290 11.500 ;
-            RECT 6.550 10.830 6.720 11.500 ;
-            RECT 7.110 10.860 7.280 11.870 ;
-            RECT 7.540 10.860 7.710 11.870 ;
-            RECT 9.120 10.860 9.290 11.870 ;
-            RECT 9.550 10.860 9.720 11.870 ;
-            RECT 10.110 10.830 10.280 11.500 ;
-            RECT 10.540 10.830 10.710 11.500 ;
-            RECT 11.100 10.830 11.270 11.500 ;
-            RECT 11.530 10.830 11.700 11.500 ;
-            RECT 4.665 12.125 4.835 12.455 ;
-            RECT 11.995 12.125 12.165 12.455 ;
-            RECT 8.650 10.275 8.820 10.605 ;
-            RECT 8.010 10.275 8.180 10.605 ;
-            RECT 0.260 13.625 16.570 13.795 ;
+            RECT 0.320 0.245 10.510 0.415 ;
+            RECT 4.900 1.380 5.070 1.710 ;
+            RECT 5.330 1.380 5.500 1.710 ;
+            RECT 5.760 1.380 5.930 1.710 ;
+            RECT 4.470 0.705 4.640 1.035 ;
+            RECT 6.190 0.705 6.360 1.035 ;
+            RECT 3.180 3.980 3.350 4.990 ;
+            RECT 3.610 3.980 3.780 4.990 ;
+            RECT 4.040 3.980 4.210 4.990 ;
+            RECT 4.470 3.980 4.640 4.990 ;
+            RECT 4.900 3.980 5.070 4.990 ;
+            RECT 5.330 3.980 5.500 4.990 ;
+            RECT 5.760 3.980 5.930 4.990 ;
+            RECT 6.190 3.980 6.360 4.990 ;
+            RECT 6.620 3.980 6.790 4.990 ;
+            RECT 7.050 3.980 7.220 4.990 ;
+            RECT 7.480 3.980 7.650 4.990 ;
+            RECT 7.910 3.395 8.080 3.725 ;
+            RECT 2.750 5.245 2.920 5.575 ;
+            RECT 2.750 3.395 2.920 3.725 ;
+            RECT 7.910 5.245 8.080 5.575 ;
+            RECT 3.715 7.140 3.885 7.810 ;
+            RECT 4.145 7.140 4.315 7.810 ;
+            RECT 4.575 7.140 4.745 7.810 ;
+            RECT 6.085 7.140 6.255 7.810 ;
+            RECT 6.515 7.140 6.685 7.810 ;
+            RECT 6.945 7.140 7.115 7.810 ;
+            RECT 5.650 6.585 5.820 6.915 ;
+            RECT 5.010 6.585 5.180 6.915 ;
+            RECT 2.130 10.050 2.300 10.720 ;
+            RECT 2.560 10.050 2.730 10.720 ;
+            RECT 3.120 10.050 3.290 10.720 ;
+            RECT 3.550 10.050 3.720 10.720 ;
+            RECT 4.110 9.930 4.280 10.600 ;
+            RECT 4.540 9.930 4.710 10.600 ;
+            RECT 6.120 9.930 6.290 10.600 ;
+            RECT 6.550 9.930 6.720 10.600 ;
+            RECT 7.110 10.050 7.280 10.720 ;
+            RECT 7.540 10.050 7.710 10.720 ;
+            RECT 8.100 10.050 8.270 10.720 ;
+            RECT 8.530 10.050 8.700 10.720 ;
+            RECT 1.665 11.065 1.835 11.395 ;
+            RECT 8.995 11.065 9.165 11.395 ;
+            RECT 5.650 9.375 5.820 9.705 ;
+            RECT 5.010 9.375 5.180 9.705 ;
+            RECT 0.320 12.565 10.510 12.735 ;
         LAYER met1 ;
-            RECT 7.395 0.710 7.715 1.030 ;
-            RECT 9.115 0.710 9.435 1.030 ;
-            RECT 7.855 0.090 8.115 1.690 ;
-            RECT 8.285 1.400 8.545 2.800 ;
-            RECT 8.715 0.090 8.975 1.690 ;
-            RECT 10.835 3.400 11.155 3.720 ;
-            RECT 5.675 5.750 5.995 6.070 ;
-            RECT 5.675 3.400 5.995 3.720 ;
-            RECT 10.835 5.750 11.155 6.070 ;
-            RECT 6.135 4.050 6.395 6.950 ;
-            RECT 6.135 2.480 6.395 5.420 ;
-            RECT 6.565 4.050 6.825 6.950 ;
-            RECT 6.565 2.480 6.825 5.420 ;
-            RECT 6.995 4.050 7.255 6.490 ;
-            RECT 7.425 4.050 7.685 6.950 ;
-            RECT 7.425 2.480 7.685 5.420 ;
-            RECT 7.855 2.940 8.115 5.420 ;
-            RECT 8.285 4.050 8.545 6.950 ;
-            RECT 8.285 2.480 8.545 5.420 ;
-            RECT 8.715 4.050 8.975 6.490 ;
-            RECT 9.145 4.050 9.405 6.950 ;
-            RECT 9.145 2.480 9.405 5.420 ;
-            RECT 9.575 2.940 9.835 5.420 ;
-            RECT 10.005 4.050 10.265 6.950 ;
-            RECT 10.005 2.480 10.265 5.420 ;
-            RECT 10.435 4.050 10.695 6.950 ;
-            RECT 10.435 2.480 10.695 5.420 ;
-            RECT 8.575 7.090 8.895 7.410 ;
-            RECT 7.935 7.090 8.255 7.410 ;
-            RECT 8.575 7.090 8.895 7.830 ;
-            RECT 6.670 7.670 6.930 10.140 ;
-            RECT 7.100 7.670 7.360 9.680 ;
-            RECT 7.530 7.670 7.790 10.140 ;
-            RECT 9.040 7.670 9.300 10.140 ;
-            RECT 9.470 7.670 9.730 9.680 ;
-            RECT 9.900 7.670 10.160 10.140 ;
-            RECT 4.590 12.130 4.910 12.450 ;
-            RECT 11.920 12.130 12.240 12.450 ;
-            RECT 8.575 10.280 8.895 10.600 ;
-            RECT 7.935 10.280 8.255 10.600 ;
-            RECT 8.575 10.280 8.895 11.020 ;
-            RECT 5.085 10.840 5.345 13.710 ;
-            RECT 5.515 10.840 5.775 13.330 ;
-            RECT 6.075 10.840 6.335 13.710 ;
-            RECT 6.505 10.840 6.765 12.870 ;
-            RECT 7.065 10.860 7.325 13.710 ;
-            RECT 7.495 10.860 7.755 12.870 ;
-            RECT 9.075 10.860 9.335 12.870 ;
-            RECT 9.505 10.860 9.765 13.710 ;
-            RECT 10.065 10.840 10.325 12.870 ;
-            RECT 10.495 10.840 10.755 13.710 ;
-            RECT 11.055 10.840 11.315 13.330 ;
-            RECT 11.485 10.840 11.745 13.710 ;
+            RECT 4.395 0.710 4.715 1.030 ;
+            RECT 6.115 0.710 6.435 1.030 ;
+            RECT 4.855 0.090 5.115 1.690 ;
+            RECT 5.285 1.400 5.545 2.800 ;
+            RECT 5.715 0.090 5.975 1.690 ;
+            RECT 7.835 3.400 8.155 3.720 ;
+            RECT 2.675 5.250 2.995 5.570 ;
+            RECT 2.675 3.400 2.995 3.720 ;
+            RECT 7.835 5.250 8.155 5.570 ;
+            RECT 3.135 3.980 3.395 6.450 ;
+            RECT 3.135 2.480 3.395 4.990 ;
+            RECT 3.565 3.980 3.825 6.450 ;
+            RECT 3.565 2.480 3.825 4.990 ;
+            RECT 3.995 3.980 4.255 5.990 ;
+            RECT 4.425 3.980 4.685 6.450 ;
+            RECT 4.425 2.480 4.685 4.990 ;
+            RECT 4.855 2.940 5.115 4.990 ;
+            RECT 5.285 3.980 5.545 6.450 ;
+            RECT 5.285 2.480 5.545 4.990 ;
+            RECT 5.715 3.980 5.975 5.990 ;
+            RECT 6.145 3.980 6.405 6.450 ;
+            RECT 6.145 2.480 6.405 4.990 ;
+            RECT 6.575 2.940 6.835 4.990 ;
+            RECT 7.005 3.980 7.265 6.450 ;
+            RECT 7.005 2.480 7.265 4.990 ;
+            RECT 7.435 3.980 7.695 6.450 ;
+            RECT 7.435 2.480 7.695 4.990 ;
+            RECT 5.575 6.590 5.895 6.910 ;
+            RECT 4.935 6.590 5.255 6.910 ;
+            RECT 5.575 6.590 5.895 7.330 ;
+            RECT 3.670 7.150 3.930 9.240 ;
+            RECT 4.100 7.150 4.360 8.780 ;
+            RECT 4.530 7.150 4.790 9.240 ;
+            RECT 6.040 7.150 6.300 9.240 ;
+            RECT 6.470 7.150 6.730 8.780 ;
+            RECT 6.900 7.150 7.160 9.240 ;
+            RECT 1.590 11.070 1.910 11.390 ;
+            RECT 8.920 11.070 9.240 11.390 ;
+            RECT 5.575 9.380 5.895 9.700 ;
+            RECT 4.935 9.380 5.255 9.700 ;
+            RECT 5.575 9.380 5.895 10.120 ;
+            RECT 2.085 10.060 2.345 12.650 ;
+            RECT 2.515 10.060 2.775 12.270 ;
+            RECT 3.075 10.060 3.335 12.650 ;
+            RECT 3.505 10.060 3.765 11.810 ;
+            RECT 4.065 9.940 4.325 12.650 ;
+            RECT 4.495 9.940 4.755 11.810 ;
+            RECT 6.075 9.940 6.335 11.810 ;
+            RECT 6.505 9.940 6.765 12.650 ;
+            RECT 7.065 10.060 7.325 11.810 ;
+            RECT 7.495 10.060 7.755 12.650 ;
+            RECT 8.055 10.060 8.315 12.270 ;
+            RECT 8.485 10.060 8.745 12.650 ;
         LAYER met2 ;
-            RECT 1.255 0.730 7.740 1.010 ;
-            RECT 9.090 0.730 15.575 1.010 ;
-            RECT 10.810 3.420 14.315 3.700 ;
-            RECT 2.515 5.770 6.020 6.050 ;
-            RECT 0.625 3.420 6.020 3.700 ;
-            RECT 10.810 5.770 16.205 6.050 ;
-            RECT 7.910 7.110 9.235 7.390 ;
-            RECT 7.595 7.530 8.920 7.810 ;
-            RECT 1.255 12.150 4.935 12.430 ;
-            RECT 11.895 12.150 15.575 12.430 ;
-            RECT 7.910 10.300 9.235 10.580 ;
-            RECT 7.595 10.720 8.920 11.000 ;
-            RECT 1.885 2.500 6.450 2.780 ;
-            RECT 10.380 2.500 14.945 2.780 ;
-            RECT 1.885 2.500 14.945 2.780 ;
-            RECT 9.520 2.960 13.685 3.240 ;
-            RECT 7.800 2.960 13.685 3.240 ;
-            RECT 3.145 6.190 7.310 6.470 ;
-            RECT 3.145 6.190 9.030 6.470 ;
-            RECT 1.885 6.650 6.450 6.930 ;
-            RECT 10.380 6.650 14.945 6.930 ;
-            RECT 1.885 6.650 14.945 6.930 ;
-            RECT 3.775 9.380 7.415 9.660 ;
-            RECT 3.775 9.380 7.965 9.660 ;
-            RECT 9.415 9.380 13.055 9.660 ;
-            RECT 8.865 9.380 13.055 9.660 ;
-            RECT 9.845 9.840 13.685 10.120 ;
-            RECT 8.985 9.840 13.685 10.120 ;
-            RECT 3.145 9.840 6.985 10.120 ;
-            RECT 3.145 9.840 7.845 10.120 ;
-            RECT 3.775 12.570 6.820 12.850 ;
-            RECT 3.775 12.570 7.965 12.850 ;
-            RECT 10.010 12.570 13.055 12.850 ;
-            RECT 8.865 12.570 13.055 12.850 ;
-            RECT 11.000 13.030 13.685 13.310 ;
-            RECT 11.000 13.030 13.685 13.310 ;
-            RECT 3.145 13.030 5.830 13.310 ;
-            RECT 3.145 13.030 5.830 13.310 ;
+            RECT 1.255 0.730 4.740 1.010 ;
+            RECT 6.090 0.730 9.575 1.010 ;
+            RECT 7.810 3.420 8.945 3.700 ;
+            RECT 1.885 5.270 3.020 5.550 ;
+            RECT 0.625 3.420 3.020 3.700 ;
+            RECT 7.810 5.270 10.205 5.550 ;
+            RECT 4.910 6.610 6.235 6.890 ;
+            RECT 4.595 7.030 5.920 7.310 ;
+            RECT 1.255 11.090 1.935 11.370 ;
+            RECT 8.895 11.090 9.575 11.370 ;
+            RECT 4.910 9.400 6.235 9.680 ;
+            RECT 4.595 9.820 5.920 10.100 ;
+            RECT 3.080 2.500 7.750 2.780 ;
+            RECT 6.520 2.960 8.315 3.240 ;
+            RECT 4.800 2.960 8.315 3.240 ;
+            RECT 2.515 5.690 4.310 5.970 ;
+            RECT 2.515 5.690 6.030 5.970 ;
+            RECT 3.080 6.150 7.750 6.430 ;
+            RECT 3.145 8.480 4.415 8.760 ;
+            RECT 3.145 8.480 4.965 8.760 ;
+            RECT 6.415 8.480 7.685 8.760 ;
+            RECT 5.865 8.480 7.685 8.760 ;
+            RECT 6.845 8.940 8.315 9.220 ;
+            RECT 5.985 8.940 8.315 9.220 ;
+            RECT 2.515 8.940 3.985 9.220 ;
+            RECT 2.515 8.940 4.845 9.220 ;
+            RECT 3.145 11.510 3.820 11.790 ;
+            RECT 3.145 11.510 4.965 11.790 ;
+            RECT 7.010 11.510 7.685 11.790 ;
+            RECT 5.865 11.510 7.685 11.790 ;
+            RECT 7.945 11.970 8.370 12.250 ;
+            RECT 7.945 11.970 8.370 12.250 ;
+            RECT 2.460 11.970 2.885 12.250 ;
+            RECT 2.460 11.970 2.885 12.250 ;
             RECT 0.625 0.190 1.625 0.470 ;
-            RECT 15.205 0.190 16.205 0.470 ;
+            RECT 9.205 0.190 10.205 0.470 ;
         LAYER met3 ;
-            RECT 8.885 7.085 9.215 9.685 ;
-            RECT 7.615 7.505 7.945 9.685 ;
-            RECT 8.885 10.275 9.215 12.875 ;
-            RECT 7.615 10.695 7.945 12.875 ;
-            RECT 13.335 2.930 13.665 13.340 ;
-            RECT 3.165 6.160 3.495 13.340 ;
-            RECT 1.905 2.470 2.235 6.960 ;
-            RECT 14.595 2.470 14.925 6.960 ;
+            RECT 5.885 6.585 6.215 8.785 ;
+            RECT 4.615 7.005 4.945 8.785 ;
+            RECT 5.885 9.375 6.215 11.815 ;
+            RECT 4.615 9.795 4.945 11.815 ;
+            RECT 7.965 2.930 8.295 12.280 ;
+            RECT 2.535 5.660 2.865 12.280 ;
             RECT 0.645 0.160 0.975 3.730 ;
-            RECT 15.855 0.160 16.185 6.080 ;
+            RECT 9.855 0.160 10.185 5.580 ;
     END
 END sa_latch
 END LIBRARY

@@ -318,8 +318,12 @@ fn floorplan(s: &Sizes) -> Result<Vec<RowPlan>> {
     ])
 }
 
-/// Met3 trunks from the outer edge inwards, on the left; the right mirrors them.
-const LEFT_TRUNKS: [&str; 6] = ["VSS", "CLK", "TAIL", "INP", "DP", "OUTN"];
+/// Met3 trunks from the outer edge inwards, on the left; the right mirrors
+/// them. TAIL has none, because the input row's stripes join its lanes.
+const LEFT_TRUNKS: [&str; 5] = ["VSS", "CLK", "INP", "DP", "OUTN"];
+
+/// Nets whose lanes are joined by stripes alone.
+const LANES_WITHOUT_TRUNK: [&str; 1] = ["TAIL"];
 
 /// Centre pitch of lanes, which leaves met1 spacing between a stripe that
 /// rises to one lane and a stripe that drops to the next.
@@ -380,16 +384,18 @@ pub fn draw(sizes: &Sizes) -> Result<(Cell, Vec<Finger>)> {
         plan.row.shift(shift);
     }
 
-    // trunks stand outside the widest row and its gate pads
-    let outer = rows.iter().map(|p| p.row.x1() + mos::pad_offset(p.row.model)).max().unwrap_or(0);
-    let inner_trunk = wire::snap_down(outer + PAD_MET1 / 2 + TRUNK_PITCH);
+    // Met3 trunks stand over the ends of the widest row, which keeps the met2
+    // runs out to them short; met3 crosses the rows without touching them.
+    let widest = rows.iter().map(|p| p.row.x1()).max().unwrap_or(0);
+    let outer_pad = rows.iter().map(|p| p.row.x1() + mos::pad_offset(p.row.model)).max().unwrap_or(0);
+    let inner_trunk = wire::snap_down(widest - 2 * TRUNK_PITCH);
     let mut trunks = Trunks { x: BTreeMap::new(), reach: BTreeMap::new() };
     for (i, net) in LEFT_TRUNKS.iter().enumerate() {
         let offset = inner_trunk + (LEFT_TRUNKS.len() - 1 - i) as i64 * TRUNK_PITCH;
         trunks.x.insert((net.to_string(), false), -offset);
         trunks.x.insert((swap(net), true), offset);
     }
-    let edge = inner_trunk + LEFT_TRUNKS.len() as i64 * TRUNK_PITCH;
+    let edge = (inner_trunk + LEFT_TRUNKS.len() as i64 * TRUNK_PITCH).max(outer_pad + PAD_MET1 / 2 + MET1_SPACE);
 
     // heights, from the substrate rail up
     let vss_y = 0;
@@ -485,7 +491,7 @@ pub fn draw(sizes: &Sizes) -> Result<(Cell, Vec<Finger>)> {
                 x1 = x1.max(trunks.x[&(net.clone(), right)]);
             }
         }
-        if !landed {
+        if !landed && !LANES_WITHOUT_TRUNK.contains(&net.as_str()) {
             bail!("lane of {net} in channel {r} reaches no trunk");
         }
         wire::track(&mut cell, x0, x1, y);
