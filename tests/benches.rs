@@ -1,0 +1,179 @@
+// ============================================================================
+// benches.rs  Bench decks against an ideal stand-in worked by hand
+// ============================================================================
+
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+use std::sync::atomic::{AtomicUsize, Ordering};
+
+// ----------------------------------------------------------------------------
+// Harness
+// ----------------------------------------------------------------------------
+
+const VDD: f64 = 1.8;
+const LOAD: f64 = 10e-15;
+const RON: f64 = 1e3;
+
+/// Parameters of the stand-in, with its defaults.
+fn params(changes: &[(&str, &str)]) -> Vec<(String, String)> {
+    let mut list: Vec<(String, String)> = [
+        ("vdd", "1.8"),
+        ("tdn", "0.3n"),
+        ("tdp", "0.3n"),
+        ("tres", "0.2n"),
+        ("offset", "0"),
+        ("enable", "1"),
+        ("cclk", "5f"),
+    ]
+    .iter()
+    .map(|(k, v)| (k.to_string(), v.to_string()))
+    .collect();
+    for (key, value) in changes {
+        let entry = list.iter_mut().find(|(k, _)| k == key).expect("unknown stand-in parameter");
+        entry.1 = value.to_string();
+    }
+    list
+}
+
+/// Run a bench deck on the stand-in (or on `cell`) in ngspice, the way
+/// signoff does: parameters and cell after the title line. Returns every
+/// `name = number` that the run prints, or the run's output when ngspice fails.
+fn run(bench: &str, cell: Option<&str>, changes: &[(&str, &str)]) -> Result<BTreeMap<String, f64>, String> {
+    let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+    let deck = std::fs::read_to_string(root.join("benches").join(bench)).expect("bench deck");
+    let cell = cell.map(PathBuf::from).unwrap_or_else(|| root.join("tests/cases/sa_latch_standin.spice"));
+    let (title, body) = deck.split_once('\n').expect("deck with a title line");
+    let mut text = format!("{title}\n");
+    for (key, value) in params(changes) {
+        text.push_str(&format!(".param {key}={value}\n"));
+    }
+    text.push_str(&format!(".include {}\n{body}", cell.display()));
+
+    static RUNS: AtomicUsize = AtomicUsize::new(0);
+    let run = RUNS.fetch_add(1, Ordering::SeqCst);
+    let folder = std::env::temp_dir().join(format!("madlatch_bench_{}_{run}", std::process::id()));
+    std::fs::create_dir_all(&folder).unwrap();
+    let path = folder.join("run.sp");
+    std::fs::write(&path, text).unwrap();
+    let output = Command::new("ngspice").arg("-b").arg(&path).current_dir(&folder).output();
+    let output = output.map_err(|e| format!("ngspice cannot run: {e}"))?;
+    let stdout = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
+    let _ = std::fs::remove_dir_all(&folder);
+    if !output.status.success() || stdout.contains("Error") {
+        return Err(stdout);
+    }
+    Ok(figures(&stdout))
+}
+
+fn figures(text: &str) -> BTreeMap<String, f64> {
+    let mut map = BTreeMap::new();
+    for line in text.lines() {
+        if let Some((name, rest)) = line.split_once('=') {
+            let name = name.trim();
+            let value = rest.split_whitespace().next().and_then(|v| v.parse::<f64>().ok());
+            if let (false, Some(v)) = (name.contains(' ') || name.is_empty(), value) {
+                map.insert(name.to_string(), v);
+            }
+        }
+    }
+    map
+}
+
+fn figure(map: &BTreeMap<String, f64>, name: &str) -> f64 {
+    *map.get(name).unwrap_or_else(|| panic!("{name} not printed; got {map:?}"))
+}
+
+fn assert_near(value: f64, expected: f64, tolerance: f64, what: &str) {
+    assert!((value - expected).abs() <= tolerance, "{what} = {value}, expected {expected} within {tolerance}");
+}
+
+// ----------------------------------------------------------------------------
+// Transient bench
+// ----------------------------------------------------------------------------
+
+#[test]
+fn transient_figures_match_hand_calculation() {
+    let map = run("transient.sp", None, &[]).unwrap();
+
+    // OUTN falls through VDD/2 after the 0.3 ns delay plus RC ln 2
+    let tau = RON * LOAD;
+    assert_near(figure(&map, "decision_ns"), 0.3 + tau * 2f64.ln() * 1e9, 0.003, "decision_ns");
+
+    // OUTN rises to 90% of VDD after the 0.2 ns delay plus RC ln 10
+    assert_near(figure(&map, "reset_ns"), 0.2 + tau * 10f64.ln() * 1e9, 0.003, "reset_ns");
+
+    // the supply recharges one 10 fF output; CLK charges 5 fF
+    let clock = 5e-15 * VDD * VDD * 1e15;
+    let supply = LOAD * VDD * VDD * 1e15;
+    assert_near(figure(&map, "clock_fj"), clock, 0.01 * clock, "clock_fj");
+    assert_near(figure(&map, "energy_fj"), supply + clock, 0.01 * (supply + clock), "energy_fj");
+}
+
+#[test]
+fn transient_decision_just_past_the_limit_reads_past_it() {
+    let map = run("transient.sp", None, &[("tdn", "0.995n")]).unwrap();
+    let decision = figure(&map, "decision_ns");
+    assert!(decision > 1.0 && decision < 1.01, "decision_ns = {decision}");
+    let map = run("transient.sp", None, &[("tres", "0.985n")]).unwrap();
+    let reset = figure(&map, "reset_ns");
+    assert!(reset > 1.0 && reset < 1.02, "reset_ns = {reset}");
+}
+
+#[test]
+fn transient_wrong_decision_leaves_no_figures() {
+    // an offset above the 20 mV split makes OUTP fall instead of OUTN
+    let outcome = run("transient.sp", None, &[("offset", "0.03")]);
+    match outcome {
+        Err(_) => {}
+        Ok(map) => {
+            for name in ["decision_ns", "reset_ns", "energy_fj"] {
+                assert!(!map.contains_key(name), "{name} printed after a wrong decision: {map:?}");
+            }
+        }
+    }
+}
+
+#[test]
+fn transient_missing_cell_fails() {
+    let missing = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/no_such_cell.spice");
+    assert!(run("transient.sp", Some(missing.to_str().unwrap()), &[]).is_err());
+}
+
+// ----------------------------------------------------------------------------
+// Alternating bench
+// ----------------------------------------------------------------------------
+
+#[test]
+fn alternating_counts_no_wrong_cycle_on_a_good_latch() {
+    let map = run("alternating.sp", None, &[]).unwrap();
+    assert_eq!(figure(&map, "wrong"), 0.0);
+    let tau = RON * LOAD;
+    assert_near(figure(&map, "slowest_ns"), 0.3 + tau * 2f64.ln() * 1e9, 0.003, "slowest_ns");
+}
+
+#[test]
+fn alternating_counts_the_cycles_decided_wrong() {
+    // an offset above the split turns every negative cycle into OUTN falling
+    let map = run("alternating.sp", None, &[("offset", "-0.03")]).unwrap();
+    assert_eq!(figure(&map, "wrong"), 4.0);
+    let map = run("alternating.sp", None, &[("offset", "0.03")]).unwrap();
+    assert_eq!(figure(&map, "wrong"), 4.0);
+}
+
+#[test]
+fn alternating_picks_the_slowest_in_either_order() {
+    let tau_ns = RON * LOAD * 2f64.ln() * 1e9;
+    let map = run("alternating.sp", None, &[("tdn", "0.2n"), ("tdp", "0.6n")]).unwrap();
+    assert_near(figure(&map, "slowest_ns"), 0.6 + tau_ns, 0.003, "slowest_ns, OUTP slower");
+    let map = run("alternating.sp", None, &[("tdn", "0.6n"), ("tdp", "0.2n")]).unwrap();
+    assert_near(figure(&map, "slowest_ns"), 0.6 + tau_ns, 0.003, "slowest_ns, OUTN slower");
+}
+
+#[test]
+fn alternating_undecided_cycles_read_past_the_limit() {
+    let map = run("alternating.sp", None, &[("enable", "0")]).unwrap();
+    assert_eq!(figure(&map, "wrong"), 8.0);
+    let slowest = figure(&map, "slowest_ns");
+    assert!(slowest > 1.0, "slowest_ns = {slowest}");
+}
