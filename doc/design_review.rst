@@ -2,8 +2,9 @@ Design review
 =============
 
 The following table is the project's record of failure cases found in review
-of the plan. Rows R1 to R10 come from the first review of the architecture and
-rows S1 to S3 from a second review. Each case is kept until the part it
+of the plan. Rows R1 to R10 come from the first review of the architecture,
+rows S1 to S3 from a second review, and rows W1 onwards from failures met
+while the blocks were built. Each case is kept until the part it
 concerns is built and its covering test runs.
 
 .. list-table:: Failure cases and their fixes
@@ -60,8 +61,10 @@ concerns is built and its covering test runs.
        ∫V·I of the ideal clock source is not used because it is near zero
        over a full cycle on a capacitive load (Architecture, section 4).
      - in force
-     - Hand calculation of gate capacitance times VDD² in the Sense amplifier
-       datasheet, section "Energy", against the bench's clock_fj figure.
+     - Hand calculation of gate and wiring capacitance times VDD² in the
+       Sense amplifier datasheet, section "Energy", against the bench's
+       clock_fj figure. The bench test
+       ``transient_figures_match_hand_calculation`` on an ideal stand-in.
    * - R5
      - Kicking every device on a full time grid at two corners costs 80 to 420
        transients, or 4 to 15 core-seconds per evaluation. 10,000 evaluations
@@ -162,9 +165,15 @@ concerns is built and its covering test runs.
        prints the slowest decision (slowest_ns, below 1 ns) and the count of
        wrong decisions (wrong, at most 0) as project rows of the sense
        amplifier configuration at every corner.
-     - in force
+     - in force. The case held on the extracted latch with 0.6 µm reset
+       switches, which left 43 mV between the outputs after the 1 ns reset
+       at ss_hot and decided 4 of 8 cycles wrong. The first-cut reset
+       switches are 0.84 µm.
      - The ``alternating`` bench in ``signoff run``, at tt, ss_hot and
-       ff_cold on the extracted latch.
+       ff_cold on the extracted latch. The bench tests
+       ``alternating_counts_the_cycles_decided_wrong`` and
+       ``alternating_picks_the_slowest_in_either_order`` on an ideal
+       stand-in.
    * - S3
      - Both noise methods take each device's noise at its bias in mid
        integration, where the reset switches are off, so the kT/C noise that
@@ -179,3 +188,17 @@ concerns is built and its covering test runs.
      - open: noise methods not built
      - Noise bench and agreement study. A row in the pending list holds the
        case until then.
+   * - W1
+     - The first layout ran every net on full-width met2 tracks at different
+       heights, so stripes of the upper tracks crossed the lower ones. The
+       extracted DP and DN differed by 0.3 fF and the outputs by 0.8 fF, and
+       the latch at tt decided against a 10 mV split, with its offset
+       between 10 and 20 mV.
+     - high
+     - The input row is drawn point-symmetric with DP wired above it and DN
+       below, the latch rows mirror with half-width lanes, and their
+       cross-coupled gates cross at the centre. The extracted outputs then
+       match within 0.07 fF and the offset fell below 2 mV at every corner.
+     - in force
+     - The ``alternating`` bench in ``signoff run``. The offset probe of the
+       Sense amplifier datasheet, section "Layout".

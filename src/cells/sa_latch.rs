@@ -239,9 +239,10 @@ enum Lane {
 /// A row of the floorplan, how its stripes leave it, and the lanes of the
 /// channel above it from the bottom.
 struct RowPlan {
-    row:   Row,
-    reach: Vec<(&'static str, Reach)>,
-    lanes: Vec<Lane>,
+    row:     Row,
+    reach:   Vec<(&'static str, Reach)>,
+    lanes:   Vec<Lane>,
+    crossed: bool,
 }
 
 /// Half the distance between the two gate contact pads at the centre of a row.
@@ -299,21 +300,25 @@ fn floorplan(s: &Sizes) -> Result<Vec<RowPlan>> {
             row:   Row::place(Model::Nfet, &mos::mirror_row(&tail, &swap, false, None)?)?,
             reach: vec![("VSS", Reach::Rail), ("TAIL", Reach::Up)],
             lanes: vec![Lane::Full("TAIL"), Lane::Full("DN")],
+            crossed: false,
         },
         RowPlan {
             row:   Row::place(Model::Nfet, &mos::mirror_row(&input, &swap, true, None)?)?,
             reach: vec![("DP", Reach::Up), ("DN", Reach::Down), ("TAIL", Reach::Both)],
             lanes: vec![Lane::Full("DP"), Lane::Full("TAIL")],
+            crossed: false,
         },
         RowPlan {
             row:   Row::place(Model::Nfet, &mos::mirror_row(&latch_n, &swap, false, Some(centre_gap(Model::Nfet)))?)?,
             reach: rising(&["DP", "DN", "OUTN", "OUTP"]),
             lanes: halves.to_vec(),
+            crossed: true,
         },
         RowPlan {
             row:   Row::place(Model::Pfet, &mos::mirror_row(&latch_p, &swap, false, Some(centre_gap(Model::Pfet)))?)?,
             reach: [("VDD", Reach::Rail)].into_iter().chain(rising(&["DP", "DN", "OUTN", "OUTP"])).collect(),
             lanes: halves.to_vec(),
+            crossed: true,
         },
     ])
 }
@@ -331,6 +336,9 @@ const LANE_PITCH: i64 = wire::max(TRACK_PITCH, 2 * (VIA_SIZE / 2 + MET1_VIA_ENC_
 
 /// Rise of the met1 tab that takes one inner gate pad over the other's met2.
 const TAB_RISE: i64 = TRACK_HEIGHT + MET2_SPACE;
+
+/// Extra height between a channel and the centre crossing of the row above
+const CROSS_CLEARANCE: i64 = 700;
 
 /// Distance of the met3 risers of the inner gate pads from the centre.
 const RISER_X: i64 = INNER_PAD + (TRUNK_WIDTH + MET3_SPACE) / 2;
@@ -403,6 +411,9 @@ pub fn draw(sizes: &Sizes) -> Result<(Cell, Vec<Finger>)> {
     let mut levels = vec![];
     let mut bottom_strap = vss_rail.y1 + MET1_SPACE + PAD_MET1 / 2;
     for plan in &rows {
+        if plan.crossed {
+            bottom_strap += CROSS_CLEARANCE;
+        }
         let diff_y = bottom_strap + mos::STRAP_OFFSET;
         let first = plan.row.strap_y(diff_y, Side::Top) + TRACK_HEIGHT + MET2_SPACE;
         let lanes: Vec<i64> = (0..plan.lanes.len() as i64).map(|k| first + k * LANE_PITCH).collect();
@@ -511,11 +522,14 @@ pub fn draw(sizes: &Sizes) -> Result<(Cell, Vec<Finger>)> {
         trunks.land(&mut cell, "VSS", right, inward, vss_y)?;
     }
 
-    // trunks, with ports on met3
+    // Trunks, with ports on met3. Each spans the heights of its mirror too,
+    // so that a pair of trunks loads its two nets alike.
     let mut port_rects: BTreeMap<String, Vec<Rect>> = BTreeMap::new();
     for ((net, right), ys) in &trunks.reach {
         let x = trunks.x[&(net.clone(), *right)];
-        let (lo, hi) = (*ys.iter().min().unwrap(), *ys.iter().max().unwrap());
+        let mirror = trunks.reach.get(&(swap(net), !*right)).map(|v| v.as_slice()).unwrap_or(&[]);
+        let lo = ys.iter().chain(mirror).copied().min().unwrap();
+        let hi = ys.iter().chain(mirror).copied().max().unwrap();
         let mut rect = wire::trunk(lo, hi, x);
         let short = (MET3_AREA / rect.width() - rect.height()).max(0);
         rect = rect.grow_xy(0, wire::snap_down(short / 2 + GRID));
