@@ -119,10 +119,10 @@ impl Sizes {
             latch_p: file.latch_p.check("latch_p")?,
             reset:   file.reset.check("reset")?,
         };
-        if sizes.input.fingers % 2 != 0 {
+        if !sizes.input.fingers.is_multiple_of(2) {
             bail!("[input] fingers = {} must be even so that the pair interdigitates", sizes.input.fingers);
         }
-        if sizes.tail.fingers % 2 != 0 {
+        if !sizes.tail.fingers.is_multiple_of(2) {
             bail!("[tail] fingers = {} must be even so that the halves mirror", sizes.tail.fingers);
         }
         Ok(sizes)
@@ -661,7 +661,7 @@ fn draw_straps(
     match inner.as_slice() {
         [] => Ok(()),
         [(a, false, ya), (b, true, yb)] | [(b, true, yb), (a, false, ya)] if ya == yb => {
-            cross_inner_pads(cell, r, lanes, &level.lanes, a, b, *ya, landings)
+            cross_inner_pads(cell, r, (lanes, &level.lanes), (a, b), *ya, landings)
         }
         _ => bail!("row {r}: centre gate pads must come as one pair on one strap"),
     }
@@ -675,10 +675,8 @@ fn draw_straps(
 fn cross_inner_pads(
     cell: &mut Cell,
     r: usize,
-    lanes: &[Lane],
-    heights: &[i64],
-    a: &str,
-    b: &str,
+    (lanes, heights): (&[Lane], &[i64]),
+    (a, b): (&str, &str),
     strap_y: i64,
     landings: &mut Landings,
 ) -> Result<()> {

@@ -105,7 +105,7 @@ impl HalfRow {
 
     /// Append one gate with the source or drain region that follows it.
     pub fn gate(&mut self, spec: GateSpec, left: &str, right: &str) {
-        let shares = self.last_sd() == Some(left) && self.last_width().map_or(true, |(w, _)| w == spec.width_nm);
+        let shares = self.last_sd() == Some(left) && self.last_width().is_none_or(|(w, _)| w == spec.width_nm);
         if !shares {
             if !self.items.is_empty() {
                 self.items.push(Item::Break(DIFF_SPACE));
@@ -119,7 +119,7 @@ impl HalfRow {
     /// Append `count` fingers of one device, alternating source and drain and
     /// starting from whichever of them the row already ends on.
     pub fn group(&mut self, spec: &GateSpec, count: usize, source: &str, drain: &str) {
-        let same_width = self.last_width().map_or(true, |(w, _)| w == spec.width_nm);
+        let same_width = self.last_width().is_none_or(|(w, _)| w == spec.width_nm);
         let (mut left, mut right) = (source, drain);
         if same_width && self.last_sd() == Some(drain) {
             (left, right) = (drain, source);
