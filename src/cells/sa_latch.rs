@@ -297,27 +297,27 @@ fn floorplan(s: &Sizes) -> Result<Vec<RowPlan>> {
     let rising = |nets: &[&'static str]| nets.iter().map(|n| (*n, Reach::Up)).collect::<Vec<_>>();
     Ok(vec![
         RowPlan {
-            row:   Row::place(Model::Nfet, &mos::mirror_row(&tail, &swap, false, None)?)?,
-            reach: vec![("VSS", Reach::Rail), ("TAIL", Reach::Up)],
-            lanes: vec![Lane::Full("TAIL"), Lane::Full("DN")],
+            row:     Row::place(Model::Nfet, &mos::mirror_row(&tail, &swap, false, None)?)?,
+            reach:   vec![("VSS", Reach::Rail), ("TAIL", Reach::Up)],
+            lanes:   vec![Lane::Full("TAIL"), Lane::Full("DN")],
             crossed: false,
         },
         RowPlan {
-            row:   Row::place(Model::Nfet, &mos::mirror_row(&input, &swap, true, None)?)?,
-            reach: vec![("DP", Reach::Up), ("DN", Reach::Down), ("TAIL", Reach::Both)],
-            lanes: vec![Lane::Full("DP"), Lane::Full("TAIL")],
+            row:     Row::place(Model::Nfet, &mos::mirror_row(&input, &swap, true, None)?)?,
+            reach:   vec![("DP", Reach::Up), ("DN", Reach::Down), ("TAIL", Reach::Both)],
+            lanes:   vec![Lane::Full("DP"), Lane::Full("TAIL")],
             crossed: false,
         },
         RowPlan {
-            row:   Row::place(Model::Nfet, &mos::mirror_row(&latch_n, &swap, false, Some(centre_gap(Model::Nfet)))?)?,
-            reach: rising(&["DP", "DN", "OUTN", "OUTP"]),
-            lanes: halves.to_vec(),
+            row:     Row::place(Model::Nfet, &mos::mirror_row(&latch_n, &swap, false, Some(centre_gap(Model::Nfet)))?)?,
+            reach:   rising(&["DP", "DN", "OUTN", "OUTP"]),
+            lanes:   halves.to_vec(),
             crossed: true,
         },
         RowPlan {
-            row:   Row::place(Model::Pfet, &mos::mirror_row(&latch_p, &swap, false, Some(centre_gap(Model::Pfet)))?)?,
-            reach: [("VDD", Reach::Rail)].into_iter().chain(rising(&["DP", "DN", "OUTN", "OUTP"])).collect(),
-            lanes: halves.to_vec(),
+            row:     Row::place(Model::Pfet, &mos::mirror_row(&latch_p, &swap, false, Some(centre_gap(Model::Pfet)))?)?,
+            reach:   [("VDD", Reach::Rail)].into_iter().chain(rising(&["DP", "DN", "OUTN", "OUTP"])).collect(),
+            lanes:   halves.to_vec(),
             crossed: true,
         },
     ])
