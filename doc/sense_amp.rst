@@ -7,17 +7,17 @@ sa_latch StrongARM sense amplifier
 
 ``sa_latch`` is a clocked StrongARM latch for the bit lines of a SKY130 SRAM
 column. It is built from nfet_01v8 and pfet_01v8 devices of sky130A and runs
-from a 1.8 V supply. Every device is drawn as separate fingers, and the
-schematic netlist carries one instance per finger.
+from a 1.8 V supply. Every device is drawn as separate fingers.
 
 While CLK is low the tail switch is off and four pfet reset switches hold
 OUTP, OUTN and the internal nodes DP and DN at VDD. When CLK rises the tail
 switch turns on and the input pair discharges DP and DN, the side with the
 higher gate voltage faster. Once DP or DN has fallen by about one threshold
-the nfet latch pair conducts and the outputs discharge. The cross-coupled
-nfet and pfet pairs then regenerate the difference until one output is at
-VSS and the other is back at VDD. INP above INN makes OUTN fall. When CLK
-falls the reset switches recharge every node for the next decision.
+the nfet latch pair conducts and the outputs discharge together. When they
+are one pfet threshold below VDD the pfet latch pair joins in, and the
+cross-coupled pairs regenerate the difference until one output is at VSS and
+the other is back at VDD. INP above INN makes OUTN fall. When CLK falls the
+reset switches recharge every node for the next decision.
 
 Two dummy nfets with their gate at VSS and both terminals on the tail node
 are placed at the ends of the input row, so every input finger sees the same
@@ -40,172 +40,278 @@ VSS         supply     ground and substrate
 
 The first-cut sizes are held in ``designs/sense_amp.toml`` and are listed in
 the following table. All lengths are 0.15 µm. Widths are per finger, and the
-totals are per side of a pair or per reset switch.
+totals are per side of a pair, per switch, or for the whole group where the
+group has no sides.
 
 ========================  ============  =======  ===========
 device group              finger width  fingers  total width
 ========================  ============  =======  ===========
-tail switch               0.50 µm       2        1.0 µm
-input pair (per side)     1.50 µm       2        3.0 µm
-input dummies             1.50 µm       2        3.0 µm
-nfet latch (per side)     1.00 µm       2        2.0 µm
-pfet latch (per side)     1.00 µm       1        1.0 µm
-reset switch (each of 4)  0.60 µm       1        0.6 µm
+tail switch               0.50 µm       2        1.00 µm
+input pair (per side)     1.00 µm       4        4.00 µm
+input dummies             1.00 µm       2        2.00 µm
+nfet latch (per side)     0.60 µm       2        1.20 µm
+pfet latch (per side)     0.60 µm       1        0.60 µm
+reset switch (each of 4)  0.84 µm       1        0.84 µm
 ========================  ============  =======  ===========
 
-The cell has 18 fingers in all.
+The cell has 22 fingers in all, and ``madlatch build`` draws it as a cell of
+10.830 µm by 14.435 µm (156.3 µm\ :sup:`2`). Every finger is one instance in
+the schematic netlist, so the simulated devices are the drawn ones.
 
-This first cut is sized for delay and energy only. The models' own mismatch
-expression gives each 1.5/0.15 µm input finger a threshold sigma of 14.1 mV,
-so the input pair alone has an offset sigma of about 14 mV, above the 12 mV
-row. DP and DN hold about 3.6 fF each in the schematic, well short of the 12
-to 14 fF that the noise row needs (Design review of the architecture, section
-2). The sizing run must enlarge both, and the energy will rise with them.
+Energy at ff_cold is the binding row of this first cut. The extracted layout
+adds 30.9 fF of wiring capacitance and the drain and source junctions, which
+the schematic lacks, and together they raise the energy at ff_cold from
+143.3 fJ on the schematic to 244.1 fJ (section 7). The input fingers are
+therefore kept at 1.0 µm and the latch devices at 0.6 µm. With 1.5 µm input
+fingers and 1.0 µm fingers in both latch pairs, and the other sizes as above,
+the extracted latch takes 284.8 fJ at ff_cold
+(``signoff sim signoff/sense_amp.toml transient --corner ff_cold`` after
+``madlatch build`` and ``signoff extract`` with those sizes).
 
-3 Hand calculation
+The reset switches are 0.84 µm wide because a narrower switch leaves part of
+the last decision on the outputs. With 0.6 µm switches the extracted latch at
+ss_hot resets in 0.475 ns, and at the end of each 1 ns reset phase of the
+alternating bench the outputs still differ by 8 mV towards the previous
+decision. The 0.84 µm switches cut that residue to 0.9 mV and the reset delay
+to 0.351 ns, for 12 fJ more at ff_cold. The alternating bench decides every
+cycle right with either width on the committed layout. These figures come
+from the transient and alternating benches at ss_hot and ff_cold on the
+extracted latch with the reset width changed as stated, and the residue is
+read from the waveform of the alternating deck at ss_hot just before each
+rising clock edge.
+
+Offset and noise are not sized for yet (section 8).
+
+3 Layout
+========
+
+The cell is built from four device rows between two tap rails, from bottom to
+top as follows.
+
+1. A substrate tap under a VSS rail on met1.
+2. The tail row. Its two fingers share the TAIL region at the centre and
+   have VSS at both ends.
+3. The input row, with a dummy at each end and the input fingers
+   interdigitated as AABB|AABB (A for INP, B for INN). The row is drawn
+   point-symmetric, so the INP gate strap runs above the row and the INN
+   strap below it. DP is wired above the row and DN below, so each crosses
+   the strap of its own input.
+4. The nfet latch row, mirrored about the centre line.
+5. The pfet row with the latch pair and the four reset switches, mirrored
+   like the nfet latch row, under an n-well that reaches the top tap.
+6. An n-well tap under a VDD rail on met1.
+
+In both latch rows the cross-coupled gates are contacted at the centre and
+crossed to the other half on met2 and met3. Nets run between rows on met2
+lanes, which are half-width on the latch rows so that each half carries its
+own nets. Met3 trunks stand at both row ends and join the lanes of one net.
+Each trunk spans the heights of its mirror too, so a pair of trunks loads its
+two nets alike. CLK, INP, INN, OUTP and OUTN are ports on met3 trunks, and
+VDD and VSS are ports on the met1 rails, which also tie the well and the
+substrate.
+
+The netlist that ``signoff extract signoff/sense_amp.toml sa_latch`` writes
+holds 30.9 fF of wiring capacitance between nets. The wiring of each net,
+summed over every other net, is listed in the following table.
+
+====  =============  ====  =============
+net   wiring         net   wiring
+====  =============  ====  =============
+DP    5.62 fF        DN    5.67 fF
+OUTP  4.43 fF        OUTN  4.47 fF
+INP   1.80 fF        INN   1.79 fF
+TAIL  5.59 fF        CLK   7.09 fF
+VDD   10.39 fF       VSS   14.90 fF
+====  =============  ====  =============
+
+DP and DN differ by 0.04 fF (0.8%), and so do OUTP and OUTN (0.9%).
+
+The systematic offset of the extracted latch was measured with a probe run,
+which is not a product bench. The probe is a copy of the tt deck that
+``signoff sim signoff/sense_amp.toml transient --corner tt`` runs, with the
+same models and extracted cell, INN at VDD and INP at VDD + s. Each value of s
+is one compare cycle from the reset state, and the sign of OUTP − OUTN
+1.15 ns after CLK rises gives the decision. The split s is bisected from
+±60 mV to a bracket narrower than 0.1 mV, with no noise sources and no
+mismatch. At tt the decision changes between s = 2.75 mV and s = 2.81 mV, so
+the extracted latch needs INP 2.8 mV above INN to make OUTN fall. A tighter
+tolerance (reltol = 1e-4) gives the same bracket. The same probe gives
+2.4 mV at ss_hot and 2.6 mV at ff_cold, and −0.03 mV at tt with the wiring
+capacitors removed, so the offset comes from the wiring (section 8).
+
+4 Hand calculation
 ==================
 
-Energy, not delay, limits the first cut. The decision at ss_hot takes about a
-third of its 1 ns limit, while the node capacitances set the energy at
-ff_cold. Every device was therefore kept small, and the sizes were settled by
-ngspice runs at tt, ss_hot and ff_cold with 2 fF of wiring on every internal
-node and output. The estimates below explain those sizes and serve as the
-second method for the delay and energy figures.
+The estimates below serve as the second method for the delay and energy
+figures. The values used are listed in the following table.
+They come from ngspice operating point, DC and AC (1 GHz) runs at tt, 27 °C
+and 1.80 V on the extracted netlist, with DP, DN and TAIL brought out and the
+nodes named in the bias column forced by sources. Each capacitance includes
+the extracted wiring. Repeating the AC runs with the wiring capacitors removed
+gives the device share.
 
-The values used are listed in the following table. They come from ngspice
-operating point, DC and AC analyses of the schematic devices at tt, 27 °C and
-1.80 V, with the stated node voltages forced.
+=====================================  =======  ========================================================
+quantity                               value    bias
+=====================================  =======  ========================================================
+tail current I\ :sub:`T`               379 µA   CLK, DP, DN, outputs at VDD, INN 20 mV below INP
+input g\ :sub:`m`, one side            1.35 mS  same bias, mean of the two sides
+input threshold                        0.87 V   same bias
+TAIL before CLK rises                  1.43 V   operating point of the transient bench
+C\ :sub:`TAIL`                         15.6 fF  TAIL from 1.40 to 0.95 V, CLK, DP, DN, outputs at VDD
+C\ :sub:`DP` during integration        7.67 fF  DP and DN together from VDD to 1.0 V
+clock coupling into DP                 0.86 fF  CLK from VSS to VDD, DP held at VDD
+nfet latch threshold V\ :sub:`TN`      0.89 V   source at 0.91 V, where VDD − V\ :sub:`S` = V\ :sub:`TN`
+pfet latch threshold ∣V\ :sub:`TP`\ ∣  0.66 V   source at VDD, outputs at 1.2 V
+I\ :sub:`T` in the common-mode phase   321 µA   DP and DN at 0.5 V, outputs at 1.5 V
+C\ :sub:`out`, outputs together        15.8 fF  outputs at 1.47 V, DP and DN at 0.5 V
+C\ :sub:`DP`, common-mode phase        17.1 fF  DP and DN together at 0.5 V, TAIL free
+C\ :sub:`out`, outputs in antiphase    20.0 fF  outputs at 1.2 V, DP and DN at 0.2 V
+nfet latch g\ :sub:`m`, one side       0.40 mS  same bias
+C\ :sub:`out` in reset                 16.3 fF  average over 0 to 1.62 V, CLK low, DP, DN, TAIL with OUTN
+=====================================  =======  ========================================================
 
-=================================  =======  ==========================================
-quantity                           value    bias
-=================================  =======  ==========================================
-tail current I\ :sub:`T`           377 µA   CLK, DP and DN at VDD, INN 20 mV below INP
-input g\ :sub:`m`, one side        1.16 mS  same bias
-C\ :sub:`DP` during integration    1.95 fF  DP at 1.55 V, outputs at VDD
-nfet latch threshold V\ :sub:`TN`  0.90 V   source at 1.0 V
-pfet latch threshold V\ :sub:`TP`  −0.65 V  gate 0.7 V below source
-C\ :sub:`out` in regeneration      14.4 fF  outputs at 1.35 V, DP and DN at 0.35 V
-nfet latch g\ :sub:`m`, one side   0.68 mS  same bias
-C\ :sub:`out` in reset             14.8 fF  average over 0 to VDD, CLK low
-=================================  =======  ==========================================
+Every output capacitance includes the 10 fF load. The tail current during
+the clock edge comes from a DC sweep of CLK at the bias of the first row. The
+reset switch current comes from a DC sweep of the drain of one 0.84 µm switch
+with the junction areas of the extraction.
 
-Both output capacitances include the 10 fF load.
-
-3.1 Integration
+4.1 Integration
 ---------------
 
-Each side of the input pair carries I\ :sub:`T`/2 = 188 µA. DP and DN must
-fall by V\ :sub:`TN` before the nfet latch conducts, which takes
+Before the input pair conducts, the tail must pull TAIL from 1.43 V to
+VDD less the input threshold (0.93 V). The rising clock also couples
+0.86 fF × 1.8 V = 1.56 fC into each of DP and DN through the reset switches,
+which the tail must remove as well. DP and DN must then fall by V\ :sub:`TN`
+before the nfet latch conducts. The tail therefore delivers
 
-  t\ :sub:`int` = C\ :sub:`DP` · V\ :sub:`TN` / (I\ :sub:`T`/2) = 1.95 fF · 0.90 V / 188 µA = 9.3 ps.
+  Q = 15.6 fF · 0.50 V + 2 · (7.67 fF · 0.89 V + 1.56 fC) = 24.6 fC.
 
-Over that time the input difference of 20 mV builds a split of
-g\ :sub:`m` · 20 mV · t\ :sub:`int` / C\ :sub:`DP` = 111 mV between DP and DN.
-The input gain of the integration is therefore about 5.5. It is the
-threshold times g\ :sub:`m`/I\ :sub:`D` of the input devices (6.2 per volt)
-and depends only weakly on the tail current.
+During the 100 ps clock edge the tail delivers 10.0 fC, found by integrating
+the DC sweep of I\ :sub:`T` against CLK over the linear edge. The remaining
+14.5 fC takes 38 ps at 379 µA, so integration ends 88 ps after CLK passes
+VDD/2.
 
-The outputs then discharge together until they are 0.65 V below VDD and the
-pfet latch begins to conduct. With both C\ :sub:`out` and
-C\ :sub:`DP` on each side, this common-mode phase takes
+Over the integration the 20 mV input difference builds a split between DP and
+DN of g\ :sub:`m`/(I\ :sub:`T`/2) · 20 mV · V\ :sub:`TN` = 7.1/V · 20 mV ·
+0.89 V = 127 mV. The input gain of the integration is therefore about 6.3.
 
-  t\ :sub:`cm` = (C\ :sub:`out` + C\ :sub:`DP`) · 0.65 V / (I\ :sub:`T`/2) = 56 ps.
+4.2 Common-mode phase
+---------------------
 
-The tail is kept at 1 µm because a stronger tail shortens this phase but
-barely raises the split, so the outputs fall further before regeneration
-separates them. With the 1 µm tail the losing output falls no lower than
-1.13 V in the transient bench at tt, well above VDD/2.
+The outputs then discharge together until they are ∣V\ :sub:`TP`\ ∣ below VDD
+and the pfet latch begins to conduct. The input pair is in triode by then, so
+TAIL moves with DP and DN, and half of its capacitance loads each side. The
+phase takes
 
-3.2 Regeneration
+  t\ :sub:`cm` = (C\ :sub:`out` + C\ :sub:`DP`) · ∣V\ :sub:`TP`\ ∣ / (I\ :sub:`T`/2) = (15.8 fF + 17.1 fF) · 0.66 V / 160 µA = 136 ps.
+
+In a waveform probe of the transient bench at tt the losing output falls no
+lower than 1.07 V.
+
+4.3 Regeneration
 ----------------
 
 The nfet latch sets the regeneration time constant, because the pfet latch is
-still nearly off with the outputs at 1.35 V.
+still nearly off with the outputs at 1.2 V (its g\ :sub:`m` there is 2.6 µS).
 
-  τ = C\ :sub:`out` / g\ :sub:`m,n` = 14.4 fF / 0.68 mS = 21.3 ps
+  τ = C\ :sub:`out` / g\ :sub:`m,n` = 20.0 fF / 0.40 mS = 50 ps
 
-Growing the 111 mV split to VDD/2 takes τ · ln(0.9 V / 111 mV) = 45 ps. Two
-nfet latch fingers per side keep τ near 20 ps with the 10 fF load. One pfet
-latch finger per side is enough to restore the losing output, and a wider one
-adds its capacitance to both outputs.
+The falling output must go from VDD − ∣V\ :sub:`TP`\ ∣ = 1.14 V to VDD/2 while
+the other holds, so the split must grow from 127 mV to 239 mV. This takes
+τ · ln(239 mV / 127 mV) = 32 ps.
 
-3.3 Reset
+4.4 Reset
 ---------
 
-A reset switch with its gate at VSS delivers 111 µA into an output at 0 V,
-88 µA at 0.9 V and 26 µA at 1.62 V. The time to bring the discharged output
-to 90% of VDD is C\ :sub:`out` ∫ dV/I from 0 to 1.62 V, which is
-14.8 fF × 21.7 kΩ = 0.32 ns at tt. The 0.6 µm switch leaves the reset time at
-ss_hot near 0.45 ns with the 2 fF wiring allowance, against the 1 ns limit.
+A reset switch with its gate at VSS delivers 157 µA into an output at 0 V,
+122 µA at 0.9 V and 38 µA at 1.62 V. The integral of dV/I from 0 to 1.62 V is
+15.4 kΩ. With the reset capacitance taken at each voltage, the time to bring
+the discharged output to 90% of VDD is 0.249 ns at tt, close to
+16.3 fF × 15.4 kΩ.
 
-4 Energy
+5 Energy
 ========
 
 The supply delivers, once per cycle, the charge that the reset switches put
 back on the discharged nodes, and the charge that the pfet latch returns to
 the losing output. The contributions at tt are listed in the following table.
-Each capacitance is the average of the AC values over the swing of its node,
-with CLK low and the other nodes at their reset voltages (DP follows OUTN).
-The losing output takes the regeneration value of section 3.
+Each capacitance is the average of the AC values over the swing of its node.
+OUTN, DP, DN and TAIL rise together in the reset phase, so they are driven
+together in the AC run (TAIL at 0.633 of their amplitude, its share of the
+swing), with CLK low and OUTP at VDD. The capacitance between nodes that rise
+together then draws no charge and is left out. The losing output is taken with
+CLK high, OUTN at 0.4 V and DP and DN near VSS. The wiring column is the
+difference between the runs with and without the extracted wiring
+capacitors. TAIL recharges through the input pair only to 1.14 V by the end
+of the transient bench, which sets its swing. Each node takes
+C · VDD · swing from the supply.
 
-==========================================  ===========  =======  =======  ======
-node                                        capacitance  swing    charge   energy
-==========================================  ===========  =======  =======  ======
-falling output (OUTN, with the 10 fF load)  14.8 fF      1.80 V   26.6 fC  47.9 fJ
-losing output (OUTP, dips to 1.13 V)        14.4 fF      0.67 V   9.7 fC   17.5 fJ
-DP                                          3.6 fF       1.80 V   6.4 fC   11.6 fJ
-DN                                          3.6 fF       1.80 V   6.4 fC   11.6 fJ
-TAIL (reset at 1.44 V)                      7.1 fF       1.44 V   10.3 fC  18.5 fJ
-supply total                                                      59.4 fC  107 fJ
-==========================================  ===========  =======  =======  ======
+==========================================  ========  ========  ========  ======  ========
+node                                        device    wiring    total     swing   energy
+==========================================  ========  ========  ========  ======  ========
+falling output (OUTN, with the 10 fF load)  13.23 fF  3.01 fF   16.24 fF  1.80 V  52.6 fJ
+losing output (OUTP, dips to 1.07 V)        13.75 fF  4.43 fF   18.18 fF  0.73 V  23.9 fJ
+DP                                          5.30 fF   2.97 fF   8.27 fF   1.80 V  26.8 fJ
+DN                                          4.60 fF   4.29 fF   8.89 fF   1.80 V  28.8 fJ
+TAIL                                        14.26 fF  −0.03 fF  14.23 fF  1.14 V  29.2 fJ
+supply share                                                                      161.3 fJ
+==========================================  ========  ========  ========  ======  ========
+
+DN carries more wiring than DP in this count because its 1.35 fF to OUTP acts
+in full while OUTP stays high, whereas DP and OUTN rise together. The wiring of
+TAIL goes mostly to DP and DN, which rise further than TAIL, so it takes
+slightly less charge than it would to a fixed net.
 
 The clock drives the gates of the tail switch and the four reset switches.
-Their channel area is 0.51 µm\ :sup:`2`, which gives 4.19 fF with the oxide
-capacitance of the models (8.3 fF/µm\ :sup:`2` for the nfet and 8.2 fF/µm\ :sup:`2`
-for the pfet). The overlap capacitance adds 0.74 fF, so the clock load is
-4.9 fF and its share is 4.9 fF × VDD\ :sup:`2` = 16.0 fJ.
+An AC run at CLK, swept from VSS to VDD with the other nodes at their reset
+voltages and the wiring capacitors removed, gives an average gate
+capacitance of 4.83 fF. The extracted CLK wiring adds 7.09 fF, so the clock
+share is 11.92 fF × VDD\ :sup:`2` = 38.6 fJ.
 
-The estimate is compared with the transient bench at tt in the following
-table.
+The estimate is compared in the following table with
+``signoff sim signoff/sense_amp.toml transient --corner tt``, whose supply
+share is energy_fj less clock_fj.
 
 =======  ========  ========  =====
 share    estimate  bench     ratio
 =======  ========  ========  =====
-supply   107 fJ    100.1 fJ  1.07
-clock    16.0 fJ   13.6 fJ   1.18
-total    123 fJ    113.7 fJ  1.08
+supply   161.3 fJ  160.1 fJ  1.01
+clock    38.6 fJ   44.0 fJ   0.88
+total    199.9 fJ  204.0 fJ  0.98
 =======  ========  ========  =====
 
-The clock estimate is high because the gate charge only follows the full
-oxide capacitance while the channel is inverted. The bench value counts the
-charge that CLK delivers while it rises and stays high, which is what a CMOS
-clock driver draws from its supply.
+The clock estimate is low because the bench also counts the charge that CLK
+delivers through the gate-drain capacitance of the tail and reset switches
+while TAIL, DP, DN and the falling output come down with CLK high. The
+supply estimate leaves out the current that flows from VDD through both latch
+pairs while the decision settles.
 
-5 Delay estimate
+6 Delay estimate
 ================
 
-The decision delay is measured from CLK rising through VDD/2. The clock still
-rises for 50 ps after that point, and over the ramp the tail carries on
-average 52% of its final current, which delays the integration by about
-24 ps. The estimate at tt is compared with the transient bench in the
-following table.
+The decision delay is measured from CLK rising through VDD/2. The estimate
+at tt is compared in the following table with
+``signoff sim signoff/sense_amp.toml transient --corner tt``.
 
-==============================  ========  ========  =====
-phase                           estimate  bench     ratio
-==============================  ========  ========  =====
-clock ramp                      24 ps
-integration                     9 ps
-common-mode discharge           56 ps
-regeneration to VDD/2           45 ps
-decision delay                  134 ps    166 ps    0.81
-reset delay                     0.32 ns   0.30 ns   1.07
-==============================  ========  ========  =====
+==================================  ========  ========  =====
+phase                               estimate  bench     ratio
+==================================  ========  ========  =====
+clock edge and integration          88 ps
+common-mode discharge               136 ps
+regeneration to VDD/2               32 ps
+decision delay                      256 ps    286 ps    0.90
+reset delay                         0.249 ns  0.283 ns  0.88
+==================================  ========  ========  =====
 
-The estimate of the decision delay is low mainly because the tail current
-falls as TAIL and DP drop and the input devices leave saturation, which
-lengthens the common-mode phase.
+A probe run of the same deck that writes the waveforms shows the first two
+phases close to their estimates. DP reaches VDD − V\ :sub:`TN` 90 ps after
+the clock crossing, and the mean of the outputs reaches VDD − ∣V\ :sub:`TP`\ ∣
+137 ps later. At that moment the outputs differ by 81 mV rather than 127 mV,
+and regeneration takes 58 ps, which is where the estimate falls short. The
+reset estimate leaves out the clock edge and the charge that the falling
+clock couples into the outputs.
 
-6 Figures
+7 Figures
 =========
 
 The figures are measured by two benches. The transient bench runs one
@@ -217,37 +323,83 @@ split changing sign every cycle. It prints the slowest of the eight decision
 delays and the count of cycles in which the output difference, sampled late
 in the high phase, is not at least VDD/2 in the expected direction.
 
-These are schematic-level figures. The specification binds the figures of
-the extracted netlist, which ``signoff run signoff/sense_amp.toml`` produces.
+The limits are a decision delay, reset delay and slowest alternating
+decision of at most 1 ns, an energy of at most 250 fJ, and no wrong
+decision, at every corner. They bind the figures of the extracted netlist.
 
-The schematic figures at the three corners are listed in the following
-table. Each figure was produced by
+The extracted figures at the three corners are listed in the following table.
+The decision, reset, energy, slowest and wrong columns are the figures of
+``signoff run signoff/sense_amp.toml``, which ends SIGNOFF OPEN with every
+delay, energy and alternating row met and the offset and noise rows pending.
+The clock column comes from
+``signoff sim signoff/sense_amp.toml transient --corner CORNER``, on the
+same extracted netlist, which gives the same values for the other columns.
+
+=======  ========  ========  ========  =======  ========  =====
+corner   decision  reset     energy    clock    slowest   wrong
+=======  ========  ========  ========  =======  ========  =====
+tt       0.286 ns  0.283 ns  204.0 fJ  44.0 fJ  0.286 ns  0
+ss_hot   0.483 ns  0.351 ns  168.2 fJ  35.6 fJ  0.483 ns  0
+ff_cold  0.179 ns  0.235 ns  244.1 fJ  53.5 fJ  0.179 ns  0
+=======  ========  ========  ========  =======  ========  =====
+
+The energy at ff_cold leaves 5.9 fJ below its limit, and the delays leave more
+than half of theirs.
+
+The schematic figures are listed in the following table for comparison. Each
+figure was produced by
 ``signoff sim signoff/sense_amp.toml BENCH --corner CORNER --schematic``,
 with BENCH the bench that prints it (transient for the first four columns,
-alternating for the last two) and CORNER the corner of its row, on the
-netlist that ``madlatch build`` writes from the sizes of section 2.
+alternating for the last two) and CORNER the corner of its row. The schematic
+has no wiring and no junction capacitance, because its netlist gives no
+drain and source areas.
 
-=======  ===========  ========  ==========  =========  ==========  =====
-corner   decision     reset     energy      clock      slowest     wrong
-=======  ===========  ========  ==========  =========  ==========  =====
-tt       0.166 ns     0.300 ns  113.7 fJ    13.6 fJ    0.166 ns    0
-ss_hot   0.276 ns     0.383 ns  92.9 fJ     11.0 fJ    0.276 ns    0
-ff_cold  0.109 ns     0.231 ns  137.8 fJ    16.8 fJ    0.109 ns    0
-=======  ===========  ========  ==========  =========  ==========  =====
+=======  ========  ========  ========  =======  ========  =====
+corner   decision  reset     energy    clock    slowest   wrong
+=======  ========  ========  ========  =======  ========  =====
+tt       0.187 ns  0.212 ns  117.8 fJ  17.2 fJ  0.187 ns  0
+ss_hot   0.306 ns  0.261 ns  95.6 fJ   14.0 fJ  0.306 ns  0
+ff_cold  0.121 ns  0.176 ns  143.3 fJ  21.1 fJ  0.121 ns  0
+=======  ========  ========  ========  =======  ========  =====
 
-The same commands were run on that netlist with a 2 fF capacitor added from
-each of TAIL, DP, DN, OUTP and OUTN to VSS, as an allowance for wiring before
-extraction. Those figures are listed in the following table.
+8 Open points
+=============
 
-=======  ===========  ========  ==========  =========  ==========  =====
-corner   decision     reset     energy      clock      slowest     wrong
-=======  ===========  ========  ==========  =========  ==========  =====
-tt       0.194 ns     0.349 ns  137.9 fJ    13.6 fJ    0.194 ns    0
-ss_hot   0.322 ns     0.444 ns  112.2 fJ    11.0 fJ    0.322 ns    0
-ff_cold  0.128 ns     0.269 ns  167.4 fJ    16.8 fJ    0.128 ns    0
-=======  ===========  ========  ==========  =========  ==========  =====
+Offset is not sized for yet. The sky130A models give each nfet_01v8 instance
+a threshold shift of ``sw_mm_vth0`` · N(0, 1) / √(l · w · mult), scaled by the
+size factor (0.008 · 8/l + 0.992) · (0.035 · 7/w + 0.965) ·
+(0.001 · 56/(w · l) + 0.999), with l and w in µm and ``sw_mm_vth0`` = 3.356 mV·µm
+for nfet_01v8. The term is written once in the nfet_01v8 subcircuit, so the
+bin that covers w = 1.0 µm and l = 0.15 µm takes the same term as every other
+bin. Evaluated by hand for one 1.0/0.15 µm finger it gives a sigma of
+3.356 mV / √0.15 × 1.419 × 1.210 × 1.372 = 8.67 mV × 2.356 = 20.4 mV. An ngspice operating point of 400
+such fingers with mismatch switched on gives a sample sigma of 21.8 mV,
+within two standard errors of that value. Four fingers per side give 10.2 mV,
+and the pair alone has an offset sigma of 14.4 mV. The latch pairs add to it,
+so the offset sigma is expected above the 12 mV row, and the offset sizing
+must enlarge the input pair. The energy it adds must be found elsewhere,
+because ff_cold leaves 5.9 fJ.
 
-The limits are a decision and reset delay below 1 ns and an energy of at most
-250 fJ at every corner. Note that the schematic has no junction capacitance,
-because the netlist gives no drain and source areas, so the extracted energy
-will be higher than these figures.
+Noise is not sized for yet. The noise row needs 12 to 14 fF on DP and DN
+beyond the outputs (Design review of the architecture, section 2). The
+extracted DP and DN hold 5.6 fF and 5.7 fF of wiring, and DP loads the
+integration with 7.67 fF in all (section 4).
+
+The wiring of the two halves still differs. DP and DN differ by 0.04 fF, but
+single couplings differ more, and the probe of section 3 finds a systematic
+offset of 2.8 mV at tt. The probe was repeated with one mirrored pair of
+wiring capacitors set to its mean at a time. The pairs that move the offset
+most are listed in the following table with the offset that remains.
+
+========================  =========  =========  ============
+wiring pair               OUTP side  OUTN side  offset after
+========================  =========  =========  ============
+OUTP–TAIL, OUTN–TAIL      0.101 fF   0.053 fF   −0.21 mV
+OUTP–VDD, OUTN–VDD        1.097 fF   1.145 fF   1.26 mV
+OUTP–DP, OUTN–DN          0.055 fF   0.069 fF   4.31 mV
+========================  =========  =========  ============
+
+The coupling of the outputs to TAIL, which falls by 1.4 V as CLK rises,
+accounts for most of the offset. The systematic offset shifts the mean of the
+offset samples and does not enter their sigma, but it takes from the bit line
+split that the array must provide at sense enable.

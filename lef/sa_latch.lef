@@ -5,14 +5,13 @@ MACRO sa_latch
     CLASS BLOCK  ;
     FOREIGN sa_latch 0.000 0.000 ;
     ORIGIN 0.000 0.000 ;
-    SIZE 10.830 BY 14.435 ;
+    SIZE 10.180 BY 15.815 ;
     PIN CLK
         DIRECTION INPUT ;
         USE CLOCK ;
         PORT
             LAYER met3 ;
-                RECT 1.275 0.700 1.605 12.800 ;
-                RECT 9.225 0.700 9.555 12.800 ;
+                RECT 4.925 0.705 5.255 14.175 ;
         END
     END CLK
     PIN INN
@@ -20,7 +19,7 @@ MACRO sa_latch
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 8.595 3.390 8.925 5.580 ;
+                RECT 8.575 3.850 8.905 6.040 ;
         END
     END INN
     PIN INP
@@ -28,7 +27,7 @@ MACRO sa_latch
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 1.905 3.390 2.235 5.580 ;
+                RECT 1.275 3.850 1.605 6.040 ;
         END
     END INP
     PIN OUTN
@@ -36,7 +35,7 @@ MACRO sa_latch
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 3.165 9.150 3.495 13.220 ;
+                RECT 2.535 10.070 2.865 14.600 ;
         END
     END OUTN
     PIN OUTP
@@ -44,7 +43,7 @@ MACRO sa_latch
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 7.335 9.150 7.665 13.220 ;
+                RECT 7.315 10.070 7.645 14.600 ;
         END
     END OUTP
     PIN VDD
@@ -52,7 +51,7 @@ MACRO sa_latch
         USE POWER ;
         PORT
             LAYER met1 ;
-                RECT 0.180 13.810 10.650 14.290 ;
+                RECT 0.180 15.190 10.000 15.670 ;
         END
     END VDD
     PIN VSS
@@ -60,157 +59,157 @@ MACRO sa_latch
         USE GROUND ;
         PORT
             LAYER met1 ;
-                RECT 0.180 0.090 10.650 0.570 ;
+                RECT 0.180 0.090 10.000 0.570 ;
         END
     END VSS
     OBS
         LAYER li1 ;
-            RECT 0.320 0.245 10.510 0.415 ;
-            RECT 4.900 1.380 5.070 1.710 ;
-            RECT 5.330 1.380 5.500 1.710 ;
-            RECT 5.760 1.380 5.930 1.710 ;
-            RECT 4.470 0.705 4.640 1.035 ;
-            RECT 6.190 0.705 6.360 1.035 ;
-            RECT 3.180 3.980 3.350 4.990 ;
-            RECT 3.610 3.980 3.780 4.990 ;
-            RECT 4.040 3.980 4.210 4.990 ;
-            RECT 4.470 3.980 4.640 4.990 ;
-            RECT 4.900 3.980 5.070 4.990 ;
-            RECT 5.330 3.980 5.500 4.990 ;
-            RECT 5.760 3.980 5.930 4.990 ;
-            RECT 6.190 3.980 6.360 4.990 ;
-            RECT 6.620 3.980 6.790 4.990 ;
-            RECT 7.050 3.980 7.220 4.990 ;
-            RECT 7.480 3.980 7.650 4.990 ;
-            RECT 7.910 3.395 8.080 3.725 ;
-            RECT 2.750 5.245 2.920 5.575 ;
-            RECT 2.750 3.395 2.920 3.725 ;
-            RECT 7.910 5.245 8.080 5.575 ;
-            RECT 3.715 7.840 3.885 8.510 ;
-            RECT 4.145 7.840 4.315 8.510 ;
-            RECT 4.575 7.840 4.745 8.510 ;
-            RECT 6.085 7.840 6.255 8.510 ;
-            RECT 6.515 7.840 6.685 8.510 ;
-            RECT 6.945 7.840 7.115 8.510 ;
-            RECT 5.650 7.285 5.820 7.615 ;
-            RECT 5.010 7.285 5.180 7.615 ;
-            RECT 2.130 11.450 2.300 12.120 ;
-            RECT 2.560 11.450 2.730 12.120 ;
-            RECT 3.120 11.450 3.290 12.120 ;
-            RECT 3.550 11.450 3.720 12.120 ;
-            RECT 4.110 11.330 4.280 12.000 ;
-            RECT 4.540 11.330 4.710 12.000 ;
-            RECT 6.120 11.330 6.290 12.000 ;
-            RECT 6.550 11.330 6.720 12.000 ;
-            RECT 7.110 11.450 7.280 12.120 ;
-            RECT 7.540 11.450 7.710 12.120 ;
-            RECT 8.100 11.450 8.270 12.120 ;
-            RECT 8.530 11.450 8.700 12.120 ;
-            RECT 1.665 12.465 1.835 12.795 ;
-            RECT 8.995 12.465 9.165 12.795 ;
-            RECT 5.650 10.775 5.820 11.105 ;
-            RECT 5.010 10.775 5.180 11.105 ;
-            RECT 0.320 13.965 10.510 14.135 ;
+            RECT 0.335 0.245 9.845 0.415 ;
+            RECT 4.575 1.380 4.745 1.710 ;
+            RECT 5.005 1.380 5.175 1.710 ;
+            RECT 5.435 1.380 5.605 1.710 ;
+            RECT 5.005 0.705 5.175 1.035 ;
+            RECT 2.855 4.440 3.025 5.450 ;
+            RECT 3.285 4.440 3.455 5.450 ;
+            RECT 3.715 4.440 3.885 5.450 ;
+            RECT 4.145 4.440 4.315 5.450 ;
+            RECT 4.575 4.440 4.745 5.450 ;
+            RECT 5.005 4.440 5.175 5.450 ;
+            RECT 5.435 4.440 5.605 5.450 ;
+            RECT 5.865 4.440 6.035 5.450 ;
+            RECT 6.295 4.440 6.465 5.450 ;
+            RECT 6.725 4.440 6.895 5.450 ;
+            RECT 7.155 4.440 7.325 5.450 ;
+            RECT 7.585 3.855 7.755 4.185 ;
+            RECT 2.425 5.705 2.595 6.035 ;
+            RECT 2.425 3.855 2.595 4.185 ;
+            RECT 7.585 5.705 7.755 6.035 ;
+            RECT 3.085 8.760 3.255 9.430 ;
+            RECT 3.515 8.760 3.685 9.430 ;
+            RECT 3.945 8.760 4.115 9.430 ;
+            RECT 6.065 8.760 6.235 9.430 ;
+            RECT 6.495 8.760 6.665 9.430 ;
+            RECT 6.925 8.760 7.095 9.430 ;
+            RECT 5.630 8.205 5.800 8.535 ;
+            RECT 4.380 8.205 4.550 8.535 ;
+            RECT 1.500 12.830 1.670 13.500 ;
+            RECT 1.930 12.830 2.100 13.500 ;
+            RECT 2.490 12.830 2.660 13.500 ;
+            RECT 2.920 12.830 3.090 13.500 ;
+            RECT 3.480 12.710 3.650 13.380 ;
+            RECT 3.910 12.710 4.080 13.380 ;
+            RECT 6.100 12.710 6.270 13.380 ;
+            RECT 6.530 12.710 6.700 13.380 ;
+            RECT 7.090 12.830 7.260 13.500 ;
+            RECT 7.520 12.830 7.690 13.500 ;
+            RECT 8.080 12.830 8.250 13.500 ;
+            RECT 8.510 12.830 8.680 13.500 ;
+            RECT 5.005 13.845 5.175 14.175 ;
+            RECT 5.630 12.155 5.800 12.485 ;
+            RECT 4.380 12.155 4.550 12.485 ;
+            RECT 0.335 15.345 9.845 15.515 ;
         LAYER met1 ;
-            RECT 4.395 0.710 4.715 1.030 ;
-            RECT 6.115 0.710 6.435 1.030 ;
-            RECT 4.855 0.090 5.115 1.690 ;
-            RECT 5.285 1.400 5.545 2.800 ;
-            RECT 5.715 0.090 5.975 1.690 ;
-            RECT 7.835 3.400 8.155 3.720 ;
-            RECT 2.675 5.250 2.995 5.570 ;
-            RECT 2.675 3.400 2.995 3.720 ;
-            RECT 7.835 5.250 8.155 5.570 ;
-            RECT 3.135 3.980 3.395 6.450 ;
-            RECT 3.135 2.480 3.395 4.990 ;
-            RECT 3.565 3.980 3.825 6.450 ;
-            RECT 3.565 2.480 3.825 4.990 ;
-            RECT 3.995 3.980 4.255 5.990 ;
-            RECT 4.425 3.980 4.685 6.450 ;
-            RECT 4.425 2.480 4.685 4.990 ;
-            RECT 4.855 2.940 5.115 4.990 ;
-            RECT 5.285 3.980 5.545 6.450 ;
-            RECT 5.285 2.480 5.545 4.990 ;
-            RECT 5.715 3.980 5.975 5.990 ;
-            RECT 6.145 3.980 6.405 6.450 ;
-            RECT 6.145 2.480 6.405 4.990 ;
-            RECT 6.575 2.940 6.835 4.990 ;
-            RECT 7.005 3.980 7.265 6.450 ;
-            RECT 7.005 2.480 7.265 4.990 ;
-            RECT 7.435 3.980 7.695 6.450 ;
-            RECT 7.435 2.480 7.695 4.990 ;
-            RECT 5.575 7.290 5.895 7.610 ;
-            RECT 4.935 7.290 5.255 7.610 ;
-            RECT 5.575 7.290 5.895 8.030 ;
-            RECT 3.670 7.850 3.930 9.940 ;
-            RECT 4.100 7.850 4.360 9.480 ;
-            RECT 4.530 7.850 4.790 9.940 ;
-            RECT 6.040 7.850 6.300 9.940 ;
-            RECT 6.470 7.850 6.730 9.480 ;
-            RECT 6.900 7.850 7.160 9.940 ;
-            RECT 1.590 12.470 1.910 12.790 ;
-            RECT 8.920 12.470 9.240 12.790 ;
-            RECT 5.575 10.780 5.895 11.100 ;
-            RECT 4.935 10.780 5.255 11.100 ;
-            RECT 5.575 10.780 5.895 11.520 ;
-            RECT 2.085 11.460 2.345 14.050 ;
-            RECT 2.515 11.460 2.775 13.670 ;
-            RECT 3.075 11.460 3.335 14.050 ;
-            RECT 3.505 11.460 3.765 13.210 ;
-            RECT 4.065 11.340 4.325 14.050 ;
-            RECT 4.495 11.340 4.755 13.210 ;
-            RECT 6.075 11.340 6.335 13.210 ;
-            RECT 6.505 11.340 6.765 14.050 ;
-            RECT 7.065 11.460 7.325 13.210 ;
-            RECT 7.495 11.460 7.755 14.050 ;
-            RECT 8.055 11.460 8.315 13.670 ;
-            RECT 8.485 11.460 8.745 14.050 ;
+            RECT 4.930 0.710 5.250 1.030 ;
+            RECT 4.530 0.090 4.790 1.690 ;
+            RECT 4.960 1.400 5.220 3.260 ;
+            RECT 5.390 0.090 5.650 1.690 ;
+            RECT 7.510 3.860 7.830 4.180 ;
+            RECT 2.350 5.710 2.670 6.030 ;
+            RECT 2.350 3.860 2.670 4.180 ;
+            RECT 7.510 5.710 7.830 6.030 ;
+            RECT 2.810 4.440 3.070 6.910 ;
+            RECT 2.810 2.940 3.070 5.450 ;
+            RECT 3.240 4.440 3.500 6.910 ;
+            RECT 3.240 2.940 3.500 5.450 ;
+            RECT 3.670 4.440 3.930 6.450 ;
+            RECT 4.100 4.440 4.360 6.910 ;
+            RECT 4.100 2.940 4.360 5.450 ;
+            RECT 4.530 3.400 4.790 5.450 ;
+            RECT 4.960 4.440 5.220 6.910 ;
+            RECT 4.960 2.940 5.220 5.450 ;
+            RECT 5.390 4.440 5.650 6.450 ;
+            RECT 5.820 4.440 6.080 6.910 ;
+            RECT 5.820 2.940 6.080 5.450 ;
+            RECT 6.250 3.400 6.510 5.450 ;
+            RECT 6.680 4.440 6.940 6.910 ;
+            RECT 6.680 2.940 6.940 5.450 ;
+            RECT 7.110 4.440 7.370 6.910 ;
+            RECT 7.110 2.940 7.370 5.450 ;
+            RECT 5.555 8.210 5.875 8.530 ;
+            RECT 4.305 8.210 4.625 8.530 ;
+            RECT 5.555 8.210 5.875 8.950 ;
+            RECT 3.040 8.770 3.300 10.400 ;
+            RECT 3.470 8.770 3.730 10.860 ;
+            RECT 3.900 8.770 4.160 10.400 ;
+            RECT 6.020 8.770 6.280 10.400 ;
+            RECT 6.450 8.770 6.710 10.860 ;
+            RECT 6.880 8.770 7.140 10.400 ;
+            RECT 4.930 13.850 5.250 14.170 ;
+            RECT 5.555 12.160 5.875 12.480 ;
+            RECT 4.305 12.160 4.625 12.480 ;
+            RECT 4.305 12.160 4.625 12.900 ;
+            RECT 1.455 12.840 1.715 15.430 ;
+            RECT 1.885 12.840 2.145 15.050 ;
+            RECT 2.445 12.840 2.705 15.430 ;
+            RECT 2.875 12.840 3.135 14.590 ;
+            RECT 3.435 12.720 3.695 15.430 ;
+            RECT 3.865 12.720 4.125 14.590 ;
+            RECT 6.055 12.720 6.315 14.590 ;
+            RECT 6.485 12.720 6.745 15.430 ;
+            RECT 7.045 12.840 7.305 14.590 ;
+            RECT 7.475 12.840 7.735 15.430 ;
+            RECT 8.035 12.840 8.295 15.050 ;
+            RECT 8.465 12.840 8.725 15.430 ;
         LAYER met2 ;
-            RECT 1.255 0.730 4.740 1.010 ;
-            RECT 6.090 0.730 9.575 1.010 ;
-            RECT 7.810 3.420 8.945 3.700 ;
-            RECT 1.885 5.270 3.020 5.550 ;
-            RECT 0.625 3.420 3.020 3.700 ;
-            RECT 7.810 5.270 10.205 5.550 ;
-            RECT 4.910 7.310 6.235 7.590 ;
-            RECT 4.595 7.730 5.920 8.010 ;
-            RECT 1.255 12.490 1.935 12.770 ;
-            RECT 8.895 12.490 9.575 12.770 ;
-            RECT 4.910 10.800 6.235 11.080 ;
-            RECT 4.595 11.220 5.920 11.500 ;
-            RECT 3.080 2.500 7.750 2.780 ;
-            RECT 6.520 2.960 8.315 3.240 ;
-            RECT 4.800 2.960 8.315 3.240 ;
-            RECT 2.515 5.690 4.310 5.970 ;
-            RECT 2.515 5.690 6.030 5.970 ;
-            RECT 3.080 6.150 7.750 6.430 ;
-            RECT 3.145 9.180 4.415 9.460 ;
-            RECT 3.145 9.180 4.965 9.460 ;
-            RECT 6.415 9.180 7.685 9.460 ;
-            RECT 5.865 9.180 7.685 9.460 ;
-            RECT 6.845 9.640 8.315 9.920 ;
-            RECT 5.985 9.640 8.315 9.920 ;
-            RECT 2.515 9.640 3.985 9.920 ;
-            RECT 2.515 9.640 4.845 9.920 ;
-            RECT 3.145 12.910 3.820 13.190 ;
-            RECT 3.145 12.910 4.965 13.190 ;
-            RECT 7.010 12.910 7.685 13.190 ;
-            RECT 5.865 12.910 7.685 13.190 ;
-            RECT 7.945 13.370 8.370 13.650 ;
-            RECT 7.945 13.370 8.370 13.650 ;
-            RECT 2.460 13.370 2.885 13.650 ;
-            RECT 2.460 13.370 2.885 13.650 ;
+            RECT 4.905 0.730 5.275 1.010 ;
+            RECT 7.485 3.880 8.925 4.160 ;
+            RECT 1.255 5.730 2.695 6.010 ;
+            RECT 0.625 3.880 2.695 4.160 ;
+            RECT 7.485 5.730 9.555 6.010 ;
+            RECT 4.280 8.230 6.215 8.510 ;
+            RECT 3.965 8.650 5.900 8.930 ;
+            RECT 4.905 13.870 5.275 14.150 ;
+            RECT 4.280 12.600 6.215 12.880 ;
+            RECT 3.965 12.180 5.900 12.460 ;
+            RECT 0.625 2.500 5.275 2.780 ;
+            RECT 4.905 2.500 9.555 2.780 ;
+            RECT 0.625 7.070 5.275 7.350 ;
+            RECT 4.905 7.070 9.555 7.350 ;
+            RECT 0.625 11.020 5.275 11.300 ;
+            RECT 4.905 11.020 9.555 11.300 ;
+            RECT 2.755 2.960 7.425 3.240 ;
+            RECT 6.195 3.420 8.295 3.700 ;
+            RECT 4.475 3.420 8.295 3.700 ;
+            RECT 1.885 6.150 3.985 6.430 ;
+            RECT 1.885 6.150 5.705 6.430 ;
+            RECT 2.755 6.610 7.425 6.890 ;
+            RECT 2.515 10.100 3.355 10.380 ;
+            RECT 2.515 10.100 4.335 10.380 ;
+            RECT 6.825 10.100 7.665 10.380 ;
+            RECT 5.845 10.100 7.665 10.380 ;
+            RECT 6.395 10.560 8.295 10.840 ;
+            RECT 6.395 10.560 8.295 10.840 ;
+            RECT 1.885 10.560 3.785 10.840 ;
+            RECT 1.885 10.560 3.785 10.840 ;
+            RECT 2.515 14.290 3.190 14.570 ;
+            RECT 2.515 14.290 4.335 14.570 ;
+            RECT 6.990 14.290 7.665 14.570 ;
+            RECT 5.845 14.290 7.665 14.570 ;
+            RECT 7.925 14.750 8.350 15.030 ;
+            RECT 7.925 14.750 8.350 15.030 ;
+            RECT 1.830 14.750 2.255 15.030 ;
+            RECT 1.830 14.750 2.255 15.030 ;
             RECT 0.625 0.190 1.625 0.470 ;
-            RECT 9.205 0.190 10.205 0.470 ;
+            RECT 8.555 0.190 9.555 0.470 ;
         LAYER met3 ;
-            RECT 5.885 7.285 6.215 9.485 ;
-            RECT 4.615 7.705 4.945 9.485 ;
-            RECT 5.885 10.775 6.215 13.215 ;
-            RECT 4.615 11.195 4.945 13.215 ;
-            RECT 7.965 2.930 8.295 13.680 ;
-            RECT 2.535 2.930 2.865 13.680 ;
-            RECT 0.645 0.160 0.975 5.580 ;
-            RECT 9.855 0.160 10.185 5.580 ;
+            RECT 5.865 8.205 6.195 10.405 ;
+            RECT 3.985 8.205 4.315 10.405 ;
+            RECT 5.865 12.155 6.195 14.595 ;
+            RECT 3.985 12.155 4.315 14.595 ;
+            RECT 7.945 3.390 8.275 15.060 ;
+            RECT 1.905 3.390 2.235 15.060 ;
+            RECT 0.645 0.160 0.975 11.330 ;
+            RECT 9.205 0.160 9.535 11.330 ;
     END
 END sa_latch
 END LIBRARY

@@ -119,8 +119,8 @@ impl Sizes {
             latch_p: file.latch_p.check("latch_p")?,
             reset:   file.reset.check("reset")?,
         };
-        if !sizes.input.fingers.is_multiple_of(2) {
-            bail!("[input] fingers = {} must be even so that the pair interdigitates", sizes.input.fingers);
+        if !sizes.input.fingers.is_multiple_of(2) || sizes.input.fingers < 4 {
+            bail!("[input] fingers = {} must be even and at least 4, so that the pair interdigitates", sizes.input.fingers);
         }
         if !sizes.tail.fingers.is_multiple_of(2) {
             bail!("[tail] fingers = {} must be even so that the halves mirror", sizes.tail.fingers);
@@ -229,11 +229,22 @@ enum Reach {
     Rail,
 }
 
-/// A met2 lane of a channel: one net across the cell, or one net on each half.
+/// A met2 lane of a channel: one net across the cell, one net on each half,
+/// or a shield that runs between the trunks of its net and takes no stripe.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 enum Lane {
     Full(&'static str),
     Split(&'static str, &'static str),
+    Shield(&'static str),
+}
+
+/// How the cross-coupled gates of a row cross at its centre, if they do:
+/// which of the two centre pads climbs a tab to run above the other.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+enum Cross {
+    No,
+    TabRight,
+    TabLeft,
 }
 
 /// A row of the floorplan, how its stripes leave it, and the lanes of the
@@ -242,14 +253,17 @@ struct RowPlan {
     row:     Row,
     reach:   Vec<(&'static str, Reach)>,
     lanes:   Vec<Lane>,
-    crossed: bool,
+    cross:   Cross,
 }
 
-/// Half the distance between the two gate contact pads at the centre of a row.
+/// Half the distance between the two gate contact pads at the centre of a
+/// row. Besides the pad spacing, it keeps the pads and their tab a met3
+/// spacing clear of the centre clock trunk, which would otherwise couple the
+/// clock edge into one output more than the other.
 const INNER_PAD: i64 = max3(
-    (LICON_SIZE + 2 * LICON_POLY_ENC_END + POLY_SPACE) / 2,
     (LICON_SIZE + 2 * NPC_LICON_ENC + NPC_SPACE) / 2,
     (PAD_MET1 + MET1_SPACE) / 2,
+    TRUNK_WIDTH / 2 + MET3_SPACE + PAD_MET1 / 2,
 );
 
 const fn max3(a: i64, b: i64, c: i64) -> i64 {
@@ -270,10 +284,12 @@ fn centre_gap(model: Model) -> i64 {
 /// Rows from bottom to top: tail, input pair, nfet latch, pfet latch with
 /// reset. The input row is point-symmetric, so DP runs up and DN down and each
 /// crosses the strap of its own input. The latch rows mirror, and their
-/// cross-coupled gates meet at the centre.
+/// cross-coupled gates meet at the centre. Each centre crossing has a VSS
+/// shield lane below it, and the two crossings take their tabs on opposite
+/// sides, so that each output runs once low and once high.
 fn floorplan(s: &Sizes) -> Result<Vec<RowPlan>> {
     let mut tail = HalfRow::new();
-    tail.group(&spec("MTAIL", "CLK", Side::Bottom, s.tail), s.tail.fingers / 2, "VSS", "TAIL");
+    tail.group_ending(&spec("MTAIL", "CLK", Side::Bottom, s.tail), s.tail.fingers / 2, "VSS", "TAIL", "TAIL");
 
     // the left half holds the first n gates of AABB...
     let mut input = HalfRow::new();
@@ -285,13 +301,15 @@ fn floorplan(s: &Sizes) -> Result<Vec<RowPlan>> {
         input.gate(spec(device, gate, side, s.input), left, right);
     }
 
+    // The latch halves end on their drains at the centre, where the crossing
+    // runs, so that it couples the outputs to each other and not to DP or DN.
     let mut latch_n = HalfRow::new();
-    latch_n.group(&spec("MNLN", "OUTP", Side::Bottom, s.latch_n), s.latch_n.fingers, "DP", "OUTN");
+    latch_n.group_ending(&spec("MNLN", "OUTP", Side::Bottom, s.latch_n), s.latch_n.fingers, "DP", "OUTN", "OUTN");
 
     let mut latch_p = HalfRow::new();
     latch_p.group(&spec("MRDP", "CLK", Side::Top, s.reset), s.reset.fingers, "VDD", "DP");
     latch_p.group(&spec("MRON", "CLK", Side::Top, s.reset), s.reset.fingers, "VDD", "OUTN");
-    latch_p.group(&spec("MPLN", "OUTP", Side::Bottom, s.latch_p), s.latch_p.fingers, "VDD", "OUTN");
+    latch_p.group_ending(&spec("MPLN", "OUTP", Side::Bottom, s.latch_p), s.latch_p.fingers, "VDD", "OUTN", "OUTN");
 
     let halves = [Lane::Split("OUTN", "OUTP"), Lane::Split("DP", "DN")];
     let rising = |nets: &[&'static str]| nets.iter().map(|n| (*n, Reach::Up)).collect::<Vec<_>>();
@@ -299,33 +317,38 @@ fn floorplan(s: &Sizes) -> Result<Vec<RowPlan>> {
         RowPlan {
             row:     Row::place(Model::Nfet, &mos::mirror_row(&tail, &swap, false, None)?)?,
             reach:   vec![("VSS", Reach::Rail), ("TAIL", Reach::Up)],
-            lanes:   vec![Lane::Full("TAIL"), Lane::Full("DN")],
-            crossed: false,
+            lanes:   vec![Lane::Shield("VSS"), Lane::Full("TAIL"), Lane::Full("DN")],
+            cross:   Cross::No,
         },
         RowPlan {
             row:     Row::place(Model::Nfet, &mos::mirror_row(&input, &swap, true, None)?)?,
             reach:   vec![("DP", Reach::Up), ("DN", Reach::Down), ("TAIL", Reach::Both)],
-            lanes:   vec![Lane::Full("DP"), Lane::Full("TAIL")],
-            crossed: false,
+            lanes:   vec![Lane::Full("DP"), Lane::Full("TAIL"), Lane::Shield("VSS")],
+            cross:   Cross::No,
         },
         RowPlan {
             row:     Row::place(Model::Nfet, &mos::mirror_row(&latch_n, &swap, false, Some(centre_gap(Model::Nfet)))?)?,
             reach:   rising(&["DP", "DN", "OUTN", "OUTP"]),
-            lanes:   halves.to_vec(),
-            crossed: true,
+            lanes:   vec![halves[0], halves[1], Lane::Shield("VSS")],
+            cross:   Cross::TabRight,
         },
         RowPlan {
             row:     Row::place(Model::Pfet, &mos::mirror_row(&latch_p, &swap, false, Some(centre_gap(Model::Pfet)))?)?,
             reach:   [("VDD", Reach::Rail)].into_iter().chain(rising(&["DP", "DN", "OUTN", "OUTP"])).collect(),
             lanes:   halves.to_vec(),
-            crossed: true,
+            cross:   Cross::TabLeft,
         },
     ])
 }
 
 /// Met3 trunks from the outer edge inwards, on the left; the right mirrors
 /// them. TAIL has none, because the input row's stripes join its lanes.
-const LEFT_TRUNKS: [&str; 5] = ["VSS", "CLK", "INP", "DP", "OUTN"];
+const LEFT_TRUNKS: [&str; 4] = ["VSS", "INP", "DP", "OUTN"];
+
+/// The net whose one trunk runs up the centre line. Its straps span both
+/// halves and are contacted at the centre, so the clock reaches the tail and
+/// the reset switches with the shortest wire and loads both halves alike.
+const CENTRE_NET: &str = "CLK";
 
 /// Nets whose lanes are joined by stripes alone.
 const LANES_WITHOUT_TRUNK: [&str; 1] = ["TAIL"];
@@ -349,8 +372,9 @@ const RISER_X: i64 = INNER_PAD + (TRUNK_WIDTH + MET3_SPACE) / 2;
 
 /// Where each net's met3 trunks stand and which heights they must reach.
 struct Trunks {
-    x:     BTreeMap<(String, bool), i64>,
-    reach: BTreeMap<(String, bool), Vec<i64>>,
+    x:      BTreeMap<(String, bool), i64>,
+    reach:  BTreeMap<(String, bool), Vec<i64>>,
+    centre: Vec<i64>,
 }
 
 impl Trunks {
@@ -397,7 +421,7 @@ pub fn draw(sizes: &Sizes) -> Result<(Cell, Vec<Finger>)> {
     let widest = rows.iter().map(|p| p.row.x1()).max().unwrap_or(0);
     let outer_pad = rows.iter().map(|p| p.row.x1() + mos::pad_offset(p.row.model)).max().unwrap_or(0);
     let inner_trunk = wire::snap_down(widest - 2 * TRUNK_PITCH);
-    let mut trunks = Trunks { x: BTreeMap::new(), reach: BTreeMap::new() };
+    let mut trunks = Trunks { x: BTreeMap::new(), reach: BTreeMap::new(), centre: vec![] };
     for (i, net) in LEFT_TRUNKS.iter().enumerate() {
         let offset = inner_trunk + (LEFT_TRUNKS.len() - 1 - i) as i64 * TRUNK_PITCH;
         trunks.x.insert((net.to_string(), false), -offset);
@@ -411,7 +435,7 @@ pub fn draw(sizes: &Sizes) -> Result<(Cell, Vec<Finger>)> {
     let mut levels = vec![];
     let mut bottom_strap = vss_rail.y1 + MET1_SPACE + PAD_MET1 / 2;
     for plan in &rows {
-        if plan.crossed {
+        if plan.cross != Cross::No {
             bottom_strap += CROSS_CLEARANCE;
         }
         let diff_y = bottom_strap + mos::STRAP_OFFSET;
@@ -424,6 +448,22 @@ pub fn draw(sizes: &Sizes) -> Result<(Cell, Vec<Finger>)> {
     let last_lane = *levels.last().and_then(|l| l.lanes.last()).unwrap_or(&0);
     let vdd_y = top_rail_y(last_lane);
 
+    // every diffusion within latch-up reach of its tap rail
+    for (plan, level) in rows.iter().zip(&levels) {
+        let reach = match plan.row.model {
+            Model::Nfet => level.diff_y + plan.row.height() - vss_y,
+            Model::Pfet => vdd_y - level.diff_y,
+        };
+        if reach >= LATCHUP_TAP_DISTANCE {
+            bail!(
+                "the {} row lies {:.2} um from its tap rail, beyond the {:.0} um latch-up limit: the sizes are too large for this floorplan",
+                match plan.row.model { Model::Nfet => "nfet", Model::Pfet => "pfet" },
+                reach as f64 / 1000.0,
+                LATCHUP_TAP_DISTANCE as f64 / 1000.0
+            );
+        }
+    }
+
     // devices, straps and stripes of each row
     let mut landings: Landings = BTreeMap::new();
     let mut drawn = vec![];
@@ -433,7 +473,7 @@ pub fn draw(sizes: &Sizes) -> Result<(Cell, Vec<Finger>)> {
         let level = &levels[r];
         debug_assert_eq!(level.bottom_strap, row.strap_y(level.diff_y, Side::Bottom));
         let mcons = row.draw(&mut cell, level.diff_y);
-        draw_straps(&mut cell, r, row, level, &plan.lanes, &mut trunks, &mut landings)?;
+        draw_straps(&mut cell, r, plan, level, &mut trunks, &mut landings)?;
 
         for (column, mcon) in row.columns.iter().zip(&mcons) {
             let Some(&(_, reach)) = plan.reach.iter().find(|(net, _)| *net == column.net) else {
@@ -483,6 +523,17 @@ pub fn draw(sizes: &Sizes) -> Result<(Cell, Vec<Finger>)> {
         }
     }
 
+    // shields run between the trunks of their net
+    for (r, plan) in rows.iter().enumerate() {
+        for (k, lane) in plan.lanes.iter().enumerate() {
+            if let Lane::Shield(net) = *lane {
+                let y = levels[r].lanes[k];
+                trunks.land(&mut cell, net, false, 0, y)?;
+                trunks.land(&mut cell, net, true, 0, y)?;
+            }
+        }
+    }
+
     // lanes run over their landings and out to their trunks
     for ((r, k, net), xs) in &landings {
         let y = levels[*r].lanes[*k];
@@ -491,6 +542,7 @@ pub fn draw(sizes: &Sizes) -> Result<(Cell, Vec<Finger>)> {
             Lane::Full(_) => vec![false, true],
             Lane::Split(left, _) if left == net => vec![false],
             Lane::Split(..) => vec![true],
+            Lane::Shield(_) => bail!("a stripe or riser landed on the shield in channel {r}"),
         };
         let mut landed = false;
         for right in sides {
@@ -538,6 +590,13 @@ pub fn draw(sizes: &Sizes) -> Result<(Cell, Vec<Finger>)> {
             port_rects.entry(net.clone()).or_default().push(rect);
         }
     }
+    let (Some(&lo), Some(&hi)) = (trunks.centre.iter().min(), trunks.centre.iter().max()) else {
+        bail!("the {CENTRE_NET} centre trunk reaches no strap");
+    };
+    let centre_trunk = wire::trunk(lo, hi, 0);
+    cell.add(Layer::Met3, centre_trunk);
+    port_rects.entry(CENTRE_NET.to_string()).or_default().push(centre_trunk);
+
     for (name, rects) in port_rects {
         let (direction, usage) = match name.as_str() {
             "CLK" => (PinDirection::Input, PinUse::Clock),
@@ -567,6 +626,7 @@ fn find_lane(lanes: &[Lane], heights: &[i64], net: &str, x: i64) -> Result<(usiz
         let found = match *lane {
             Lane::Full(n) => n == net,
             Lane::Split(left, right) => (left == net && x < 0) || (right == net && x > 0),
+            Lane::Shield(_) => false,
         };
         if found {
             return Ok((k, heights[k]));
@@ -588,12 +648,12 @@ fn top_rail_y(last_lane: i64) -> i64 {
 fn draw_straps(
     cell: &mut Cell,
     r: usize,
-    row: &Row,
+    plan: &RowPlan,
     level: &Level,
-    lanes: &[Lane],
     trunks: &mut Trunks,
     landings: &mut Landings,
 ) -> Result<()> {
+    let row = &plan.row;
     let mut groups: BTreeMap<(String, bool), (i64, i64)> = BTreeMap::new();
     for g in &row.gates {
         let key = (g.spec.gate.clone(), g.spec.side == Side::Top);
@@ -613,6 +673,13 @@ fn draw_straps(
         let right = trunks.has(&net, true) && in_right;
         let mut pads = vec![];
         let (mut x0, mut x1) = (gx0, gx1);
+        let centre = net == CENTRE_NET;
+        if centre {
+            if !(in_left && in_right) {
+                bail!("row {r}: the {net} strap must span the centre");
+            }
+            pads.push(0);
+        }
         if left {
             pads.push(row.x0() - offset);
             x0 = row.x0() - offset;
@@ -621,7 +688,7 @@ fn draw_straps(
             pads.push(row.x1() + offset);
             x1 = row.x1() + offset;
         }
-        if !left && !right {
+        if !left && !right && !centre {
             if in_left == in_right {
                 bail!("row {r}: gate net {net} spans both halves and reaches no trunk");
             }
@@ -647,6 +714,12 @@ fn draw_straps(
         drawn.push((top, x0 - reach, x1 + reach));
 
         mos::strap(cell, x0, x1, strap_y, &pads);
+        if centre {
+            wire::via1(cell, 0, strap_y);
+            wire::track(cell, 0, 0, strap_y);
+            wire::via2(cell, 0, strap_y);
+            trunks.centre.push(strap_y);
+        }
         if left {
             wire::via1(cell, pads[0], strap_y);
             trunks.land(cell, &net, false, pads[0], strap_y)?;
@@ -658,26 +731,27 @@ fn draw_straps(
         }
     }
 
-    match inner.as_slice() {
-        [] => Ok(()),
-        [(a, false, ya), (b, true, yb)] | [(b, true, yb), (a, false, ya)] if ya == yb => {
-            cross_inner_pads(cell, r, (lanes, &level.lanes), (a, b), *ya, landings)
+    match (inner.as_slice(), plan.cross) {
+        ([], Cross::No) => Ok(()),
+        ([(a, false, ya), (b, true, yb)] | [(b, true, yb), (a, false, ya)], Cross::TabLeft | Cross::TabRight) if ya == yb => {
+            cross_inner_pads(cell, r, (&plan.lanes, &level.lanes), (a, b), *ya, plan.cross == Cross::TabLeft, landings)
         }
-        _ => bail!("row {r}: centre gate pads must come as one pair on one strap"),
+        _ => bail!("row {r}: centre gate pads must come as one pair on one strap, in a row planned to cross"),
     }
 }
 
 /// Take the inner pad of the left half (net `a`, at -INNER_PAD) and of the
 /// right half (net `b`) across each other to the lowest lane that holds both
 /// as halves: `a` lands on the right half of that lane and `b` on the left.
-/// The left pad runs right on met2 at the strap; the right pad first climbs a
-/// met1 tab, runs left on met2 above the other run, and both rise on met3.
+/// One pad runs across on met2 at the strap; the other first climbs a met1
+/// tab and runs across on met2 above it; both rise on met3.
 fn cross_inner_pads(
     cell: &mut Cell,
     r: usize,
     (lanes, heights): (&[Lane], &[i64]),
     (a, b): (&str, &str),
     strap_y: i64,
+    tab_left: bool,
     landings: &mut Landings,
 ) -> Result<()> {
     let Some(k) = lanes.iter().position(|lane| matches!(lane, Lane::Split(left, right) if *left == b && *right == a)) else {
@@ -685,23 +759,22 @@ fn cross_inner_pads(
     };
     let lane_y = heights[k];
 
-    // left pad, net a
-    wire::via1(cell, -INNER_PAD, strap_y);
-    wire::track(cell, -INNER_PAD, RISER_X, strap_y);
-    wire::via2(cell, RISER_X, strap_y);
-    cell.add(Layer::Met3, wire::trunk(strap_y, lane_y, RISER_X));
-    wire::via2(cell, RISER_X, lane_y);
-    landings.entry((r, k, a.to_string())).or_default().push(RISER_X);
-
-    // right pad, net b
-    let tab_y = strap_y + TAB_RISE;
-    cell.add(Layer::Met1, Rect::new(INNER_PAD - PAD_MET1 / 2, strap_y - PAD_MET1 / 2, INNER_PAD + PAD_MET1 / 2, tab_y + PAD_MET1 / 2));
-    wire::via1(cell, INNER_PAD, tab_y);
-    wire::track(cell, INNER_PAD, -RISER_X, tab_y);
-    wire::via2(cell, -RISER_X, tab_y);
-    cell.add(Layer::Met3, wire::trunk(tab_y, lane_y, -RISER_X));
-    wire::via2(cell, -RISER_X, lane_y);
-    landings.entry((r, k, b.to_string())).or_default().push(-RISER_X);
+    // each pad as (net, pad x, riser x, takes the tab)
+    let pads = [(a, -INNER_PAD, RISER_X, tab_left), (b, INNER_PAD, -RISER_X, !tab_left)];
+    for (net, pad_x, riser_x, tab) in pads {
+        let run_y = if tab { strap_y + TAB_RISE } else { strap_y };
+        if tab {
+            let tab_rect = Rect::new(pad_x - PAD_MET1 / 2, strap_y - PAD_MET1 / 2, pad_x + PAD_MET1 / 2, run_y + PAD_MET1 / 2);
+            cell.add(Layer::Met1, tab_rect);
+        }
+        wire::via1(cell, pad_x, run_y);
+        wire::track(cell, pad_x, riser_x, run_y);
+        wire::via2(cell, riser_x, run_y);
+        // both risers start at the strap, so they face the clock trunk alike
+        cell.add(Layer::Met3, wire::trunk(strap_y, lane_y, riser_x));
+        wire::via2(cell, riser_x, lane_y);
+        landings.entry((r, k, net.to_string())).or_default().push(riser_x);
+    }
     Ok(())
 }
 
@@ -755,7 +828,7 @@ length_um = 0.15
 
     #[test]
     fn finger_list_matches_netlist() {
-        for (input, tail, latch, reset) in [(4, 4, 2, 1), (2, 2, 1, 2), (6, 6, 3, 3), (8, 2, 4, 1)] {
+        for (input, tail, latch, reset) in [(4, 4, 2, 1), (4, 2, 1, 2), (6, 6, 3, 3), (8, 2, 4, 1)] {
             let mut s = sizes();
             s.input.fingers = input;
             s.tail.fingers = tail;
@@ -835,6 +908,22 @@ length_um = 0.15
         assert_fails(&FIRST_CUT.replacen("length_um = 0.15", "length_um = 0.14", 1), "lies outside 0.15 to 1 um");
         assert_fails(&FIRST_CUT.replacen("length_um = 0.15", "length_um = 1.01", 1), "lies outside 0.15 to 1 um");
         assert_fails(&FIRST_CUT.replacen("fingers = 4", "fingers = 0", 1), "fingers = 0");
+    }
+
+    #[test]
+    fn sizes_past_the_latch_up_reach_fail() {
+        let mut s = sizes();
+        s.input.width_nm = 5000;
+        s.latch_n.width_nm = 3500;
+        let message = format!("{:#}", draw(&s).unwrap_err());
+        assert!(message.contains("latch-up"), "{message}");
+        s.latch_n.width_nm = 2000;
+        draw(&s).unwrap();
+    }
+
+    #[test]
+    fn two_input_fingers_per_side_fail() {
+        assert_fails(&FIRST_CUT.replacen("fingers = 4\nlength_um = 0.15\n[latch_n]", "fingers = 2\nlength_um = 0.15\n[latch_n]", 1), "at least 4");
     }
 
     #[test]

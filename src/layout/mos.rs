@@ -120,10 +120,20 @@ impl HalfRow {
     /// starting from whichever of them the row already ends on.
     pub fn group(&mut self, spec: &GateSpec, count: usize, source: &str, drain: &str) {
         let same_width = self.last_width().is_none_or(|(w, _)| w == spec.width_nm);
-        let (mut left, mut right) = (source, drain);
-        if same_width && self.last_sd() == Some(drain) {
-            (left, right) = (drain, source);
-        }
+        let start = if same_width && self.last_sd() == Some(drain) { drain } else { source };
+        self.fingers(spec, count, start, if start == source { drain } else { source });
+    }
+
+    /// Append `count` fingers of one device so that the row ends on `last`,
+    /// which must be its source or its drain.
+    pub fn group_ending(&mut self, spec: &GateSpec, count: usize, source: &str, drain: &str, last: &str) {
+        let other = if last == source { drain } else { source };
+        let start = if count % 2 == 0 { last } else { other };
+        self.fingers(spec, count, start, if start == source { drain } else { source });
+    }
+
+    fn fingers(&mut self, spec: &GateSpec, count: usize, start: &str, next: &str) {
+        let (mut left, mut right) = (start, next);
         for _ in 0..count {
             self.gate(spec.clone(), left, right);
             (left, right) = (right, left);
@@ -419,6 +429,15 @@ mod tests {
         assert_eq!(row.segments.len(), 1);
         let nets: Vec<&str> = row.columns.iter().map(|c| c.net.as_str()).collect();
         assert_eq!(nets, ["S", "A", "S", "A", "S", "A"]);
+    }
+
+    #[test]
+    fn a_group_can_end_on_its_drain() {
+        for count in 1..5 {
+            let mut half = HalfRow::new();
+            half.group_ending(&spec("MA", "G", 1000), count, "S", "A", "A");
+            assert_eq!(half.items.last(), Some(&Item::Sd("A".into())), "{count} fingers");
+        }
     }
 
     #[test]
