@@ -196,9 +196,77 @@ concerns is built and its covering test runs.
        between 10 and 20 mV.
      - high
      - The input row is drawn point-symmetric with DP wired above it and DN
-       below, the latch rows mirror with half-width lanes, and their
-       cross-coupled gates cross at the centre. The extracted outputs then
-       match within 0.07 fF and the offset fell below 2 mV at every corner.
+       below, the latch rows mirror with half-width lanes, their
+       cross-coupled gates cross at the centre, and each met3 trunk spans
+       the heights of its mirror. DP and DN then match within 0.05 fF.
      - in force
      - The ``alternating`` bench in ``signoff run``. The offset probe of the
        Sense amplifier datasheet, section "Layout".
+   * - W2
+     - The run of the centre crossing that stays at the strap lay 0.88 µm
+       above the TAIL lane, the other run 1.30 µm, so OUTP took 0.101 fF
+       from TAIL against 0.053 fF for OUTN. The extracted latch had 2.7 mV
+       of systematic offset, almost all from that pair.
+     - medium
+     - A VSS shield lane lies under each centre crossing, with a matching
+       one under the input row, the two crossings take their tabs on
+       opposite sides, both risers start at the strap, and the latch halves
+       end on their drains at the centre. OUT to TAIL is now 0.02 fF on
+       each side. The clock trunk on the centre line still couples
+       0.54 fF into OUTN against 0.56 fF into OUTP, which leaves about
+       2.5 mV of systematic offset.
+     - open: the residual clock coupling of the crossings is listed
+     - Offset probe of the Sense amplifier datasheet, section "Layout".
+       A row in the pending list holds the nominal offset bench.
+   * - W3
+     - A linear threshold gradient across the rows is not cancelled. The
+       nfet latch pair sits wholly on its own half, and AABB|AABB keeps the
+       input centroids two gate pitches apart. On an earlier drawing,
+       1 mV/µm gave about −4.6 mV from the latch pair and −0.9 mV from the
+       input pair (a probe on the schematic with a threshold source per
+       finger at its drawn place). The wider centre gap of the final drawing
+       adds to the first.
+     - medium
+     - A common-centroid latch pair (a cross-quad of two rows) and an input
+       pair repeated in a second row turned by 180°. Not built in this
+       first cut.
+     - open: common-centroid rows not built
+     - A gradient probe with a limit per mV/µm, listed in the pending list.
+   * - W4
+     - The only substrate tap is the bottom rail, so wide fingers pushed the
+       nfet latch row past the 15 µm latch-up reach (LU.2 failed for 5 µm
+       input fingers with 3.5 µm latch fingers) while the generator drew
+       them without complaint.
+     - medium
+     - The generator refuses sizes whose diffusion lies 15 µm or more from
+       its tap rail, with a message that names the row and its distance.
+     - in force
+     - Unit test ``sizes_past_the_latch_up_reach_fail``. DRC in
+       ``signoff run``.
+   * - W5
+     - With clock trunks at the row ends, CLK coupled 0.262 fF into INN and
+       0.242 fF into INP, because the INN strap lies next to the tail row.
+       Through a bit line of 20 fF fed by 1 MΩ this adds 1.5 mV of offset.
+     - medium
+     - The clock runs up the centre line. CLK now couples 0.018 fF into INN
+       and 0.019 fF into INP.
+     - in force
+     - The extraction of ``signoff run``. The nominal offset bench, listed
+       in the pending list, is to be run with a bit line capacitance.
+   * - W6
+     - The offset_sigma row takes its sigma about the mean, so a systematic
+       offset of a few mV moves only the mean and no row sees it. The
+       six-sigma split rule of S1 has the same blind spot.
+     - medium
+     - The offset bench also reports the offset of the latch without
+       mismatch as a project row of its own, at every corner.
+     - open: offset bench not built
+     - A row in the pending list holds the case.
+   * - W7
+     - With two input fingers per side the generator drew DUM AA|BB DUM,
+       which is not interleaved, while its error message promised an
+       interdigitated pair.
+     - low
+     - The design file must give at least four input fingers per side.
+     - in force
+     - Unit test ``two_input_fingers_per_side_fail``.
