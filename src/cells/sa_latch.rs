@@ -908,6 +908,11 @@ length_um = 0.15
         assert_fails(&FIRST_CUT.replacen("length_um = 0.15", "length_um = 0.14", 1), "lies outside 0.15 to 1 um");
         assert_fails(&FIRST_CUT.replacen("length_um = 0.15", "length_um = 1.01", 1), "lies outside 0.15 to 1 um");
         assert_fails(&FIRST_CUT.replacen("fingers = 4", "fingers = 0", 1), "fingers = 0");
+        assert_fails(&FIRST_CUT.replacen("fingers = 4", "fingers = 34", 1), "fingers = 34");
+        assert_fails(&FIRST_CUT.replacen("finger_width_um = 1.0", "finger_width_um = 5.01", 1), "lies outside 0.42 to 5 um");
+        Sizes::parse(&FIRST_CUT.replacen("finger_width_um = 1.0", "finger_width_um = 5.0", 1)).unwrap();
+        Sizes::parse(&FIRST_CUT.replacen("length_um = 0.15", "length_um = 1.0", 1)).unwrap();
+        Sizes::parse(&FIRST_CUT.replacen("fingers = 4", "fingers = 32", 1)).unwrap();
     }
 
     #[test]
