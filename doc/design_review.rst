@@ -166,9 +166,9 @@ concerns is built and its covering test runs.
        wrong decisions (wrong, at most 0) as project rows of the sense
        amplifier configuration at every corner.
      - in force. The case held on the extracted latch with 0.6 µm reset
-       switches, which left 43 mV between the outputs after the 1 ns reset
-       at ss_hot and decided 4 of 8 cycles wrong. The first-cut reset
-       switches are 0.84 µm.
+       switches, which left 11 to 14 mV between the outputs after the 1 ns
+       reset at ss_hot, and 4 of 8 cycles were not decided in time. The
+       first-cut reset switches are 0.84 µm, which leave 1.2 mV.
      - The ``alternating`` bench in ``signoff run``, at tt, ss_hot and
        ff_cold on the extracted latch. The bench tests
        ``alternating_counts_the_cycles_decided_wrong`` and
@@ -221,11 +221,10 @@ concerns is built and its covering test runs.
    * - W3
      - A linear threshold gradient across the rows is not cancelled. The
        nfet latch pair sits wholly on its own half, and AABB|AABB keeps the
-       input centroids two gate pitches apart. On an earlier drawing,
-       1 mV/µm gave about −4.6 mV from the latch pair and −0.9 mV from the
-       input pair (a probe on the schematic with a threshold source per
-       finger at its drawn place). The wider centre gap of the final drawing
-       adds to the first.
+       input centroids two gate pitches apart. A gradient of 1 mV/µm gives
+       about −4.1 mV from the latch pair, whose halves lie 2.98 µm apart,
+       and −0.9 mV from the input pair (a probe on the schematic with a
+       source in series with each gate, set by its drawn place).
      - medium
      - A common-centroid latch pair (a cross-quad of two rows) and an input
        pair repeated in a second row turned by 180°. Not built in this

@@ -55,30 +55,49 @@ reset switch (each of 4)  0.84 µm       1        0.84 µm
 ========================  ============  =======  ===========
 
 The cell has 22 fingers in all, and ``madlatch build`` draws it as a cell of
-10.830 µm by 14.435 µm (156.3 µm\ :sup:`2`). Every finger is one instance in
-the schematic netlist, so the simulated devices are the drawn ones.
+10.180 µm by 15.815 µm (161.0 µm\ :sup:`2`, reported as 161 µm\ :sup:`2` by
+``signoff run signoff/sense_amp.toml``). Every finger is one instance in the
+schematic netlist, so the simulated devices are the drawn ones.
 
 Energy at ff_cold is the binding row of this first cut. The extracted layout
-adds 30.9 fF of wiring capacitance and the drain and source junctions, which
+adds 30.8 fF of wiring capacitance and the drain and source junctions, which
 the schematic lacks, and together they raise the energy at ff_cold from
-143.3 fJ on the schematic to 244.1 fJ (section 7). The input fingers are
+143.3 fJ on the schematic to 239.9 fJ (section 7). The input fingers are
 therefore kept at 1.0 µm and the latch devices at 0.6 µm. With 1.5 µm input
 fingers and 1.0 µm fingers in both latch pairs, and the other sizes as above,
-the extracted latch takes 284.8 fJ at ff_cold
+the extracted latch takes 278.8 fJ at ff_cold
 (``signoff sim signoff/sense_amp.toml transient --corner ff_cold`` after
-``madlatch build`` and ``signoff extract`` with those sizes).
+``madlatch build --design`` and ``signoff extract`` with those sizes).
 
 The reset switches are 0.84 µm wide because a narrower switch leaves part of
-the last decision on the outputs. With 0.6 µm switches the extracted latch at
-ss_hot resets in 0.475 ns, and at the end of each 1 ns reset phase of the
-alternating bench the outputs still differ by 8 mV towards the previous
-decision. The 0.84 µm switches cut that residue to 0.9 mV and the reset delay
-to 0.351 ns, for 12 fJ more at ff_cold. The alternating bench decides every
-cycle right with either width on the committed layout. These figures come
-from the transient and alternating benches at ss_hot and ff_cold on the
-extracted latch with the reset width changed as stated, and the residue is
-read from the waveform of the alternating deck at ss_hot just before each
-rising clock edge.
+the last decision on the outputs, and the next decision must overcome it. The
+effect of the reset width on the extracted latch is listed in the following
+table. The residue is OUTP − OUTN at the end of each 1 ns low phase of the
+alternating bench at ss_hot, read from the waveform of its deck, and it
+always points towards the previous decision. The least split is the smallest
+input split, bisected to 0.1 mV in copies of the same deck, for which the
+alternating bench at ss_hot counts no wrong decision. The other columns come
+from ``signoff sim signoff/sense_amp.toml transient`` and ``alternating`` at
+the corner named, after ``madlatch build --design`` and ``signoff extract``
+with the reset width changed.
+
+=======  ======  ===============  ===========  ========  ========  ===========  =========
+reset    cell    residue          reset delay  slowest   wrong     least split  energy
+width    height  (ss_hot)         (ss_hot)     (ss_hot)  (ss_hot)  (ss_hot)     (ff_cold)
+=======  ======  ===============  ===========  ========  ========  ===========  =========
+0.60 µm  15.575  11.3 to 14.0 mV  0.518 ns     0.574 ns  4         above 20 mV  232.6 fJ
+0.72 µm  15.695  4.0 mV           0.429 ns     0.477 ns  0         10.9 mV      236.2 fJ
+0.84 µm  15.815  1.2 mV           0.371 ns     0.468 ns  0         8.0 mV       239.9 fJ
+=======  ======  ===============  ===========  ========  ========  ===========  =========
+
+Cell heights are in µm. With 0.6 µm switches the four wrong cycles are those
+in which OUTP must fall, against the systematic offset of section 3. Their
+decisions come out the right way but late, and 0.85 ns after the clock the
+outputs differ by only 0.58 to 0.66 V, short of the VDD/2 that the bench
+requires. The 0.72 µm switches meet every row, but they leave 4.0 mV of
+residue and need a split of 10.9 mV. The 0.84 µm switches are kept because
+they cut the residue to 1.2 mV and the least split to 8.0 mV, which leaves
+12 mV of the 20 mV bench split in hand, for 3.7 fJ more at ff_cold.
 
 Offset and noise are not sized for yet (section 8).
 
@@ -96,48 +115,128 @@ top as follows.
    point-symmetric, so the INP gate strap runs above the row and the INN
    strap below it. DP is wired above the row and DN below, so each crosses
    the strap of its own input.
-4. The nfet latch row, mirrored about the centre line.
-5. The pfet row with the latch pair and the four reset switches, mirrored
-   like the nfet latch row, under an n-well that reaches the top tap.
+4. The nfet latch row, mirrored about the centre line. Each half holds both
+   fingers of one latch device and ends on its drain at the centre, OUTN on
+   the left and OUTP on the right.
+5. The pfet row, mirrored like the nfet latch row. Each half holds the DP or
+   DN reset switch and the output reset switch at the outside and the pfet
+   latch device at the centre, which also ends on its drain. An n-well over
+   the row reaches the top tap.
 6. An n-well tap under a VDD rail on met1.
 
-In both latch rows the cross-coupled gates are contacted at the centre and
-crossed to the other half on met2 and met3. Nets run between rows on met2
-lanes, which are half-width on the latch rows so that each half carries its
-own nets. Met3 trunks stand at both row ends and join the lanes of one net.
-Each trunk spans the heights of its mirror too, so a pair of trunks loads its
-two nets alike. CLK, INP, INN, OUTP and OUTN are ports on met3 trunks, and
-VDD and VSS are ports on the met1 rails, which also tie the well and the
-substrate.
+Nets run between the rows on met2 lanes in the channel above each row. The
+lanes are listed in the following table, from bottom to top. A split lane
+carries its first net on the left half and its second on the right half. A
+shield lane is tied to VSS at both VSS trunks and has no other connection.
+
+========================  ================================================
+channel                   lanes, bottom to top
+========================  ================================================
+above the tail row        VSS shield, TAIL, DN
+above the input row       DP, TAIL, VSS shield
+above the nfet latch row  OUTN and OUTP split, DP and DN split, VSS shield
+above the pfet row        OUTN and OUTP split, DP and DN split
+========================  ================================================
+
+In both latch rows the cross-coupled gates are contacted at the centre on
+the bottom gate strap. Each gate pad crosses to the other half on met2 and
+rises on met3, over the row, to the split output lane of its net in the
+channel above. One pad runs across at the strap, and the other first climbs
+a met1 tab and runs across above it. In the nfet latch row the OUTN pad, on
+the right, takes the tab, and in the pfet row the OUTP pad, on the left,
+takes it, so each output runs once low and once high. Both met3 risers of a
+crossing start at the strap. Each crossing is raised 0.7 µm above the channel
+below it, and the VSS shield lane at the top of that channel lies under the
+crossing. A third shield lane lies at the bottom of the channel under the
+input row, so the input row's surroundings stay point-symmetric.
+
+CLK runs up one met3 trunk on the centre line, from the bottom gate strap of
+the tail row to the top gate strap of the pfet row, and is contacted at the
+centre of each. Both straps span the two halves, so the clock reaches the
+tail switch and the reset switches with the shortest wire and loads both
+halves alike. The centre gate pads of the latch rows and their tabs stand a
+met3 spacing clear of the clock trunk.
+
+The other nets are joined by met3 trunks at the row ends. From the outer edge
+inwards they are VSS, INP, DP and OUTN on the left, and VSS, INN, DN and OUTP
+on the right. Each trunk spans the heights of its mirror too, so a pair of
+trunks loads its two nets alike. TAIL has no trunk, because the stripes of the
+input row join its lanes. CLK, INP, INN, OUTP and OUTN are ports on their
+met3 trunks, and VDD and VSS are ports on the met1 rails, which also tie the
+well and the substrate.
+
+Every diffusion must lie within 15 µm of its tap rail to avoid latch-up, and
+``madlatch build`` refuses sizes that would place a row further away. In this
+cell the far edge of the nfet latch row lies 9.1 µm from the VSS rail. The
+generator also refuses an input pair of fewer than four fingers per side,
+which cannot be interdigitated as above.
 
 The netlist that ``signoff extract signoff/sense_amp.toml sa_latch`` writes
-holds 30.9 fF of wiring capacitance between nets. The wiring of each net,
+holds 30.8 fF of wiring capacitance between nets. The wiring of each net,
 summed over every other net, is listed in the following table.
 
 ====  =============  ====  =============
 net   wiring         net   wiring
 ====  =============  ====  =============
-DP    5.62 fF        DN    5.67 fF
-OUTP  4.43 fF        OUTN  4.47 fF
-INP   1.80 fF        INN   1.79 fF
-TAIL  5.59 fF        CLK   7.09 fF
-VDD   10.39 fF       VSS   14.90 fF
+DP    5.67 fF        DN    5.69 fF
+OUTP  5.11 fF        OUTN  5.10 fF
+INP   1.86 fF        INN   1.85 fF
+TAIL  6.51 fF        CLK   4.12 fF
+VDD   9.82 fF        VSS   15.79 fF
 ====  =============  ====  =============
 
-DP and DN differ by 0.04 fF (0.8%), and so do OUTP and OUTN (0.9%).
+DP and DN differ by 0.014 fF (0.2%), and OUTP and OUTN by 0.006 fF (0.1%).
+Single couplings differ more. CLK couples 0.558 fF into OUTP and 0.541 fF
+into OUTN.
 
 The systematic offset of the extracted latch was measured with a probe run,
-which is not a product bench. The probe is a copy of the tt deck that
+which is not a product bench. The probe is a copy of the deck that
 ``signoff sim signoff/sense_amp.toml transient --corner tt`` runs, with the
 same models and extracted cell, INN at VDD and INP at VDD + s. Each value of s
 is one compare cycle from the reset state, and the sign of OUTP − OUTN
 1.15 ns after CLK rises gives the decision. The split s is bisected from
 ±60 mV to a bracket narrower than 0.1 mV, with no noise sources and no
-mismatch. At tt the decision changes between s = 2.75 mV and s = 2.81 mV, so
-the extracted latch needs INP 2.8 mV above INN to make OUTN fall. A tighter
-tolerance (reltol = 1e-4) gives the same bracket. The same probe gives
-2.4 mV at ss_hot and 2.6 mV at ff_cold, and −0.03 mV at tt with the wiring
-capacitors removed, so the offset comes from the wiring (section 8).
+mismatch. The copies for ss_hot and ff_cold take the models, supply and
+temperature of their corner.
+
+The offset is given as the value of V(INP) − V(INN) at which the decision
+changes. It is negative at every corner, so with INP equal to INN the latch
+decides as for INP above INN (OUTN falls), and at tt OUTP falls only once INP
+is more than 2.5 mV below INN. The results are listed in the following table.
+
+=======  ====================  =======
+corner   bracket of s          offset
+=======  ====================  =======
+tt       −2.52 to −2.46 mV     −2.49 mV
+ss_hot   −2.23 to −2.17 mV     −2.20 mV
+ff_cold  −2.64 to −2.58 mV     −2.61 mV
+=======  ====================  =======
+
+A tighter tolerance (reltol = 1e-4) gives the same bracket at tt. With the
+wiring capacitors removed the tt probe gives −0.03 mV, so the offset comes
+from the wiring.
+
+The probe at tt was repeated with one mirrored pair of wiring capacitors set
+to its mean at a time, over every pair whose two values differ by 5 aF or
+more. The pairs that move the offset most are listed in the following table
+with the offset that remains. The left half holds INP, DP and OUTN, and the
+right half INN, DN and OUTP.
+
+=====================  ==========  ==========  ============
+wiring pair            left half   right half  offset after
+=====================  ==========  ==========  ============
+CLK–OUTN, CLK–OUTP     0.541 fF    0.558 fF    −0.26 mV
+OUTN–VSS, OUTP–VSS     1.274 fF    1.206 fF    −3.90 mV
+OUTN–VDD, OUTP–VDD     1.104 fF    1.164 fF    −1.32 mV
+DP–INP, DN–INN         0.465 fF    0.457 fF    −2.67 mV
+DP–VSS, DN–VSS         1.263 fF    1.273 fF    −2.31 mV
+=====================  ==========  ==========  ============
+
+The clock pair accounts for nearly all of the offset. The rising clock lifts
+OUTP by more than OUTN, which favours OUTN falling. The VSS and VDD pairs
+move the offset by similar amounts in opposite directions, because each
+output's total wiring is balanced and only its split between the two rails
+differs. Setting every pair to its mean gives +0.03 mV.
 
 4 Hand calculation
 ==================
@@ -155,19 +254,19 @@ quantity                               value    bias
 =====================================  =======  ========================================================
 tail current I\ :sub:`T`               379 µA   CLK, DP, DN, outputs at VDD, INN 20 mV below INP
 input g\ :sub:`m`, one side            1.35 mS  same bias, mean of the two sides
-input threshold                        0.87 V   same bias
-TAIL before CLK rises                  1.43 V   operating point of the transient bench
-C\ :sub:`TAIL`                         15.6 fF  TAIL from 1.40 to 0.95 V, CLK, DP, DN, outputs at VDD
-C\ :sub:`DP` during integration        7.67 fF  DP and DN together from VDD to 1.0 V
-clock coupling into DP                 0.86 fF  CLK from VSS to VDD, DP held at VDD
+input threshold                        0.875 V  same bias
+TAIL before CLK rises                  1.425 V  operating point of the transient bench
+C\ :sub:`TAIL`                         16.5 fF  TAIL from 1.40 to 0.95 V, CLK, DP, DN, outputs at VDD
+C\ :sub:`DP` during integration        7.72 fF  DP and DN together from VDD to 1.0 V
+clock coupling into DP                 0.61 fF  CLK from VSS to VDD, DP held at VDD
 nfet latch threshold V\ :sub:`TN`      0.89 V   source at 0.91 V, where VDD − V\ :sub:`S` = V\ :sub:`TN`
 pfet latch threshold ∣V\ :sub:`TP`\ ∣  0.66 V   source at VDD, outputs at 1.2 V
 I\ :sub:`T` in the common-mode phase   321 µA   DP and DN at 0.5 V, outputs at 1.5 V
-C\ :sub:`out`, outputs together        15.8 fF  outputs at 1.47 V, DP and DN at 0.5 V
-C\ :sub:`DP`, common-mode phase        17.1 fF  DP and DN together at 0.5 V, TAIL free
-C\ :sub:`out`, outputs in antiphase    20.0 fF  outputs at 1.2 V, DP and DN at 0.2 V
+C\ :sub:`out`, outputs together        16.8 fF  outputs at 1.47 V, DP and DN at 0.5 V
+C\ :sub:`DP`, common-mode phase        17.5 fF  DP and DN together at 0.5 V, TAIL free
+C\ :sub:`out`, outputs in antiphase    20.8 fF  outputs at 1.2 V, DP and DN at 0.2 V
 nfet latch g\ :sub:`m`, one side       0.40 mS  same bias
-C\ :sub:`out` in reset                 16.3 fF  average over 0 to 1.62 V, CLK low, DP, DN, TAIL with OUTN
+C\ :sub:`out` in reset                 17.3 fF  average over 0 to 1.62 V, CLK low, DP, DN, TAIL with OUTN
 =====================================  =======  ========================================================
 
 Every output capacitance includes the 10 fF load. The tail current during
@@ -178,17 +277,17 @@ with the junction areas of the extraction.
 4.1 Integration
 ---------------
 
-Before the input pair conducts, the tail must pull TAIL from 1.43 V to
-VDD less the input threshold (0.93 V). The rising clock also couples
-0.86 fF × 1.8 V = 1.56 fC into each of DP and DN through the reset switches,
-which the tail must remove as well. DP and DN must then fall by V\ :sub:`TN`
-before the nfet latch conducts. The tail therefore delivers
+Before the input pair conducts, the tail must pull TAIL from 1.425 V to
+VDD less the input threshold (0.925 V). The rising clock also couples
+0.61 fF × 1.8 V = 1.09 fC into each of DP and DN through the reset switches
+and the wiring, which the tail must remove as well. DP and DN must then fall
+by V\ :sub:`TN` before the nfet latch conducts. The tail therefore delivers
 
-  Q = 15.6 fF · 0.50 V + 2 · (7.67 fF · 0.89 V + 1.56 fC) = 24.6 fC.
+  Q = 16.5 fF · 0.50 V + 2 · (7.72 fF · 0.89 V + 1.09 fC) = 24.2 fC.
 
 During the 100 ps clock edge the tail delivers 10.0 fC, found by integrating
 the DC sweep of I\ :sub:`T` against CLK over the linear edge. The remaining
-14.5 fC takes 38 ps at 379 µA, so integration ends 88 ps after CLK passes
+14.2 fC takes 37 ps at 379 µA, so integration ends 87 ps after CLK passes
 VDD/2.
 
 Over the integration the 20 mV input difference builds a split between DP and
@@ -203,10 +302,10 @@ and the pfet latch begins to conduct. The input pair is in triode by then, so
 TAIL moves with DP and DN, and half of its capacitance loads each side. The
 phase takes
 
-  t\ :sub:`cm` = (C\ :sub:`out` + C\ :sub:`DP`) · ∣V\ :sub:`TP`\ ∣ / (I\ :sub:`T`/2) = (15.8 fF + 17.1 fF) · 0.66 V / 160 µA = 136 ps.
+  t\ :sub:`cm` = (C\ :sub:`out` + C\ :sub:`DP`) · ∣V\ :sub:`TP`\ ∣ / (I\ :sub:`T`/2) = (16.8 fF + 17.5 fF) · 0.66 V / 160 µA = 141 ps.
 
 In a waveform probe of the transient bench at tt the losing output falls no
-lower than 1.07 V.
+lower than 1.16 V.
 
 4.3 Regeneration
 ----------------
@@ -214,11 +313,11 @@ lower than 1.07 V.
 The nfet latch sets the regeneration time constant, because the pfet latch is
 still nearly off with the outputs at 1.2 V (its g\ :sub:`m` there is 2.6 µS).
 
-  τ = C\ :sub:`out` / g\ :sub:`m,n` = 20.0 fF / 0.40 mS = 50 ps
+  τ = C\ :sub:`out` / g\ :sub:`m,n` = 20.8 fF / 0.40 mS = 52 ps
 
 The falling output must go from VDD − ∣V\ :sub:`TP`\ ∣ = 1.14 V to VDD/2 while
 the other holds, so the split must grow from 127 mV to 239 mV. This takes
-τ · ln(239 mV / 127 mV) = 32 ps.
+τ · ln(239 mV / 127 mV) = 33 ps.
 
 4.4 Reset
 ---------
@@ -226,8 +325,8 @@ the other holds, so the split must grow from 127 mV to 239 mV. This takes
 A reset switch with its gate at VSS delivers 157 µA into an output at 0 V,
 122 µA at 0.9 V and 38 µA at 1.62 V. The integral of dV/I from 0 to 1.62 V is
 15.4 kΩ. With the reset capacitance taken at each voltage, the time to bring
-the discharged output to 90% of VDD is 0.249 ns at tt, close to
-16.3 fF × 15.4 kΩ.
+the discharged output to 90% of VDD is 0.265 ns at tt, close to
+17.3 fF × 15.4 kΩ.
 
 5 Energy
 ========
@@ -237,7 +336,7 @@ back on the discharged nodes, and the charge that the pfet latch returns to
 the losing output. The contributions at tt are listed in the following table.
 Each capacitance is the average of the AC values over the swing of its node.
 OUTN, DP, DN and TAIL rise together in the reset phase, so they are driven
-together in the AC run (TAIL at 0.633 of their amplitude, its share of the
+together in the AC run (TAIL at 0.632 of their amplitude, its share of the
 swing), with CLK low and OUTP at VDD. The capacitance between nodes that rise
 together then draws no charge and is left out. The losing output is taken with
 CLK high, OUTN at 0.4 V and DP and DN near VSS. The wiring column is the
@@ -249,24 +348,25 @@ C · VDD · swing from the supply.
 ==========================================  ========  ========  ========  ======  ========
 node                                        device    wiring    total     swing   energy
 ==========================================  ========  ========  ========  ======  ========
-falling output (OUTN, with the 10 fF load)  13.23 fF  3.01 fF   16.24 fF  1.80 V  52.6 fJ
-losing output (OUTP, dips to 1.07 V)        13.75 fF  4.43 fF   18.18 fF  0.73 V  23.9 fJ
-DP                                          5.30 fF   2.97 fF   8.27 fF   1.80 V  26.8 fJ
-DN                                          4.60 fF   4.29 fF   8.89 fF   1.80 V  28.8 fJ
-TAIL                                        14.26 fF  −0.03 fF  14.23 fF  1.14 V  29.2 fJ
-supply share                                                                      161.3 fJ
+falling output (OUTN, with the 10 fF load)  13.45 fF  3.83 fF   17.28 fF  1.80 V  56.0 fJ
+losing output (OUTP, dips to 1.16 V)        13.99 fF  5.11 fF   19.09 fF  0.64 V  22.0 fJ
+DP                                          5.07 fF   3.31 fF   8.38 fF   1.80 V  27.2 fJ
+DN                                          4.36 fF   4.50 fF   8.86 fF   1.80 V  28.7 fJ
+TAIL                                        14.27 fF  1.06 fF   15.32 fF  1.14 V  31.4 fJ
+supply share                                                                      165.2 fJ
 ==========================================  ========  ========  ========  ======  ========
 
-DN carries more wiring than DP in this count because its 1.35 fF to OUTP acts
-in full while OUTP stays high, whereas DP and OUTN rise together. The wiring of
-TAIL goes mostly to DP and DN, which rise further than TAIL, so it takes
-slightly less charge than it would to a fixed net.
+DN carries more wiring than DP in this count because its 1.22 fF to OUTP acts
+in full while OUTP stays high, whereas DP and OUTN, which share 1.23 fF, rise
+together. The wiring of TAIL goes to VSS (2.43 fF) and to DP and DN (1.71 fF
+each). DP and DN rise further than TAIL, so their share counts against it,
+and the net wiring of TAIL in this count is 1.06 fF.
 
 The clock drives the gates of the tail switch and the four reset switches.
 An AC run at CLK, swept from VSS to VDD with the other nodes at their reset
 voltages and the wiring capacitors removed, gives an average gate
-capacitance of 4.83 fF. The extracted CLK wiring adds 7.09 fF, so the clock
-share is 11.92 fF × VDD\ :sup:`2` = 38.6 fJ.
+capacitance of 4.83 fF. The extracted CLK wiring adds 4.12 fF, so the clock
+share is 8.95 fF × VDD\ :sup:`2` = 29.0 fJ.
 
 The estimate is compared in the following table with
 ``signoff sim signoff/sense_amp.toml transient --corner tt``, whose supply
@@ -275,9 +375,9 @@ share is energy_fj less clock_fj.
 =======  ========  ========  =====
 share    estimate  bench     ratio
 =======  ========  ========  =====
-supply   161.3 fJ  160.1 fJ  1.01
-clock    38.6 fJ   44.0 fJ   0.88
-total    199.9 fJ  204.0 fJ  0.98
+supply   165.2 fJ  166.0 fJ  1.00
+clock    29.0 fJ   34.4 fJ   0.84
+total    194.2 fJ  200.3 fJ  0.97
 =======  ========  ========  =====
 
 The clock estimate is low because the bench also counts the charge that CLK
@@ -296,18 +396,20 @@ at tt is compared in the following table with
 ==================================  ========  ========  =====
 phase                               estimate  bench     ratio
 ==================================  ========  ========  =====
-clock edge and integration          88 ps
-common-mode discharge               136 ps
-regeneration to VDD/2               32 ps
-decision delay                      256 ps    286 ps    0.90
-reset delay                         0.249 ns  0.283 ns  0.88
+clock edge and integration          87 ps
+common-mode discharge               141 ps
+regeneration to VDD/2               33 ps
+decision delay                      262 ps    281 ps    0.93
+reset delay                         0.265 ns  0.298 ns  0.89
 ==================================  ========  ========  =====
 
 A probe run of the same deck that writes the waveforms shows the first two
-phases close to their estimates. DP reaches VDD − V\ :sub:`TN` 90 ps after
+phases close to their estimates. DP reaches VDD − V\ :sub:`TN` 91 ps after
 the clock crossing, and the mean of the outputs reaches VDD − ∣V\ :sub:`TP`\ ∣
-137 ps later. At that moment the outputs differ by 81 mV rather than 127 mV,
-and regeneration takes 58 ps, which is where the estimate falls short. The
+151 ps later. At that moment the outputs differ by 160 mV rather than 127 mV,
+because the split keeps growing during the common-mode phase, which the
+estimate leaves out. Regeneration to VDD/2 then takes 39 ps, where
+τ · ln(239 mV / 160 mV) gives 21 ps, so the two errors partly cancel. The
 reset estimate leaves out the clock edge and the charge that the falling
 clock couples into the outputs.
 
@@ -338,13 +440,13 @@ same extracted netlist, which gives the same values for the other columns.
 =======  ========  ========  ========  =======  ========  =====
 corner   decision  reset     energy    clock    slowest   wrong
 =======  ========  ========  ========  =======  ========  =====
-tt       0.286 ns  0.283 ns  204.0 fJ  44.0 fJ  0.286 ns  0
-ss_hot   0.483 ns  0.351 ns  168.2 fJ  35.6 fJ  0.483 ns  0
-ff_cold  0.179 ns  0.235 ns  244.1 fJ  53.5 fJ  0.179 ns  0
+tt       0.281 ns  0.298 ns  200.3 fJ  34.4 fJ  0.281 ns  0
+ss_hot   0.468 ns  0.371 ns  164.9 fJ  27.8 fJ  0.468 ns  0
+ff_cold  0.179 ns  0.247 ns  239.9 fJ  41.9 fJ  0.179 ns  0
 =======  ========  ========  ========  =======  ========  =====
 
-The energy at ff_cold leaves 5.9 fJ below its limit, and the delays leave more
-than half of theirs.
+The energy at ff_cold leaves 10.1 fJ below its limit, and the delays leave
+more than half of theirs.
 
 The schematic figures are listed in the following table for comparison. Each
 figure was produced by
@@ -368,38 +470,44 @@ ff_cold  0.121 ns  0.176 ns  143.3 fJ  21.1 fJ  0.121 ns  0
 Offset is not sized for yet. The sky130A models give each nfet_01v8 instance
 a threshold shift of ``sw_mm_vth0`` · N(0, 1) / √(l · w · mult), scaled by the
 size factor (0.008 · 8/l + 0.992) · (0.035 · 7/w + 0.965) ·
-(0.001 · 56/(w · l) + 0.999), with l and w in µm and ``sw_mm_vth0`` = 3.356 mV·µm
-for nfet_01v8. The term is written once in the nfet_01v8 subcircuit, so the
-bin that covers w = 1.0 µm and l = 0.15 µm takes the same term as every other
-bin. Evaluated by hand for one 1.0/0.15 µm finger it gives a sigma of
-3.356 mV / √0.15 × 1.419 × 1.210 × 1.372 = 8.67 mV × 2.356 = 20.4 mV. An ngspice operating point of 400
-such fingers with mismatch switched on gives a sample sigma of 21.8 mV,
-within two standard errors of that value. Four fingers per side give 10.2 mV,
-and the pair alone has an offset sigma of 14.4 mV. The latch pairs add to it,
-so the offset sigma is expected above the 12 mV row, and the offset sizing
-must enlarge the input pair. The energy it adds must be found elsewhere,
-because ff_cold leaves 5.9 fJ.
+(0.001 · 56/(w · l) + 0.999), with l and w in µm and ``sw_mm_vth0`` =
+3.356 mV·µm for nfet_01v8. The term is written once in the nfet_01v8
+subcircuit, so the bin that covers w = 1.0 µm and l = 0.15 µm takes the same
+term as every other bin. Evaluated by hand for one 1.0/0.15 µm finger it
+gives a sigma of 3.356 mV / √0.15 × 1.419 × 1.210 × 1.372 = 8.67 mV × 2.356 =
+20.4 mV. An ngspice operating point of 400 such fingers with mismatch
+switched on gives a sample sigma of 21.8 mV, within two standard errors of
+that value. Four fingers per side give 10.2 mV, and the pair alone has an
+offset sigma of 14.4 mV. The latch pairs add to it, so the offset sigma is
+expected above the 12 mV row, and the offset sizing must enlarge the input
+pair.
+
+The wiring gives the extracted latch a systematic offset of −2.2 to −2.6 mV
+over the corners (section 3). Nearly all of it comes from the clock coupling
+into the outputs, 0.558 fF into OUTP against 0.541 fF into OUTN. The clock
+trunk passes close to both centre crossings, and the part of the clock wiring
+in which the 0.017 fF difference arises is not yet known. The systematic
+offset shifts the mean of the offset samples and does not enter their sigma,
+but it takes from the bit line split that the array must provide at sense
+enable.
+
+A linear threshold gradient across the cell also gives an offset, mostly
+from the nfet latch pair, whose two devices each sit entirely on their own
+half. The centroids of its halves lie 2.98 µm apart, against 0.86 µm for the
+INP and INN fingers of the AABB|AABB input row. A probe of the kind described
+in section 3, at tt, with a source in series with each gate that stands for
+a threshold rise of 1 mV per µm of distance to the right of the centre line,
+moves the offset by −4.1 mV when applied to the nfet latch fingers and by
+−0.9 mV when applied to the input fingers. These are estimates of that probe
+and not figures of the product. A gradient rising to the left changes their
+sign.
 
 Noise is not sized for yet. The noise row needs 12 to 14 fF on DP and DN
 beyond the outputs (Design review of the architecture, section 2). The
-extracted DP and DN hold 5.6 fF and 5.7 fF of wiring, and DP loads the
-integration with 7.67 fF in all (section 4).
+extracted DP and DN hold 5.7 fF of wiring each, and DP loads the integration
+with 7.72 fF in all (section 4).
 
-The wiring of the two halves still differs. DP and DN differ by 0.04 fF, but
-single couplings differ more, and the probe of section 3 finds a systematic
-offset of 2.8 mV at tt. The probe was repeated with one mirrored pair of
-wiring capacitors set to its mean at a time. The pairs that move the offset
-most are listed in the following table with the offset that remains.
-
-========================  =========  =========  ============
-wiring pair               OUTP side  OUTN side  offset after
-========================  =========  =========  ============
-OUTP–TAIL, OUTN–TAIL      0.101 fF   0.053 fF   −0.21 mV
-OUTP–VDD, OUTN–VDD        1.097 fF   1.145 fF   1.26 mV
-OUTP–DP, OUTN–DN          0.055 fF   0.069 fF   4.31 mV
-========================  =========  =========  ============
-
-The coupling of the outputs to TAIL, which falls by 1.4 V as CLK rises,
-accounts for most of the offset. The systematic offset shifts the mean of the
-offset samples and does not enter their sigma, but it takes from the bit line
-split that the array must provide at sense enable.
+The energy at ff_cold leaves 10.1 fJ below its 250 fJ limit (section 7). A
+larger input pair for offset, or more capacitance on DP and DN for noise,
+must find its energy elsewhere, because wider input and latch fingers alone
+take the extracted latch to 278.8 fJ at ff_cold (section 2).
