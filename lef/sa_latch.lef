@@ -5,13 +5,13 @@ MACRO sa_latch
     CLASS BLOCK  ;
     FOREIGN sa_latch 0.000 0.000 ;
     ORIGIN 0.000 0.000 ;
-    SIZE 10.180 BY 15.815 ;
+    SIZE 10.180 BY 15.075 ;
     PIN CLK
         DIRECTION INPUT ;
         USE CLOCK ;
         PORT
             LAYER met3 ;
-                RECT 4.925 0.705 5.255 14.175 ;
+                RECT 4.925 0.705 5.255 11.325 ;
         END
     END CLK
     PIN INN
@@ -35,7 +35,7 @@ MACRO sa_latch
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 2.535 10.070 2.865 14.600 ;
+                RECT 2.535 10.070 2.865 13.860 ;
         END
     END OUTN
     PIN OUTP
@@ -43,7 +43,7 @@ MACRO sa_latch
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 7.315 10.070 7.645 14.600 ;
+                RECT 7.315 10.070 7.645 13.860 ;
         END
     END OUTP
     PIN VDD
@@ -51,7 +51,7 @@ MACRO sa_latch
         USE POWER ;
         PORT
             LAYER met1 ;
-                RECT 0.180 15.190 10.000 15.670 ;
+                RECT 0.180 14.450 10.000 14.930 ;
         END
     END VDD
     PIN VSS
@@ -92,22 +92,22 @@ MACRO sa_latch
             RECT 6.925 8.760 7.095 9.430 ;
             RECT 5.630 8.205 5.800 8.535 ;
             RECT 4.380 8.205 4.550 8.535 ;
-            RECT 1.500 12.830 1.670 13.500 ;
-            RECT 1.930 12.830 2.100 13.500 ;
-            RECT 2.490 12.830 2.660 13.500 ;
-            RECT 2.920 12.830 3.090 13.500 ;
-            RECT 3.480 12.710 3.650 13.380 ;
-            RECT 3.910 12.710 4.080 13.380 ;
-            RECT 6.100 12.710 6.270 13.380 ;
-            RECT 6.530 12.710 6.700 13.380 ;
-            RECT 7.090 12.830 7.260 13.500 ;
-            RECT 7.520 12.830 7.690 13.500 ;
-            RECT 8.080 12.830 8.250 13.500 ;
-            RECT 8.510 12.830 8.680 13.500 ;
-            RECT 5.005 13.845 5.175 14.175 ;
-            RECT 5.630 12.155 5.800 12.485 ;
-            RECT 4.380 12.155 4.550 12.485 ;
-            RECT 0.335 15.345 9.845 15.515 ;
+            RECT 1.500 11.670 1.670 12.340 ;
+            RECT 1.930 11.670 2.100 12.340 ;
+            RECT 2.490 11.670 2.660 12.340 ;
+            RECT 2.920 11.670 3.090 12.340 ;
+            RECT 3.480 11.550 3.650 12.220 ;
+            RECT 3.910 11.550 4.080 12.220 ;
+            RECT 6.100 11.550 6.270 12.220 ;
+            RECT 6.530 11.550 6.700 12.220 ;
+            RECT 7.090 11.670 7.260 12.340 ;
+            RECT 7.520 11.670 7.690 12.340 ;
+            RECT 8.080 11.670 8.250 12.340 ;
+            RECT 8.510 11.670 8.680 12.340 ;
+            RECT 5.005 10.995 5.175 11.325 ;
+            RECT 5.630 12.685 5.800 13.015 ;
+            RECT 4.380 12.685 4.550 13.015 ;
+            RECT 0.335 14.605 9.845 14.775 ;
         LAYER met1 ;
             RECT 4.930 0.710 5.250 1.030 ;
             RECT 4.530 0.090 4.790 1.690 ;
@@ -144,22 +144,22 @@ MACRO sa_latch
             RECT 6.020 8.770 6.280 10.400 ;
             RECT 6.450 8.770 6.710 10.860 ;
             RECT 6.880 8.770 7.140 10.400 ;
-            RECT 4.930 13.850 5.250 14.170 ;
-            RECT 5.555 12.160 5.875 12.480 ;
-            RECT 4.305 12.160 4.625 12.480 ;
-            RECT 4.305 12.160 4.625 12.900 ;
-            RECT 1.455 12.840 1.715 15.430 ;
-            RECT 1.885 12.840 2.145 15.050 ;
-            RECT 2.445 12.840 2.705 15.430 ;
-            RECT 2.875 12.840 3.135 14.590 ;
-            RECT 3.435 12.720 3.695 15.430 ;
-            RECT 3.865 12.720 4.125 14.590 ;
-            RECT 6.055 12.720 6.315 14.590 ;
-            RECT 6.485 12.720 6.745 15.430 ;
-            RECT 7.045 12.840 7.305 14.590 ;
-            RECT 7.475 12.840 7.735 15.430 ;
-            RECT 8.035 12.840 8.295 15.050 ;
-            RECT 8.465 12.840 8.725 15.430 ;
+            RECT 4.930 11.000 5.250 11.320 ;
+            RECT 5.555 12.690 5.875 13.010 ;
+            RECT 4.305 12.690 4.625 13.010 ;
+            RECT 5.555 12.690 5.875 13.430 ;
+            RECT 1.455 11.680 1.715 14.690 ;
+            RECT 1.885 11.680 2.145 14.310 ;
+            RECT 2.445 11.680 2.705 14.690 ;
+            RECT 2.875 11.680 3.135 13.850 ;
+            RECT 3.435 11.560 3.695 14.690 ;
+            RECT 3.865 11.560 4.125 13.850 ;
+            RECT 6.055 11.560 6.315 13.850 ;
+            RECT 6.485 11.560 6.745 14.690 ;
+            RECT 7.045 11.680 7.305 13.850 ;
+            RECT 7.475 11.680 7.735 14.690 ;
+            RECT 8.035 11.680 8.295 14.310 ;
+            RECT 8.465 11.680 8.725 14.690 ;
         LAYER met2 ;
             RECT 4.905 0.730 5.275 1.010 ;
             RECT 7.485 3.880 8.925 4.160 ;
@@ -168,15 +168,13 @@ MACRO sa_latch
             RECT 7.485 5.730 9.555 6.010 ;
             RECT 4.280 8.230 6.215 8.510 ;
             RECT 3.965 8.650 5.900 8.930 ;
-            RECT 4.905 13.870 5.275 14.150 ;
-            RECT 4.280 12.600 6.215 12.880 ;
-            RECT 3.965 12.180 5.900 12.460 ;
+            RECT 4.905 11.020 5.275 11.300 ;
+            RECT 4.280 12.710 6.215 12.990 ;
+            RECT 3.965 13.130 5.900 13.410 ;
             RECT 0.625 2.500 5.275 2.780 ;
             RECT 4.905 2.500 9.555 2.780 ;
             RECT 0.625 7.070 5.275 7.350 ;
             RECT 4.905 7.070 9.555 7.350 ;
-            RECT 0.625 11.020 5.275 11.300 ;
-            RECT 4.905 11.020 9.555 11.300 ;
             RECT 2.755 2.960 7.425 3.240 ;
             RECT 6.195 3.420 8.295 3.700 ;
             RECT 4.475 3.420 8.295 3.700 ;
@@ -191,25 +189,25 @@ MACRO sa_latch
             RECT 6.395 10.560 8.295 10.840 ;
             RECT 1.885 10.560 3.785 10.840 ;
             RECT 1.885 10.560 3.785 10.840 ;
-            RECT 2.515 14.290 3.190 14.570 ;
-            RECT 2.515 14.290 4.335 14.570 ;
-            RECT 6.990 14.290 7.665 14.570 ;
-            RECT 5.845 14.290 7.665 14.570 ;
-            RECT 7.925 14.750 8.350 15.030 ;
-            RECT 7.925 14.750 8.350 15.030 ;
-            RECT 1.830 14.750 2.255 15.030 ;
-            RECT 1.830 14.750 2.255 15.030 ;
+            RECT 2.515 13.550 3.190 13.830 ;
+            RECT 2.515 13.550 4.335 13.830 ;
+            RECT 6.990 13.550 7.665 13.830 ;
+            RECT 5.845 13.550 7.665 13.830 ;
+            RECT 7.925 14.010 8.350 14.290 ;
+            RECT 7.925 14.010 8.350 14.290 ;
+            RECT 1.830 14.010 2.255 14.290 ;
+            RECT 1.830 14.010 2.255 14.290 ;
             RECT 0.625 0.190 1.625 0.470 ;
             RECT 8.555 0.190 9.555 0.470 ;
         LAYER met3 ;
             RECT 5.865 8.205 6.195 10.405 ;
             RECT 3.985 8.205 4.315 10.405 ;
-            RECT 5.865 12.155 6.195 14.595 ;
-            RECT 3.985 12.155 4.315 14.595 ;
-            RECT 7.945 3.390 8.275 15.060 ;
-            RECT 1.905 3.390 2.235 15.060 ;
-            RECT 0.645 0.160 0.975 11.330 ;
-            RECT 9.205 0.160 9.535 11.330 ;
+            RECT 5.865 12.685 6.195 13.855 ;
+            RECT 3.985 12.685 4.315 13.855 ;
+            RECT 7.945 3.390 8.275 14.320 ;
+            RECT 1.905 3.390 2.235 14.320 ;
+            RECT 0.645 0.160 0.975 7.380 ;
+            RECT 9.205 0.160 9.535 7.380 ;
     END
 END sa_latch
 END LIBRARY

@@ -239,12 +239,13 @@ enum Lane {
 }
 
 /// How the cross-coupled gates of a row cross at its centre, if they do:
-/// which of the two centre pads climbs a tab to run above the other.
+/// on which strap, and which of the two centre pads climbs a tab to run
+/// above the other (true for the left one).
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 enum Cross {
     No,
-    TabRight,
-    TabLeft,
+    Below(bool),
+    Above(bool),
 }
 
 /// A row of the floorplan, how its stripes leave it, and the lanes of the
@@ -284,9 +285,12 @@ fn centre_gap(model: Model) -> i64 {
 /// Rows from bottom to top: tail, input pair, nfet latch, pfet latch with
 /// reset. The input row is point-symmetric, so DP runs up and DN down and each
 /// crosses the strap of its own input. The latch rows mirror, and their
-/// cross-coupled gates meet at the centre. Each centre crossing has a VSS
-/// shield lane below it, and the two crossings take their tabs on opposite
-/// sides, so that each output runs once low and once high.
+/// cross-coupled gates meet at the centre. The nfet latch crosses below its
+/// row, over a VSS shield lane, and the pfet latch crosses above its row, so
+/// that the clock trunk, which ends at the reset strap below the pfet row,
+/// passes under one crossing only. Both crossings give the tab to the OUTN
+/// pad; the clock meets the two from opposite sides, and its coupling into
+/// OUTP and OUTN comes out alike.
 fn floorplan(s: &Sizes) -> Result<Vec<RowPlan>> {
     let mut tail = HalfRow::new();
     tail.group_ending(&spec("MTAIL", "CLK", Side::Bottom, s.tail), s.tail.fingers / 2, "VSS", "TAIL", "TAIL");
@@ -307,9 +311,9 @@ fn floorplan(s: &Sizes) -> Result<Vec<RowPlan>> {
     latch_n.group_ending(&spec("MNLN", "OUTP", Side::Bottom, s.latch_n), s.latch_n.fingers, "DP", "OUTN", "OUTN");
 
     let mut latch_p = HalfRow::new();
-    latch_p.group(&spec("MRDP", "CLK", Side::Top, s.reset), s.reset.fingers, "VDD", "DP");
-    latch_p.group(&spec("MRON", "CLK", Side::Top, s.reset), s.reset.fingers, "VDD", "OUTN");
-    latch_p.group_ending(&spec("MPLN", "OUTP", Side::Bottom, s.latch_p), s.latch_p.fingers, "VDD", "OUTN", "OUTN");
+    latch_p.group(&spec("MRDP", "CLK", Side::Bottom, s.reset), s.reset.fingers, "VDD", "DP");
+    latch_p.group(&spec("MRON", "CLK", Side::Bottom, s.reset), s.reset.fingers, "VDD", "OUTN");
+    latch_p.group_ending(&spec("MPLN", "OUTP", Side::Top, s.latch_p), s.latch_p.fingers, "VDD", "OUTN", "OUTN");
 
     let halves = [Lane::Split("OUTN", "OUTP"), Lane::Split("DP", "DN")];
     let rising = |nets: &[&'static str]| nets.iter().map(|n| (*n, Reach::Up)).collect::<Vec<_>>();
@@ -329,14 +333,14 @@ fn floorplan(s: &Sizes) -> Result<Vec<RowPlan>> {
         RowPlan {
             row:     Row::place(Model::Nfet, &mos::mirror_row(&latch_n, &swap, false, Some(centre_gap(Model::Nfet)))?)?,
             reach:   rising(&["DP", "DN", "OUTN", "OUTP"]),
-            lanes:   vec![halves[0], halves[1], Lane::Shield("VSS")],
-            cross:   Cross::TabRight,
+            lanes:   halves.to_vec(),
+            cross:   Cross::Below(false),
         },
         RowPlan {
             row:     Row::place(Model::Pfet, &mos::mirror_row(&latch_p, &swap, false, Some(centre_gap(Model::Pfet)))?)?,
             reach:   [("VDD", Reach::Rail)].into_iter().chain(rising(&["DP", "DN", "OUTN", "OUTP"])).collect(),
             lanes:   halves.to_vec(),
-            cross:   Cross::TabLeft,
+            cross:   Cross::Above(false),
         },
     ])
 }
@@ -435,11 +439,14 @@ pub fn draw(sizes: &Sizes) -> Result<(Cell, Vec<Finger>)> {
     let mut levels = vec![];
     let mut bottom_strap = vss_rail.y1 + MET1_SPACE + PAD_MET1 / 2;
     for plan in &rows {
-        if plan.cross != Cross::No {
+        if let Cross::Below(_) = plan.cross {
             bottom_strap += CROSS_CLEARANCE;
         }
         let diff_y = bottom_strap + mos::STRAP_OFFSET;
-        let first = plan.row.strap_y(diff_y, Side::Top) + TRACK_HEIGHT + MET2_SPACE;
+        let mut first = plan.row.strap_y(diff_y, Side::Top) + TRACK_HEIGHT + MET2_SPACE;
+        if let Cross::Above(_) = plan.cross {
+            first += TAB_RISE;
+        }
         let lanes: Vec<i64> = (0..plan.lanes.len() as i64).map(|k| first + k * LANE_PITCH).collect();
         let last = *lanes.last().unwrap_or(&first);
         levels.push(Level { bottom_strap, diff_y, lanes });
@@ -733,8 +740,15 @@ fn draw_straps(
 
     match (inner.as_slice(), plan.cross) {
         ([], Cross::No) => Ok(()),
-        ([(a, false, ya), (b, true, yb)] | [(b, true, yb), (a, false, ya)], Cross::TabLeft | Cross::TabRight) if ya == yb => {
-            cross_inner_pads(cell, r, (&plan.lanes, &level.lanes), (a, b), *ya, plan.cross == Cross::TabLeft, landings)
+        ([(a, false, ya), (b, true, yb)] | [(b, true, yb), (a, false, ya)], Cross::Below(tab_left) | Cross::Above(tab_left)) if ya == yb => {
+            let expected = match plan.cross {
+                Cross::Above(_) => row.strap_y(level.diff_y, Side::Top),
+                _ => row.strap_y(level.diff_y, Side::Bottom),
+            };
+            if *ya != expected {
+                bail!("row {r}: the centre gate pads are not on the strap that the plan crosses");
+            }
+            cross_inner_pads(cell, r, (&plan.lanes, &level.lanes), (a, b), *ya, tab_left, landings)
         }
         _ => bail!("row {r}: centre gate pads must come as one pair on one strap, in a row planned to cross"),
     }
