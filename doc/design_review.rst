@@ -206,16 +206,19 @@ concerns is built and its covering test runs.
      - The run of the centre crossing that stays at the strap lay 0.88 µm
        above the TAIL lane, the other run 1.30 µm, so OUTP took 0.101 fF
        from TAIL against 0.053 fF for OUTN. The extracted latch had 2.7 mV
-       of systematic offset, almost all from that pair.
+       of systematic offset, almost all from that pair. A clock trunk on
+       the centre line then coupled 0.541 fF into OUTN against 0.558 fF
+       into OUTP through the pfet crossing, for 2.5 mV.
      - medium
-     - A VSS shield lane lies under each centre crossing, with a matching
-       one under the input row, the two crossings take their tabs on
-       opposite sides, both risers start at the strap, and the latch halves
-       end on their drains at the centre. OUT to TAIL is now 0.02 fF on
-       each side. The clock trunk on the centre line still couples
-       0.54 fF into OUTN against 0.56 fF into OUTP, which leaves about
-       2.5 mV of systematic offset.
-     - open: the residual clock coupling of the crossings is listed
+     - A VSS shield lane lies under the nfet crossing, with a matching one
+       under the input row, the latch halves end on their drains at the
+       centre, and both risers of a crossing start at the strap. The pfet
+       latch crosses above its row, so the clock trunk, which ends at the
+       reset strap below it, passes under the nfet crossing only. With the
+       OUTN pad taking the tab in both crossings, the clock couples
+       0.327 fF into OUTN and 0.326 fF into OUTP, and the systematic offset
+       is 0.2 to 0.3 mV over the corners.
+     - in force
      - Offset probe of the Sense amplifier datasheet, section "Layout".
        A row in the pending list holds the nominal offset bench.
    * - W3
