@@ -250,8 +250,8 @@ concerns is built and its covering test runs.
        0.242 fF into INP, because the INN strap lies next to the tail row.
        Through a bit line of 20 fF fed by 1 MΩ this adds 1.5 mV of offset.
      - medium
-     - The clock runs up the centre line. CLK now couples 0.018 fF into INN
-       and 0.019 fF into INP.
+     - The clock runs up the centre line. CLK now couples 0.019 fF into INN
+       and 0.022 fF into INP.
      - in force
      - The extraction of ``signoff run``. The nominal offset bench, listed
        in the pending list, is to be run with a bit line capacitance.
