@@ -225,7 +225,7 @@ concerns is built and its covering test runs.
      - A linear threshold gradient across the rows is not cancelled. The
        nfet latch pair sits wholly on its own half, and AABB|AABB keeps the
        input centroids two gate pitches apart. A gradient of 1 mV/µm gives
-       about −4.1 mV from the latch pair, whose halves lie 2.98 µm apart,
+       about −4.7 mV from the latch pair, whose halves lie 2.98 µm apart,
        and −0.9 mV from the input pair (a probe on the schematic with a
        source in series with each gate, set by its drawn place).
      - medium

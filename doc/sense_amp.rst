@@ -55,17 +55,17 @@ reset switch (each of 4)  0.84 µm       1        0.84 µm
 ========================  ============  =======  ===========
 
 The cell has 22 fingers in all, and ``madlatch build`` draws it as a cell of
-10.180 µm by 15.815 µm (161.0 µm\ :sup:`2`, reported as 161 µm\ :sup:`2` by
+10.180 µm by 15.075 µm (153.5 µm\ :sup:`2`, reported as 153.46 µm\ :sup:`2` by
 ``signoff run signoff/sense_amp.toml``). Every finger is one instance in the
 schematic netlist, so the simulated devices are the drawn ones.
 
 Energy at ff_cold is the binding row of this first cut. The extracted layout
-adds 30.8 fF of wiring capacitance and the drain and source junctions, which
+adds 30.2 fF of wiring capacitance and the drain and source junctions, which
 the schematic lacks, and together they raise the energy at ff_cold from
-143.3 fJ on the schematic to 239.9 fJ (section 7). The input fingers are
+143.3 fJ on the schematic to 234.9 fJ (section 7). The input fingers are
 therefore kept at 1.0 µm and the latch devices at 0.6 µm. With 1.5 µm input
 fingers and 1.0 µm fingers in both latch pairs, and the other sizes as above,
-the extracted latch takes 278.8 fJ at ff_cold
+the extracted latch takes 272.9 fJ at ff_cold
 (``signoff sim signoff/sense_amp.toml transient --corner ff_cold`` after
 ``madlatch build --design`` and ``signoff extract`` with those sizes).
 
@@ -85,19 +85,21 @@ with the reset width changed.
 reset    cell    residue          reset delay  slowest   wrong     least split  energy
 width    height  (ss_hot)         (ss_hot)     (ss_hot)  (ss_hot)  (ss_hot)     (ff_cold)
 =======  ======  ===============  ===========  ========  ========  ===========  =========
-0.60 µm  15.575  11.3 to 14.0 mV  0.518 ns     0.574 ns  4         above 20 mV  232.6 fJ
-0.72 µm  15.695  4.0 mV           0.429 ns     0.477 ns  0         10.9 mV      236.2 fJ
-0.84 µm  15.815  1.2 mV           0.371 ns     0.468 ns  0         8.0 mV       239.9 fJ
+0.60 µm  14.835  11.3 to 13.8 mV  0.514 ns     0.560 ns  4         above 20 mV  227.7 fJ
+0.72 µm  14.955  3.9 mV           0.426 ns     0.478 ns  0         9.7 mV       231.3 fJ
+0.84 µm  15.075  1.2 mV           0.368 ns     0.480 ns  0         7.0 mV       234.9 fJ
 =======  ======  ===============  ===========  ========  ========  ===========  =========
 
 Cell heights are in µm. With 0.6 µm switches the four wrong cycles are those
-in which OUTP must fall, against the systematic offset of section 3. Their
+in which OUTP must fall. They start from the larger residue, 12.4 to 13.8 mV
+left by the fall of OUTN, against 11.3 to 12.1 mV after a fall of OUTP. Their
 decisions come out the right way but late, and 0.85 ns after the clock the
-outputs differ by only 0.58 to 0.66 V, short of the VDD/2 that the bench
-requires. The 0.72 µm switches meet every row, but they leave 4.0 mV of
-residue and need a split of 10.9 mV. The 0.84 µm switches are kept because
-they cut the residue to 1.2 mV and the least split to 8.0 mV, which leaves
-12 mV of the 20 mV bench split in hand, for 3.7 fJ more at ff_cold.
+outputs differ by only 0.625 to 0.809 V, short of the 0.810 V (VDD/2) that
+the bench requires. The 0.72 µm switches also meet every row, and their
+slowest decision is 2 ps shorter, but they leave 3.9 mV of residue and need a
+split of 9.7 mV. The 0.84 µm switches are kept because they cut the residue
+to 1.2 mV and the least split to 7.0 mV, which leaves 13 mV of the 20 mV
+bench split in hand, for 3.6 fJ more at ff_cold.
 
 Offset and noise are not sized for yet (section 8).
 
@@ -120,8 +122,9 @@ top as follows.
    the left and OUTP on the right.
 5. The pfet row, mirrored like the nfet latch row. Each half holds the DP or
    DN reset switch and the output reset switch at the outside and the pfet
-   latch device at the centre, which also ends on its drain. An n-well over
-   the row reaches the top tap.
+   latch device at the centre, which also ends on its drain. The gates of the
+   reset switches are strapped below the row and those of the pfet latch pair
+   above it. An n-well over the row reaches the top tap.
 6. An n-well tap under a VDD rail on met1.
 
 Nets run between the rows on met2 lanes in the channel above each row. The
@@ -134,28 +137,32 @@ channel                   lanes, bottom to top
 ========================  ================================================
 above the tail row        VSS shield, TAIL, DN
 above the input row       DP, TAIL, VSS shield
-above the nfet latch row  OUTN and OUTP split, DP and DN split, VSS shield
+above the nfet latch row  OUTN and OUTP split, DP and DN split
 above the pfet row        OUTN and OUTP split, DP and DN split
 ========================  ================================================
 
-In both latch rows the cross-coupled gates are contacted at the centre on
-the bottom gate strap. Each gate pad crosses to the other half on met2 and
-rises on met3, over the row, to the split output lane of its net in the
-channel above. One pad runs across at the strap, and the other first climbs
-a met1 tab and runs across above it. In the nfet latch row the OUTN pad, on
-the right, takes the tab, and in the pfet row the OUTP pad, on the left,
-takes it, so each output runs once low and once high. Both met3 risers of a
-crossing start at the strap. Each crossing is raised 0.7 µm above the channel
-below it, and the VSS shield lane at the top of that channel lies under the
-crossing. A third shield lane lies at the bottom of the channel under the
-input row, so the input row's surroundings stay point-symmetric.
+In both latch rows the cross-coupled gates are contacted at the centre, on
+the bottom gate strap in the nfet latch row and on the top gate strap in the
+pfet row. Each gate pad crosses to the other half on met2 and rises on met3
+to the split output lane of its net in the channel above the row. One pad
+runs across at the strap, and the other first climbs a met1 tab and runs
+across above it. In both rows the OUTN pad, on the right, takes the tab. Both
+met3 risers of a crossing start at the strap. The nfet latch crossing lies
+below its row, which is raised 0.7 µm above the channel below it, and the VSS
+shield lane at the top of that channel lies under the crossing. The pfet latch
+crossing lies above its row, between the row and its channel, whose lanes
+start 0.42 µm higher, the rise of the tab. A second shield lane lies at the
+bottom of the channel under the input row, so the input row's surroundings
+stay point-symmetric.
 
 CLK runs up one met3 trunk on the centre line, from the bottom gate strap of
-the tail row to the top gate strap of the pfet row, and is contacted at the
-centre of each. Both straps span the two halves, so the clock reaches the
-tail switch and the reset switches with the shortest wire and loads both
-halves alike. The centre gate pads of the latch rows and their tabs stand a
-met3 spacing clear of the clock trunk.
+the tail row to the bottom gate strap of the pfet row, which holds the reset
+switch gates, and is contacted at the centre of each. Both straps span the two
+halves, so the clock reaches the tail switch and the reset switches with the
+shortest wire and loads both halves alike. The trunk passes the nfet latch
+crossing and ends below the pfet row, short of the pfet latch crossing above
+that row. The centre gate pads of the latch rows and their tabs stand a met3
+spacing clear of the clock trunk.
 
 The other nets are joined by met3 trunks at the row ends. From the outer edge
 inwards they are VSS, INP, DP and OUTN on the left, and VSS, INN, DN and OUTP
@@ -172,22 +179,23 @@ generator also refuses an input pair of fewer than four fingers per side,
 which cannot be interdigitated as above.
 
 The netlist that ``signoff extract signoff/sense_amp.toml sa_latch`` writes
-holds 30.8 fF of wiring capacitance between nets. The wiring of each net,
+holds 30.2 fF of wiring capacitance between nets. The wiring of each net,
 summed over every other net, is listed in the following table.
 
 ====  =============  ====  =============
 net   wiring         net   wiring
 ====  =============  ====  =============
-DP    5.67 fF        DN    5.69 fF
-OUTP  5.11 fF        OUTN  5.10 fF
+DP    5.39 fF        DN    5.40 fF
+OUTP  4.99 fF        OUTN  5.03 fF
 INP   1.86 fF        INN   1.85 fF
-TAIL  6.51 fF        CLK   4.12 fF
-VDD   9.82 fF        VSS   15.79 fF
+TAIL  6.51 fF        CLK   3.49 fF
+VDD   10.61 fF       VSS   15.20 fF
 ====  =============  ====  =============
 
-DP and DN differ by 0.014 fF (0.2%), and OUTP and OUTN by 0.006 fF (0.1%).
-Single couplings differ more. CLK couples 0.558 fF into OUTP and 0.541 fF
-into OUTN.
+DP and DN differ by 0.014 fF (0.3%), and OUTP and OUTN by 0.033 fF (0.7%).
+Nearly all of the output difference lies in the couplings to VDD, 1.508 fF
+from OUTN against 1.474 fF from OUTP. CLK couples 0.326 fF into OUTP and
+0.327 fF into OUTN.
 
 The systematic offset of the extracted latch was measured with a probe run,
 which is not a product bench. The probe is a copy of the deck that
@@ -195,25 +203,26 @@ which is not a product bench. The probe is a copy of the deck that
 same models and extracted cell, INN at VDD and INP at VDD + s. Each value of s
 is one compare cycle from the reset state, and the sign of OUTP − OUTN
 1.15 ns after CLK rises gives the decision. The split s is bisected from
-±60 mV to a bracket narrower than 0.1 mV, with no noise sources and no
+±60 mV to a bracket narrower than 0.01 mV, with no noise sources and no
 mismatch. The copies for ss_hot and ff_cold take the models, supply and
 temperature of their corner.
 
 The offset is given as the value of V(INP) − V(INN) at which the decision
-changes. It is negative at every corner, so with INP equal to INN the latch
-decides as for INP above INN (OUTN falls), and at tt OUTP falls only once INP
-is more than 2.5 mV below INN. The results are listed in the following table.
+changes. Above it OUTN falls, and below it OUTP falls. It is positive at every
+corner, so with INP equal to INN the latch decides as for INP below INN (OUTP
+falls), and at tt OUTN falls only once INP is more than 0.27 mV above INN.
+The results are listed in the following table.
 
-=======  ====================  =======
-corner   bracket of s          offset
-=======  ====================  =======
-tt       −2.52 to −2.46 mV     −2.49 mV
-ss_hot   −2.23 to −2.17 mV     −2.20 mV
-ff_cold  −2.64 to −2.58 mV     −2.61 mV
-=======  ====================  =======
+=======  ======================  ========
+corner   bracket of s            offset
+=======  ======================  ========
+tt       +0.264 to +0.271 mV     +0.27 mV
+ss_hot   +0.190 to +0.198 mV     +0.19 mV
+ff_cold  +0.315 to +0.322 mV     +0.32 mV
+=======  ======================  ========
 
 A tighter tolerance (reltol = 1e-4) gives the same bracket at tt. With the
-wiring capacitors removed the tt probe gives −0.03 mV, so the offset comes
+wiring capacitors removed the tt probe gives 0.00 mV, so the offset comes
 from the wiring.
 
 The probe at tt was repeated with one mirrored pair of wiring capacitors set
@@ -225,18 +234,19 @@ right half INN, DN and OUTP.
 =====================  ==========  ==========  ============
 wiring pair            left half   right half  offset after
 =====================  ==========  ==========  ============
-CLK–OUTN, CLK–OUTP     0.541 fF    0.558 fF    −0.26 mV
-OUTN–VSS, OUTP–VSS     1.274 fF    1.206 fF    −3.90 mV
-OUTN–VDD, OUTP–VDD     1.104 fF    1.164 fF    −1.32 mV
-DP–INP, DN–INN         0.465 fF    0.457 fF    −2.67 mV
-DP–VSS, DN–VSS         1.263 fF    1.273 fF    −2.31 mV
+OUTN–VDD, OUTP–VDD     1.508 fF    1.474 fF    −0.57 mV
+DP–VSS, DN–VSS         0.884 fF    0.894 fF    +0.46 mV
+DP–INP, DN–INN         0.465 fF    0.457 fF    +0.11 mV
+OUTN–VSS, OUTP–VSS     0.862 fF    0.867 fF    +0.39 mV
+DP–TAIL, DN–TAIL       1.706 fF    1.723 fF    +0.39 mV
+INP–OUTP, INN–OUTN     0.010 fF    0.005 fF    +0.39 mV
 =====================  ==========  ==========  ============
 
-The clock pair accounts for nearly all of the offset. The rising clock lifts
-OUTP by more than OUTN, which favours OUTN falling. The VSS and VDD pairs
-move the offset by similar amounts in opposite directions, because each
-output's total wiring is balanced and only its split between the two rails
-differs. Setting every pair to its mean gives +0.03 mV.
+The VDD pair moves the offset most, by −0.84 mV. OUTN carries 0.034 fF more
+to VDD than OUTP and falls more slowly, which favours OUTP falling. The other
+pairs move the offset by 0.19 mV or less, in both directions. The clock pair
+differs by less than 1 aF and is not among those probed. Setting every pair
+to its mean gives 0.00 mV.
 
 4 Hand calculation
 ==================
@@ -257,14 +267,14 @@ input g\ :sub:`m`, one side            1.35 mS  same bias, mean of the two sides
 input threshold                        0.875 V  same bias
 TAIL before CLK rises                  1.425 V  operating point of the transient bench
 C\ :sub:`TAIL`                         16.5 fF  TAIL from 1.40 to 0.95 V, CLK, DP, DN, outputs at VDD
-C\ :sub:`DP` during integration        7.72 fF  DP and DN together from VDD to 1.0 V
+C\ :sub:`DP` during integration        7.43 fF  DP and DN together from VDD to 1.0 V
 clock coupling into DP                 0.61 fF  CLK from VSS to VDD, DP held at VDD
 nfet latch threshold V\ :sub:`TN`      0.89 V   source at 0.91 V, where VDD − V\ :sub:`S` = V\ :sub:`TN`
 pfet latch threshold ∣V\ :sub:`TP`\ ∣  0.66 V   source at VDD, outputs at 1.2 V
 I\ :sub:`T` in the common-mode phase   321 µA   DP and DN at 0.5 V, outputs at 1.5 V
-C\ :sub:`out`, outputs together        16.8 fF  outputs at 1.47 V, DP and DN at 0.5 V
-C\ :sub:`DP`, common-mode phase        17.5 fF  DP and DN together at 0.5 V, TAIL free
-C\ :sub:`out`, outputs in antiphase    20.8 fF  outputs at 1.2 V, DP and DN at 0.2 V
+C\ :sub:`out`, outputs together        16.5 fF  outputs at 1.47 V, DP and DN at 0.5 V
+C\ :sub:`DP`, common-mode phase        17.2 fF  DP and DN together at 0.5 V, TAIL free
+C\ :sub:`out`, outputs in antiphase    20.9 fF  outputs at 1.2 V, DP and DN at 0.2 V
 nfet latch g\ :sub:`m`, one side       0.40 mS  same bias
 C\ :sub:`out` in reset                 17.3 fF  average over 0 to 1.62 V, CLK low, DP, DN, TAIL with OUTN
 =====================================  =======  ========================================================
@@ -279,15 +289,15 @@ with the junction areas of the extraction.
 
 Before the input pair conducts, the tail must pull TAIL from 1.425 V to
 VDD less the input threshold (0.925 V). The rising clock also couples
-0.61 fF × 1.8 V = 1.09 fC into each of DP and DN through the reset switches
+0.61 fF × 1.8 V = 1.10 fC into each of DP and DN through the reset switches
 and the wiring, which the tail must remove as well. DP and DN must then fall
 by V\ :sub:`TN` before the nfet latch conducts. The tail therefore delivers
 
-  Q = 16.5 fF · 0.50 V + 2 · (7.72 fF · 0.89 V + 1.09 fC) = 24.2 fC.
+  Q = 16.5 fF · 0.50 V + 2 · (7.43 fF · 0.89 V + 1.10 fC) = 23.7 fC.
 
 During the 100 ps clock edge the tail delivers 10.0 fC, found by integrating
 the DC sweep of I\ :sub:`T` against CLK over the linear edge. The remaining
-14.2 fC takes 37 ps at 379 µA, so integration ends 87 ps after CLK passes
+13.7 fC takes 36 ps at 379 µA, so integration ends 86 ps after CLK passes
 VDD/2.
 
 Over the integration the 20 mV input difference builds a split between DP and
@@ -302,10 +312,10 @@ and the pfet latch begins to conduct. The input pair is in triode by then, so
 TAIL moves with DP and DN, and half of its capacitance loads each side. The
 phase takes
 
-  t\ :sub:`cm` = (C\ :sub:`out` + C\ :sub:`DP`) · ∣V\ :sub:`TP`\ ∣ / (I\ :sub:`T`/2) = (16.8 fF + 17.5 fF) · 0.66 V / 160 µA = 141 ps.
+  t\ :sub:`cm` = (C\ :sub:`out` + C\ :sub:`DP`) · ∣V\ :sub:`TP`\ ∣ / (I\ :sub:`T`/2) = (16.5 fF + 17.2 fF) · 0.66 V / 160 µA = 139 ps.
 
 In a waveform probe of the transient bench at tt the losing output falls no
-lower than 1.16 V.
+lower than 1.11 V.
 
 4.3 Regeneration
 ----------------
@@ -313,7 +323,7 @@ lower than 1.16 V.
 The nfet latch sets the regeneration time constant, because the pfet latch is
 still nearly off with the outputs at 1.2 V (its g\ :sub:`m` there is 2.6 µS).
 
-  τ = C\ :sub:`out` / g\ :sub:`m,n` = 20.8 fF / 0.40 mS = 52 ps
+  τ = C\ :sub:`out` / g\ :sub:`m,n` = 20.9 fF / 0.40 mS = 52 ps
 
 The falling output must go from VDD − ∣V\ :sub:`TP`\ ∣ = 1.14 V to VDD/2 while
 the other holds, so the split must grow from 127 mV to 239 mV. This takes
@@ -325,7 +335,7 @@ the other holds, so the split must grow from 127 mV to 239 mV. This takes
 A reset switch with its gate at VSS delivers 157 µA into an output at 0 V,
 122 µA at 0.9 V and 38 µA at 1.62 V. The integral of dV/I from 0 to 1.62 V is
 15.4 kΩ. With the reset capacitance taken at each voltage, the time to bring
-the discharged output to 90% of VDD is 0.265 ns at tt, close to
+the discharged output to 90% of VDD is 0.264 ns at tt, close to
 17.3 fF × 15.4 kΩ.
 
 5 Energy
@@ -348,25 +358,25 @@ C · VDD · swing from the supply.
 ==========================================  ========  ========  ========  ======  ========
 node                                        device    wiring    total     swing   energy
 ==========================================  ========  ========  ========  ======  ========
-falling output (OUTN, with the 10 fF load)  13.45 fF  3.83 fF   17.28 fF  1.80 V  56.0 fJ
-losing output (OUTP, dips to 1.16 V)        13.99 fF  5.11 fF   19.09 fF  0.64 V  22.0 fJ
-DP                                          5.07 fF   3.31 fF   8.38 fF   1.80 V  27.2 fJ
-DN                                          4.36 fF   4.50 fF   8.86 fF   1.80 V  28.7 fJ
-TAIL                                        14.27 fF  1.06 fF   15.32 fF  1.14 V  31.4 fJ
-supply share                                                                      165.2 fJ
+falling output (OUTN, with the 10 fF load)  13.45 fF  3.79 fF   17.25 fF  1.80 V  55.9 fJ
+losing output (OUTP, dips to 1.11 V)        13.97 fF  4.99 fF   18.97 fF  0.69 V  23.5 fJ
+DP                                          5.07 fF   3.06 fF   8.14 fF   1.80 V  26.4 fJ
+DN                                          4.36 fF   4.21 fF   8.57 fF   1.80 V  27.8 fJ
+TAIL                                        14.27 fF  1.05 fF   15.32 fF  1.14 V  31.4 fJ
+supply share                                                                      164.9 fJ
 ==========================================  ========  ========  ========  ======  ========
 
-DN carries more wiring than DP in this count because its 1.22 fF to OUTP acts
-in full while OUTP stays high, whereas DP and OUTN, which share 1.23 fF, rise
-together. The wiring of TAIL goes to VSS (2.43 fF) and to DP and DN (1.71 fF
-each). DP and DN rise further than TAIL, so their share counts against it,
-and the net wiring of TAIL in this count is 1.06 fF.
+DN carries more wiring than DP in this count because its 1.18 fF to OUTP acts
+in full while OUTP stays high, whereas DP and OUTN, which share 1.18 fF, rise
+together. The wiring of TAIL goes to VSS (2.42 fF) and to DP and DN (1.71 and
+1.72 fF). DP and DN rise further than TAIL, so their share counts against it,
+and the net wiring of TAIL in this count is 1.05 fF.
 
 The clock drives the gates of the tail switch and the four reset switches.
 An AC run at CLK, swept from VSS to VDD with the other nodes at their reset
 voltages and the wiring capacitors removed, gives an average gate
-capacitance of 4.83 fF. The extracted CLK wiring adds 4.12 fF, so the clock
-share is 8.95 fF × VDD\ :sup:`2` = 29.0 fJ.
+capacitance of 4.83 fF. The extracted CLK wiring adds 3.49 fF, so the clock
+share is 8.32 fF × VDD\ :sup:`2` = 26.9 fJ.
 
 The estimate is compared in the following table with
 ``signoff sim signoff/sense_amp.toml transient --corner tt``, whose supply
@@ -375,9 +385,9 @@ share is energy_fj less clock_fj.
 =======  ========  ========  =====
 share    estimate  bench     ratio
 =======  ========  ========  =====
-supply   165.2 fJ  166.0 fJ  1.00
-clock    29.0 fJ   34.4 fJ   0.84
-total    194.2 fJ  200.3 fJ  0.97
+supply   164.9 fJ  164.4 fJ  1.00
+clock    26.9 fJ   31.7 fJ   0.85
+total    191.8 fJ  196.1 fJ  0.98
 =======  ========  ========  =====
 
 The clock estimate is low because the bench also counts the charge that CLK
@@ -396,20 +406,19 @@ at tt is compared in the following table with
 ==================================  ========  ========  =====
 phase                               estimate  bench     ratio
 ==================================  ========  ========  =====
-clock edge and integration          87 ps
-common-mode discharge               141 ps
+clock edge and integration          86 ps
+common-mode discharge               139 ps
 regeneration to VDD/2               33 ps
-decision delay                      262 ps    281 ps    0.93
-reset delay                         0.265 ns  0.298 ns  0.89
+decision delay                      258 ps    286 ps    0.90
+reset delay                         0.264 ns  0.296 ns  0.89
 ==================================  ========  ========  =====
 
 A probe run of the same deck that writes the waveforms shows the first two
-phases close to their estimates. DP reaches VDD − V\ :sub:`TN` 91 ps after
+phases close to their estimates. DP reaches VDD − V\ :sub:`TN` 89 ps after
 the clock crossing, and the mean of the outputs reaches VDD − ∣V\ :sub:`TP`\ ∣
-151 ps later. At that moment the outputs differ by 160 mV rather than 127 mV,
-because the split keeps growing during the common-mode phase, which the
-estimate leaves out. Regeneration to VDD/2 then takes 39 ps, where
-τ · ln(239 mV / 160 mV) gives 21 ps, so the two errors partly cancel. The
+147 ps later. At that moment the outputs differ by 115 mV rather than 127 mV.
+Regeneration to VDD/2 then takes 50 ps, where τ · ln(239 mV / 115 mV) gives
+38 ps, so most of the shortfall of the estimate lies in the regeneration. The
 reset estimate leaves out the clock edge and the charge that the falling
 clock couples into the outputs.
 
@@ -440,12 +449,12 @@ same extracted netlist, which gives the same values for the other columns.
 =======  ========  ========  ========  =======  ========  =====
 corner   decision  reset     energy    clock    slowest   wrong
 =======  ========  ========  ========  =======  ========  =====
-tt       0.281 ns  0.298 ns  200.3 fJ  34.4 fJ  0.281 ns  0
-ss_hot   0.468 ns  0.371 ns  164.9 fJ  27.8 fJ  0.468 ns  0
-ff_cold  0.179 ns  0.247 ns  239.9 fJ  41.9 fJ  0.179 ns  0
+tt       0.286 ns  0.296 ns  196.1 fJ  31.7 fJ  0.286 ns  0
+ss_hot   0.480 ns  0.368 ns  161.4 fJ  25.7 fJ  0.480 ns  0
+ff_cold  0.181 ns  0.245 ns  234.9 fJ  38.6 fJ  0.181 ns  0
 =======  ========  ========  ========  =======  ========  =====
 
-The energy at ff_cold leaves 10.1 fJ below its limit, and the delays leave
+The energy at ff_cold leaves 15.1 fJ below its limit, and the delays leave
 more than half of theirs.
 
 The schematic figures are listed in the following table for comparison. Each
@@ -482,14 +491,19 @@ offset sigma of 14.4 mV. The latch pairs add to it, so the offset sigma is
 expected above the 12 mV row, and the offset sizing must enlarge the input
 pair.
 
-The wiring gives the extracted latch a systematic offset of −2.2 to −2.6 mV
-over the corners (section 3). Nearly all of it comes from the clock coupling
-into the outputs, 0.558 fF into OUTP against 0.541 fF into OUTN. The clock
-trunk passes close to both centre crossings, and the part of the clock wiring
-in which the 0.017 fF difference arises is not yet known. The systematic
-offset shifts the mean of the offset samples and does not enter their sigma,
-but it takes from the bit line split that the array must provide at sense
-enable.
+The wiring gives the extracted latch a systematic offset of +0.19 to
++0.32 mV over the corners (section 3), which favours OUTP falling. The output
+couplings to VDD, 1.508 fF from OUTN against 1.474 fF from OUTP, account for
+0.84 mV of it at tt, and the other wiring pairs take part of that back. The
+clock couples into the two outputs alike. With the tab of the pfet latch
+crossing given to the OUTP pad instead, the VDD couplings change places
+(1.480 fF from OUTN against 1.502 fF from OUTP), but the clock then couples
+0.340 fF into OUTN against 0.313 fF into OUTP, and the probe of section 3
+gives +1.69 mV at tt (``signoff extract`` and the probe, on a build of the
+generator changed in that one respect). The present tab therefore gives the
+smaller offset. The systematic offset shifts the mean of the offset samples
+and does not enter their sigma, but it takes from the bit line split that the
+array must provide at sense enable.
 
 A linear threshold gradient across the cell also gives an offset, mostly
 from the nfet latch pair, whose two devices each sit entirely on their own
@@ -497,17 +511,17 @@ half. The centroids of its halves lie 2.98 µm apart, against 0.86 µm for the
 INP and INN fingers of the AABB|AABB input row. A probe of the kind described
 in section 3, at tt, with a source in series with each gate that stands for
 a threshold rise of 1 mV per µm of distance to the right of the centre line,
-moves the offset by −4.1 mV when applied to the nfet latch fingers and by
+moves the offset by −4.7 mV when applied to the nfet latch fingers and by
 −0.9 mV when applied to the input fingers. These are estimates of that probe
 and not figures of the product. A gradient rising to the left changes their
 sign.
 
 Noise is not sized for yet. The noise row needs 12 to 14 fF on DP and DN
 beyond the outputs (Design review of the architecture, section 2). The
-extracted DP and DN hold 5.7 fF of wiring each, and DP loads the integration
-with 7.72 fF in all (section 4).
+extracted DP and DN hold 5.4 fF of wiring each, and DP loads the integration
+with 7.43 fF in all (section 4).
 
-The energy at ff_cold leaves 10.1 fJ below its 250 fJ limit (section 7). A
+The energy at ff_cold leaves 15.1 fJ below its 250 fJ limit (section 7). A
 larger input pair for offset, or more capacitance on DP and DN for noise,
 must find its energy elsewhere, because wider input and latch fingers alone
-take the extracted latch to 278.8 fJ at ff_cold (section 2).
+take the extracted latch to 272.9 fJ at ff_cold (section 2).
