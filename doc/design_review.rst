@@ -272,3 +272,47 @@ concerns is built and its covering test runs.
      - The design file must give at least four input fingers per side.
      - in force
      - Unit test ``two_input_fingers_per_side_fail``.
+   * - W8
+     - The small systematic offset of the committed sizes is partly a
+       cancellation. Each centre crossing has one run at the strap and one
+       a tab higher, and OUTN takes 1.508 fF from VDD against 1.474 fF for
+       OUTP. Other sizes that the generator accepts gave 1.2 to 3.4 mV on
+       the extracted latch (a probe over size corners).
+     - medium
+     - A crossing balanced by construction, such as a twisted pair of runs
+       with a bridge on met3. Not built. The nominal offset bench is to run
+       at size corners as well as at the committed sizes.
+     - open: balanced crossing and nominal offset bench not built
+     - A row in the pending list holds the case.
+   * - W9
+     - The cell could not abut itself. The implants of its tap rails ended
+       55 nm inside the cell edge, so two cells side by side broke nsdm.1
+       and psdm.1 with 0.11 µm against 0.38 µm, and the met1 rails stopped
+       0.18 µm short of the edge.
+     - medium
+     - The tap implants and the met1 rails run to the cell edge. A probe run
+       of the kit's KLayout deck on four cells, side by side and flipped at
+       both rails, finds no marker.
+     - in force
+     - Unit test ``rails_and_tap_implants_reach_the_cell_edge``. The probe
+       run is not part of CI.
+   * - W10
+     - The cell is 10.18 µm wide, set by the four trunk columns on each side
+       rather than by the devices, so a two-row stagger needs a column pitch
+       of 5.09 µm, and 16 amplifiers take about 2,450 µm², more than the
+       1,600 µm² stretch row of the 16x16 array.
+     - medium
+     - A tall, narrow cell for the array, with the inputs at the cell edge on
+       the column pitch. To be settled with the tiler.
+     - open: tiler and arrays not built
+     - A tiler check that the amplifier fits two column pitches. A row in
+       the pending list holds the case.
+   * - W11
+     - When the tail row is wider than the input row, the TAIL lane below the
+       input row followed the tail row and the one above only the input
+       row, so DN ran beside TAIL over a longer stretch than DP did.
+       Tail 8 × 5.0/1.0 µm gave 6.9 mV of offset.
+     - low
+     - Both TAIL lanes span every TAIL landing.
+     - in force
+     - Unit test ``lanes_beside_the_input_row_are_images_of_each_other``.

@@ -55,7 +55,7 @@ reset switch (each of 4)  0.84 µm       1        0.84 µm
 ========================  ============  =======  ===========
 
 The cell has 22 fingers in all, and ``madlatch build`` draws it as a cell of
-10.180 µm by 15.075 µm (153.5 µm\ :sup:`2`, reported as 153.46 µm\ :sup:`2` by
+10.180 µm by 15.130 µm (154.0 µm\ :sup:`2`, reported as 154.02 µm\ :sup:`2` by
 ``signoff run signoff/sense_amp.toml``). Every finger is one instance in the
 schematic netlist, so the simulated devices are the drawn ones.
 
@@ -85,9 +85,9 @@ with the reset width changed.
 reset    cell    residue          reset delay  slowest   wrong     least split  energy
 width    height  (ss_hot)         (ss_hot)     (ss_hot)  (ss_hot)  (ss_hot)     (ff_cold)
 =======  ======  ===============  ===========  ========  ========  ===========  =========
-0.60 µm  14.835  11.3 to 13.8 mV  0.514 ns     0.560 ns  4         above 20 mV  227.7 fJ
-0.72 µm  14.955  3.9 mV           0.426 ns     0.478 ns  0         9.7 mV       231.3 fJ
-0.84 µm  15.075  1.2 mV           0.368 ns     0.480 ns  0         7.0 mV       234.9 fJ
+0.60 µm  14.890  11.3 to 13.8 mV  0.514 ns     0.560 ns  4         above 20 mV  227.7 fJ
+0.72 µm  15.010  3.9 mV           0.426 ns     0.478 ns  0         9.7 mV       231.3 fJ
+0.84 µm  15.130  1.2 mV           0.368 ns     0.480 ns  0         7.0 mV       234.9 fJ
 =======  ======  ===============  ===========  ========  ========  ===========  =========
 
 Cell heights are in µm. With 0.6 µm switches the four wrong cycles are those
@@ -168,9 +168,12 @@ The other nets are joined by met3 trunks at the row ends. From the outer edge
 inwards they are VSS, INP, DP and OUTN on the left, and VSS, INN, DN and OUTP
 on the right. Each trunk spans the heights of its mirror too, so a pair of
 trunks loads its two nets alike. TAIL has no trunk, because the stripes of the
-input row join its lanes. CLK, INP, INN, OUTP and OUTN are ports on their
-met3 trunks, and VDD and VSS are ports on the met1 rails, which also tie the
-well and the substrate.
+input row join its lanes, and its two lanes span all of its landings, so the
+lanes above and below the input row stay images of each other when the tail
+row is the wider one. CLK, INP, INN, OUTP and OUTN are ports on their met3
+trunks, and VDD and VSS are ports on the met1 rails, which also tie the well
+and the substrate. The rails and the implants of their taps run to the cell
+edge, so that cells placed side by side, or flipped at a rail, share them.
 
 Every diffusion must lie within 15 µm of its tap rail to avoid latch-up, and
 ``madlatch build`` refuses sizes that would place a row further away. In this
@@ -189,7 +192,7 @@ DP    5.39 fF        DN    5.40 fF
 OUTP  4.99 fF        OUTN  5.03 fF
 INP   1.86 fF        INN   1.85 fF
 TAIL  6.51 fF        CLK   3.49 fF
-VDD   10.61 fF       VSS   15.20 fF
+VDD   10.63 fF       VSS   15.22 fF
 ====  =============  ====  =============
 
 DP and DN differ by 0.014 fF (0.3%), and OUTP and OUTN by 0.033 fF (0.7%).

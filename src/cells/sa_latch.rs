@@ -411,6 +411,14 @@ type Landings = BTreeMap<(usize, usize, String), Vec<i64>>;
 /// Draw the latch. Returns the cell and the finger list read back from the
 /// drawn rows.
 pub fn draw(sizes: &Sizes) -> Result<(Cell, Vec<Finger>)> {
+    let (cell, fingers, _) = draw_with_lanes(sizes)?;
+    Ok((cell, fingers))
+}
+
+/// A drawn met2 lane: net, height and extent.
+type DrawnLane = (String, i64, i64, i64);
+
+fn draw_with_lanes(sizes: &Sizes) -> Result<(Cell, Vec<Finger>, Vec<DrawnLane>)> {
     let mut cell = Cell::new(CELL);
     let mut rows = floorplan(sizes)?;
 
@@ -435,7 +443,7 @@ pub fn draw(sizes: &Sizes) -> Result<(Cell, Vec<Finger>)> {
 
     // heights, from the substrate rail up
     let vss_y = 0;
-    let vss_rail = wire::tap_rail(&mut cell, false, -edge, edge, vss_y);
+    let vss_rail = wire::tap_rail(&mut cell, false, -edge, edge, vss_y, NTAP_NWELL_ENC);
     let mut levels = vec![];
     let mut bottom_strap = vss_rail.y1 + MET1_SPACE + PAD_MET1 / 2;
     for plan in &rows {
@@ -541,10 +549,18 @@ pub fn draw(sizes: &Sizes) -> Result<(Cell, Vec<Finger>)> {
         }
     }
 
-    // lanes run over their landings and out to their trunks
+    // Lanes run over their landings and out to their trunks. A net with no
+    // trunk spans all of its landings in every lane, so that its lanes above
+    // and below the input row stay images of each other.
+    let mut drawn_lanes = vec![];
     for ((r, k, net), xs) in &landings {
         let y = levels[*r].lanes[*k];
         let (mut x0, mut x1) = (*xs.iter().min().unwrap(), *xs.iter().max().unwrap());
+        if LANES_WITHOUT_TRUNK.contains(&net.as_str()) {
+            let all = landings.iter().filter(|((_, _, n), _)| n == net).flat_map(|(_, v)| v.iter());
+            x0 = *all.clone().min().unwrap();
+            x1 = *all.max().unwrap();
+        }
         let sides: Vec<bool> = match rows[*r].lanes[*k] {
             Lane::Full(_) => vec![false, true],
             Lane::Split(left, _) if left == net => vec![false],
@@ -565,10 +581,11 @@ pub fn draw(sizes: &Sizes) -> Result<(Cell, Vec<Finger>)> {
             bail!("lane of {net} in channel {r} reaches no trunk");
         }
         wire::track(&mut cell, x0, x1, y);
+        drawn_lanes.push((net.clone(), y, x0, x1));
     }
 
     // top rail over the well tap, and the well
-    let vdd_rail = wire::tap_rail(&mut cell, true, -edge, edge, vdd_y);
+    let vdd_rail = wire::tap_rail(&mut cell, true, -edge, edge, vdd_y, NTAP_NWELL_ENC);
     let Some(pfet) = rows.iter().position(|p| p.row.model == Model::Pfet) else { bail!("the floorplan has no pfet row") };
     let tap_top = vdd_y + LICON_SIZE / 2 + LICON_TAP_ENC_END;
     cell.add(Layer::Nwell, Rect::new(-edge - NTAP_NWELL_ENC, levels[pfet].diff_y - PDIFF_NWELL_ENC, edge + NTAP_NWELL_ENC, tap_top + NTAP_NWELL_ENC));
@@ -624,7 +641,7 @@ pub fn draw(sizes: &Sizes) -> Result<(Cell, Vec<Finger>)> {
     let bbox = cell.bbox();
     cell.translate(-bbox.x0, -bbox.y0);
     cell.check_grid(GRID)?;
-    Ok((cell, drawn))
+    Ok((cell, drawn, drawn_lanes))
 }
 
 /// The lane of a channel that a stripe of `net` at x lands on.
@@ -904,6 +921,35 @@ length_um = 0.15
         for r in &trunks {
             assert!(trunks.iter().any(|t| (t.x0 + r.x1 - axis2).abs() <= GRID), "trunk {r:?} has no mirror");
         }
+    }
+
+    #[test]
+    fn lanes_beside_the_input_row_are_images_of_each_other() {
+        // a tail row wider than the input row
+        let mut s = sizes();
+        s.tail.fingers = 8;
+        s.tail.width_nm = 2000;
+        s.tail.length_nm = 500;
+        let (_, _, lanes) = draw_with_lanes(&s).unwrap();
+        let spans = |net: &str| -> Vec<(i64, i64)> { lanes.iter().filter(|l| l.0 == net).map(|l| (l.2, l.3)).collect() };
+        let tail = spans("TAIL");
+        assert_eq!(tail.len(), 2);
+        assert_eq!(tail[0], tail[1]);
+        let (dp, dn) = (spans("DP"), spans("DN"));
+        let (dp_low, dn_low) = (dp.iter().min_by_key(|s| s.0).unwrap(), dn.iter().max_by_key(|s| s.1).unwrap());
+        assert_eq!(dp_low.0, -dn_low.1, "DP {dp_low:?} against DN {dn_low:?}");
+    }
+
+    #[test]
+    fn rails_and_tap_implants_reach_the_cell_edge() {
+        let (cell, _) = draw(&sizes()).unwrap();
+        let bbox = cell.bbox();
+        for layer in [Layer::Met1, Layer::Psdm, Layer::Nsdm] {
+            let reaches = |x: i64| cell.shapes.iter().any(|s| s.layer == layer && (s.rect.x0 == x || s.rect.x1 == x));
+            assert!(reaches(bbox.x0) && reaches(bbox.x1), "{layer:?} stops short of the cell edge");
+        }
+        let top_nsdm = cell.shapes.iter().filter(|s| s.layer == Layer::Nsdm).map(|s| s.rect.y1).max().unwrap();
+        assert_eq!(top_nsdm, bbox.y1);
     }
 
     #[test]

@@ -127,14 +127,15 @@ pub fn trunk(y0: i64, y1: i64, x: i64) -> Rect {
 // ----------------------------------------------------------------------------
 
 /// Substrate or well tap under a met1 rail centred on y, from x0 to x1.
-/// Returns the met1 rail.
-pub fn tap_rail(cell: &mut Cell, ntap: bool, x0: i64, x1: i64, y: i64) -> Rect {
+/// The implant and the rail reach `reach` beyond the tap, to the cell edge,
+/// so that cells placed side by side share them. Returns the met1 rail.
+pub fn tap_rail(cell: &mut Cell, ntap: bool, x0: i64, x1: i64, y: i64, reach: i64) -> Rect {
     let tap_height = LICON_SIZE + 2 * LICON_TAP_ENC_END;
     let tap = Rect::new(x0, y - tap_height / 2, x1, y - tap_height / 2 + tap_height);
     cell.add(Layer::Tap, tap);
     let implant = if ntap { Layer::Nsdm } else { Layer::Psdm };
     let enclosure = if ntap { NSDM_DIFF_ENC } else { PSDM_DIFF_ENC };
-    cell.add(implant, tap.grow(enclosure));
+    cell.add(implant, tap.grow(enclosure.max(reach)));
 
     let licons = cut_row(cell, Layer::Licon, LICON_SIZE, LICON_SPACE, x0 + LICON_TAP_ENC_END, x1 - LICON_TAP_ENC_END, y);
     let licon_span = span(&licons);
@@ -142,7 +143,7 @@ pub fn tap_rail(cell: &mut Cell, ntap: bool, x0: i64, x1: i64, y: i64) -> Rect {
     cell.add(Layer::Li1, li);
     cut_row(cell, Layer::Mcon, MCON_SIZE, MCON_SPACE, li.x0 + LI_MCON_ENC, li.x1 - LI_MCON_ENC, y);
 
-    let rail = Rect::new(x0, y - RAIL_HEIGHT / 2, x1, y - RAIL_HEIGHT / 2 + RAIL_HEIGHT);
+    let rail = Rect::new(x0 - reach, y - RAIL_HEIGHT / 2, x1 + reach, y - RAIL_HEIGHT / 2 + RAIL_HEIGHT);
     cell.add(Layer::Met1, rail);
     rail
 }
