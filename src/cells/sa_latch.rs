@@ -388,21 +388,27 @@ impl Trunks {
 
     /// Land a met2 run at height y on the trunk of `net` on one side.
     fn land(&mut self, cell: &mut Cell, net: &str, right: bool, from_x: i64, y: i64) -> Result<()> {
+        let x = self.via(cell, net, right, y)?;
+        wire::track(cell, from_x, x, y);
+        Ok(())
+    }
+
+    /// Drop a via2 from the trunk of `net` on one side at height y, onto met2
+    /// that the caller draws. Returns the trunk's x.
+    fn via(&mut self, cell: &mut Cell, net: &str, right: bool, y: i64) -> Result<i64> {
         let Some(&x) = self.x.get(&(net.to_string(), right)) else {
             bail!("net {net} has no trunk on the {} side", if right { "right" } else { "left" });
         };
-        wire::track(cell, from_x, x, y);
         wire::via2(cell, x, y);
         self.reach.entry((net.to_string(), right)).or_default().push(y);
-        Ok(())
+        Ok(x)
     }
 }
 
 /// Heights of one row and of the channel above it.
 struct Level {
-    bottom_strap: i64,
-    diff_y:       i64,
-    lanes:        Vec<i64>,
+    diff_y: i64,
+    lanes:  Vec<i64>,
 }
 
 /// Points where stripes and risers land, by channel, lane and net.
@@ -457,7 +463,7 @@ fn draw_with_lanes(sizes: &Sizes) -> Result<(Cell, Vec<Finger>, Vec<DrawnLane>)>
         }
         let lanes: Vec<i64> = (0..plan.lanes.len() as i64).map(|k| first + k * LANE_PITCH).collect();
         let last = *lanes.last().unwrap_or(&first);
-        levels.push(Level { bottom_strap, diff_y, lanes });
+        levels.push(Level { diff_y, lanes });
         bottom_strap = last + VIA_SIZE / 2 + MET1_VIA_ENC_END + MET1_SPACE + PAD_MET1 / 2;
     }
     let last_lane = *levels.last().and_then(|l| l.lanes.last()).unwrap_or(&0);
@@ -486,7 +492,6 @@ fn draw_with_lanes(sizes: &Sizes) -> Result<(Cell, Vec<Finger>, Vec<DrawnLane>)>
     for (r, plan) in rows.iter().enumerate() {
         let row = &plan.row;
         let level = &levels[r];
-        debug_assert_eq!(level.bottom_strap, row.strap_y(level.diff_y, Side::Bottom));
         let mcons = row.draw(&mut cell, level.diff_y);
         draw_straps(&mut cell, r, plan, level, &mut trunks, &mut landings)?;
 
@@ -570,11 +575,10 @@ fn draw_with_lanes(sizes: &Sizes) -> Result<(Cell, Vec<Finger>, Vec<DrawnLane>)>
         let mut landed = false;
         for right in sides {
             if trunks.has(net, right) {
-                let from = if right { x1 } else { x0 };
-                trunks.land(&mut cell, net, right, from, y)?;
+                let x = trunks.via(&mut cell, net, right, y)?;
                 landed = true;
-                x0 = x0.min(trunks.x[&(net.clone(), right)]);
-                x1 = x1.max(trunks.x[&(net.clone(), right)]);
+                x0 = x0.min(x);
+                x1 = x1.max(x);
             }
         }
         if !landed && !LANES_WITHOUT_TRUNK.contains(&net.as_str()) {

@@ -128,7 +128,7 @@ impl HalfRow {
     /// which must be its source or its drain.
     pub fn group_ending(&mut self, spec: &GateSpec, count: usize, source: &str, drain: &str, last: &str) {
         let other = if last == source { drain } else { source };
-        let start = if count % 2 == 0 { last } else { other };
+        let start = if count.is_multiple_of(2) { last } else { other };
         self.fingers(spec, count, start, if start == source { drain } else { source });
     }
 
