@@ -11,7 +11,7 @@ use serde::Deserialize;
 use crate::layout::geom::{Cell, Layer, Pin, PinDirection, PinUse, Rect};
 use crate::layout::mos::{self, GateSpec, HalfRow, Row, Side};
 use crate::layout::rules::*;
-use crate::layout::wire::{self, PAD_MET1, RAIL_HEIGHT, STRIPE_WIDTH, TRACK_HEIGHT, TRACK_PITCH, TRUNK_PITCH, TRUNK_WIDTH};
+use crate::layout::wire::{self, PAD_MET1, RAIL_HEIGHT, STRIPE_WIDTH, TAP_HEIGHT, TRACK_HEIGHT, TRACK_PITCH, TRUNK_PITCH, TRUNK_WIDTH};
 use crate::spice::{self, Finger, Model};
 
 pub const CELL: &str = "sa_latch";
@@ -220,13 +220,17 @@ fn spec(device: &str, gate: &str, side: Side, size: DeviceSize) -> GateSpec {
     GateSpec { device: device.into(), gate: gate.into(), side, width_nm: size.width_nm, length_nm: size.length_nm }
 }
 
-/// Where the source and drain stripes of a net run from their row.
+/// Where the source and drain stripes of a net run from their row. A bar
+/// joins the stripes just above their row and climbs to the channel above
+/// only where the row above lands the same net, so two rows of different
+/// finger pitch never land one lane at nearby points.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 enum Reach {
     Up,
     Down,
     Both,
     Rail,
+    Bar,
 }
 
 /// A met2 lane of a channel: one net across the cell, one net on each half,
@@ -248,32 +252,37 @@ enum Cross {
     Above(bool),
 }
 
-/// A row of the floorplan, how its stripes leave it, and the lanes of the
-/// channel above it from the bottom.
+/// A row of the floorplan, how its stripes leave it, the lanes of the
+/// channel above it from the bottom, and whether a substrate tap strip runs
+/// between the channel below and its bottom strap.
 struct RowPlan {
     row:     Row,
     reach:   Vec<(&'static str, Reach)>,
     lanes:   Vec<Lane>,
     cross:   Cross,
+    tap:     bool,
 }
 
 /// Half the distance between the two gate contact pads at the centre of a
 /// row. Besides the pad spacing, it keeps the pads and their tab a met3
 /// spacing clear of the centre clock trunk, which would otherwise couple the
 /// clock edge into one output more than the other.
-const INNER_PAD: i64 = max3(
+const INNER_PAD: i64 = largest(&[
     (LICON_SIZE + 2 * NPC_LICON_ENC + NPC_SPACE) / 2,
     (PAD_MET1 + MET1_SPACE) / 2,
     TRUNK_WIDTH / 2 + MET3_SPACE + PAD_MET1 / 2,
-);
+]);
 
-const fn max3(a: i64, b: i64, c: i64) -> i64 {
-    let ab = if a > b { a } else { b };
-    if ab > c {
-        ab
-    } else {
-        c
+const fn largest(values: &[i64]) -> i64 {
+    let mut most = values[0];
+    let mut k = 1;
+    while k < values.len() {
+        if values[k] > most {
+            most = values[k];
+        }
+        k += 1;
     }
+    most
 }
 
 /// Diffusion gap at the centre of a row whose halves are cross-coupled
@@ -290,7 +299,10 @@ fn centre_gap(model: Model) -> i64 {
 /// that the clock trunk, which ends at the reset strap below the pfet row,
 /// passes under one crossing only. Both crossings give the tab to the OUTN
 /// pad; the clock meets the two from opposite sides, and its coupling into
-/// OUTP and OUTN comes out alike.
+/// OUTP and OUTN comes out alike. The tail row joins its TAIL stripes with a
+/// bar that climbs only where the input row lands TAIL, and a substrate tap
+/// strip below the pfet row keeps every nfet row within latch-up reach of a
+/// tap at any legal size.
 fn floorplan(s: &Sizes) -> Result<Vec<RowPlan>> {
     let mut tail = HalfRow::new();
     tail.group_ending(&spec("MTAIL", "CLK", Side::Bottom, s.tail), s.tail.fingers / 2, "VSS", "TAIL", "TAIL");
@@ -320,27 +332,31 @@ fn floorplan(s: &Sizes) -> Result<Vec<RowPlan>> {
     Ok(vec![
         RowPlan {
             row:     Row::place(Model::Nfet, &mos::mirror_row(&tail, &swap, false, None)?)?,
-            reach:   vec![("VSS", Reach::Rail), ("TAIL", Reach::Up)],
+            reach:   vec![("VSS", Reach::Rail), ("TAIL", Reach::Bar)],
             lanes:   vec![Lane::Shield("VSS"), Lane::Full("TAIL"), Lane::Full("DN")],
             cross:   Cross::No,
+            tap:     false,
         },
         RowPlan {
             row:     Row::place(Model::Nfet, &mos::mirror_row(&input, &swap, true, None)?)?,
             reach:   vec![("DP", Reach::Up), ("DN", Reach::Down), ("TAIL", Reach::Both)],
             lanes:   vec![Lane::Full("DP"), Lane::Full("TAIL"), Lane::Shield("VSS")],
             cross:   Cross::No,
+            tap:     false,
         },
         RowPlan {
             row:     Row::place(Model::Nfet, &mos::mirror_row(&latch_n, &swap, false, Some(centre_gap(Model::Nfet)))?)?,
             reach:   rising(&["DP", "DN", "OUTN", "OUTP"]),
             lanes:   halves.to_vec(),
             cross:   Cross::Below(false),
+            tap:     false,
         },
         RowPlan {
             row:     Row::place(Model::Pfet, &mos::mirror_row(&latch_p, &swap, false, Some(centre_gap(Model::Pfet)))?)?,
             reach:   [("VDD", Reach::Rail)].into_iter().chain(rising(&["DP", "DN", "OUTN", "OUTP"])).collect(),
             lanes:   halves.to_vec(),
             cross:   Cross::Above(false),
+            tap:     true,
         },
     ])
 }
@@ -366,6 +382,30 @@ const TAB_RISE: i64 = TRACK_HEIGHT + MET2_SPACE;
 
 /// Extra height between a channel and the centre crossing of the row above
 const CROSS_CLEARANCE: i64 = 700;
+
+/// Height of the met1 strip over the substrate tap below the pfet row
+const TAP_STRIP_MET1: i64 = STRIPE_WIDTH;
+
+/// Height from the last lane of a channel to the substrate tap strip above
+/// it: met1 spacing to the stripes that end at the lane, and met2 spacing
+/// from the lane to the track that drops VSS onto the strip.
+const LANE_TO_TAP: i64 = largest(&[
+    VIA_SIZE / 2 + MET1_VIA_ENC_END + MET1_SPACE + TAP_STRIP_MET1 / 2,
+    TRACK_HEIGHT + MET2_SPACE,
+]);
+
+/// Height from the substrate tap strip to the bottom gate strap of the pfet
+/// row above it, with its gate contact pads. Magic measures those pads
+/// against a p-tap with the p-diffusion value, which binds here.
+const TAP_TO_STRAP: i64 = largest(&[
+    TAP_STRIP_MET1 / 2 + MET1_SPACE + PAD_MET1 / 2,
+    LICON_SIZE / 2 + LI_LICON_ENC + LI_SPACE + LICON_SIZE / 2 + LI_LICON_ENC_END,
+    TAP_HEIGHT / 2 + POLY_TAP_SPACE + LICON_SIZE / 2 + LICON_POLY_ENC,
+    TAP_HEIGHT / 2 + POLY_LICON_PDIFF_SPACE + LICON_SIZE / 2,
+    TAP_HEIGHT / 2 + NPC_DIFF_LICON_SPACE + LICON_SIZE / 2 + NPC_LICON_ENC,
+    TAP_HEIGHT / 2 + PSDM_DIFF_ENC + PSDM_SPACE + PSDM_DIFF_ENC - mos::STRAP_OFFSET,
+    TAP_HEIGHT / 2 + PTAP_NWELL_SPACE + PDIFF_NWELL_ENC - mos::STRAP_OFFSET,
+]);
 
 /// Distance of the met3 risers of the inner gate pads from the centre.
 const RISER_X: i64 = INNER_PAD + (TRUNK_WIDTH + MET3_SPACE) / 2;
@@ -417,14 +457,65 @@ type Landings = BTreeMap<(usize, usize, String), Vec<i64>>;
 /// Draw the latch. Returns the cell and the finger list read back from the
 /// drawn rows.
 pub fn draw(sizes: &Sizes) -> Result<(Cell, Vec<Finger>)> {
-    let (cell, fingers, _) = draw_with_lanes(sizes)?;
-    Ok((cell, fingers))
+    let drawing = draw_all(sizes)?;
+    Ok((drawing.cell, drawing.fingers))
+}
+
+/// The limits of the floorplan at these sizes, for the sizer to check before
+/// it simulates them. Returns the largest distance in nm from any diffusion
+/// to the nearest tap of its well, or the reason why the sizes cannot be
+/// drawn. Every size inside the design file's ranges draws in this floorplan.
+pub fn drawable(sizes: &Sizes) -> Result<i64> {
+    Ok(draw_all(sizes)?.tap_reach)
 }
 
 /// A drawn met2 lane: net, height and extent.
 type DrawnLane = (String, i64, i64, i64);
 
-fn draw_with_lanes(sizes: &Sizes) -> Result<(Cell, Vec<Finger>, Vec<DrawnLane>)> {
+/// The drawn cell with what the checks read back from it.
+struct Drawing {
+    cell:      Cell,
+    fingers:   Vec<Finger>,
+    #[cfg_attr(not(test), allow(dead_code))]
+    lanes:     Vec<DrawnLane>,
+    tap_reach: i64,
+}
+
+/// Largest distance from a point of the span y0..y1 to the nearest of the
+/// taps, which run the whole width of the cell.
+fn tap_reach(y0: i64, y1: i64, taps: &[i64]) -> i64 {
+    let mut points = vec![y0, y1];
+    for a in taps {
+        for b in taps {
+            let middle = (a + b) / 2;
+            if a < b && (y0..=y1).contains(&middle) {
+                points.push(middle);
+            }
+        }
+    }
+    let nearest = |p: i64| taps.iter().map(|t| (p - t).abs()).min().unwrap_or(i64::MAX);
+    points.into_iter().map(nearest).max().unwrap_or(0)
+}
+
+/// The tap reach of a row of diffusion from y0 to y1, refused at the
+/// latch-up limit.
+fn check_tap_reach(r: usize, model: Model, y0: i64, y1: i64, taps: &[i64]) -> Result<i64> {
+    let reach = tap_reach(y0, y1, taps);
+    if reach >= LATCHUP_TAP_DISTANCE {
+        bail!(
+            "row {r} ({}) has diffusion {:.3} um from the nearest tap of its well, beyond the {:.0} um latch-up limit",
+            match model {
+                Model::Nfet => "nfet",
+                Model::Pfet => "pfet",
+            },
+            reach as f64 / 1000.0,
+            LATCHUP_TAP_DISTANCE as f64 / 1000.0
+        );
+    }
+    Ok(reach)
+}
+
+fn draw_all(sizes: &Sizes) -> Result<Drawing> {
     let mut cell = Cell::new(CELL);
     let mut rows = floorplan(sizes)?;
 
@@ -451,8 +542,15 @@ fn draw_with_lanes(sizes: &Sizes) -> Result<(Cell, Vec<Finger>, Vec<DrawnLane>)>
     let vss_y = 0;
     let vss_rail = wire::tap_rail(&mut cell, false, -edge, edge, vss_y, NTAP_NWELL_ENC);
     let mut levels = vec![];
+    let mut tap_strips = vec![];
+    let mut last_lane = None;
     let mut bottom_strap = vss_rail.y1 + MET1_SPACE + PAD_MET1 / 2;
     for plan in &rows {
+        if plan.tap {
+            let Some(lane) = last_lane else { bail!("a substrate tap strip needs a channel below it") };
+            tap_strips.push(lane + LANE_TO_TAP);
+            bottom_strap = lane + LANE_TO_TAP + TAP_TO_STRAP;
+        }
         if let Cross::Below(_) = plan.cross {
             bottom_strap += CROSS_CLEARANCE;
         }
@@ -464,29 +562,27 @@ fn draw_with_lanes(sizes: &Sizes) -> Result<(Cell, Vec<Finger>, Vec<DrawnLane>)>
         let lanes: Vec<i64> = (0..plan.lanes.len() as i64).map(|k| first + k * LANE_PITCH).collect();
         let last = *lanes.last().unwrap_or(&first);
         levels.push(Level { diff_y, lanes });
+        last_lane = Some(last);
         bottom_strap = last + VIA_SIZE / 2 + MET1_VIA_ENC_END + MET1_SPACE + PAD_MET1 / 2;
     }
-    let last_lane = *levels.last().and_then(|l| l.lanes.last()).unwrap_or(&0);
-    let vdd_y = top_rail_y(last_lane);
+    let vdd_y = top_rail_y(last_lane.unwrap_or(0));
 
-    // every diffusion within latch-up reach of its tap rail
-    for (plan, level) in rows.iter().zip(&levels) {
-        let reach = match plan.row.model {
-            Model::Nfet => level.diff_y + plan.row.height() - vss_y,
-            Model::Pfet => vdd_y - level.diff_y,
+    // every diffusion within latch-up reach of a tap of its own well
+    let substrate_taps: Vec<i64> = std::iter::once(vss_y).chain(tap_strips.iter().copied()).collect();
+    let mut worst_reach = 0;
+    for (r, (plan, level)) in rows.iter().zip(&levels).enumerate() {
+        let taps = match plan.row.model {
+            Model::Nfet => substrate_taps.as_slice(),
+            Model::Pfet => std::slice::from_ref(&vdd_y),
         };
-        if reach >= LATCHUP_TAP_DISTANCE {
-            bail!(
-                "the {} row lies {:.2} um from its tap rail, beyond the {:.0} um latch-up limit: the sizes are too large for this floorplan",
-                match plan.row.model { Model::Nfet => "nfet", Model::Pfet => "pfet" },
-                reach as f64 / 1000.0,
-                LATCHUP_TAP_DISTANCE as f64 / 1000.0
-            );
-        }
+        let reach = check_tap_reach(r, plan.row.model, level.diff_y, level.diff_y + plan.row.height(), taps)?;
+        worst_reach = worst_reach.max(reach);
     }
 
     // devices, straps and stripes of each row
+    let via_reach = VIA_SIZE / 2 + MET1_VIA_ENC_END;
     let mut landings: Landings = BTreeMap::new();
+    let mut bars: BTreeMap<(usize, String), (i64, Vec<i64>)> = BTreeMap::new();
     let mut drawn = vec![];
     let mut counters: BTreeMap<String, usize> = BTreeMap::new();
     for (r, plan) in rows.iter().enumerate() {
@@ -494,6 +590,12 @@ fn draw_with_lanes(sizes: &Sizes) -> Result<(Cell, Vec<Finger>, Vec<DrawnLane>)>
         let level = &levels[r];
         let mcons = row.draw(&mut cell, level.diff_y);
         draw_straps(&mut cell, r, plan, level, &mut trunks, &mut landings)?;
+
+        // a bar runs a met1 spacing above the highest stripe end of its row
+        let bar_y = mcons.iter().map(|m| m.y1).max().unwrap_or(level.diff_y) + MET1_MCON_ENC_END + MET1_SPACE;
+        if plan.reach.iter().any(|&(_, reach)| reach == Reach::Bar) && plan.reach.iter().any(|&(_, reach)| matches!(reach, Reach::Up | Reach::Both)) {
+            bail!("row {r}: a bar would cross the stripes that rise to the lanes");
+        }
 
         for (column, mcon) in row.columns.iter().zip(&mcons) {
             let Some(&(_, reach)) = plan.reach.iter().find(|(net, _)| *net == column.net) else {
@@ -503,7 +605,11 @@ fn draw_with_lanes(sizes: &Sizes) -> Result<(Cell, Vec<Finger>, Vec<DrawnLane>)>
             let stripe = |y0: i64, y1: i64| Rect::new(x - STRIPE_WIDTH / 2, y0, x + STRIPE_WIDTH / 2, y1);
             let bottom = mcon.y0 - MET1_MCON_ENC_END;
             let top = mcon.y1 + MET1_MCON_ENC_END;
-            let via_reach = VIA_SIZE / 2 + MET1_VIA_ENC_END;
+            if reach == Reach::Bar {
+                cell.add(Layer::Met1, stripe(bottom, bar_y + STRIPE_WIDTH));
+                bars.entry((r, column.net.clone())).or_insert((bar_y, vec![])).1.push(x);
+                continue;
+            }
             if reach == Reach::Rail {
                 let rect = if column.net == "VSS" { stripe(vss_rail.y0, top) } else { stripe(bottom, vdd_y) };
                 cell.add(Layer::Met1, rect);
@@ -540,6 +646,26 @@ fn draw_with_lanes(sizes: &Sizes) -> Result<(Cell, Vec<Finger>, Vec<DrawnLane>)>
                 length_nm: g.spec.length_nm,
             });
             *k += 1;
+        }
+    }
+
+    // Each bar joins its stripes and climbs to its lane at the landings of
+    // the row above that lie over it, or at the nearest one.
+    for ((r, net), (bar_y, xs)) in &bars {
+        let (k, lane_y) = find_lane(&rows[*r].lanes, &levels[*r].lanes, net, xs[0])?;
+        let Some(above) = landings.get(&(*r, k, net.clone())) else {
+            bail!("row {r}: the row above lands no {net} on the lane that its bar climbs to");
+        };
+        let (lo, hi) = (*xs.iter().min().unwrap(), *xs.iter().max().unwrap());
+        let mut climbs: Vec<i64> = above.iter().copied().filter(|x| (lo..=hi).contains(x)).collect();
+        if climbs.is_empty() {
+            climbs.extend(above.iter().copied().min_by_key(|x| (x - lo).abs().min((x - hi).abs())));
+        }
+        let x0 = lo.min(*climbs.iter().min().unwrap());
+        let x1 = hi.max(*climbs.iter().max().unwrap());
+        cell.add(Layer::Met1, Rect::new(x0 - STRIPE_WIDTH / 2, *bar_y, x1 + STRIPE_WIDTH / 2, bar_y + STRIPE_WIDTH));
+        for x in climbs {
+            cell.add(Layer::Met1, Rect::new(x - STRIPE_WIDTH / 2, *bar_y, x + STRIPE_WIDTH / 2, lane_y + via_reach));
         }
     }
 
@@ -594,12 +720,20 @@ fn draw_with_lanes(sizes: &Sizes) -> Result<(Cell, Vec<Finger>, Vec<DrawnLane>)>
     let tap_top = vdd_y + LICON_SIZE / 2 + LICON_TAP_ENC_END;
     cell.add(Layer::Nwell, Rect::new(-edge - NTAP_NWELL_ENC, levels[pfet].diff_y - PDIFF_NWELL_ENC, edge + NTAP_NWELL_ENC, tap_top + NTAP_NWELL_ENC));
 
-    // VSS trunks drop onto the substrate rail
-    for right in [false, true] {
-        let x = trunks.x[&("VSS".to_string(), right)];
-        let inward = if right { x - TRUNK_PITCH } else { x + TRUNK_PITCH };
-        wire::via1(&mut cell, inward, vss_y);
-        trunks.land(&mut cell, "VSS", right, inward, vss_y)?;
+    // substrate tap strips between rows
+    let mut vss_rects = vec![vss_rail];
+    for &y in &tap_strips {
+        vss_rects.push(wire::tap_strip(&mut cell, false, (-edge, edge, NTAP_NWELL_ENC), y, TAP_STRIP_MET1, PSDM_DIFF_ENC));
+    }
+
+    // VSS trunks drop onto the substrate rail and strips
+    for &y in &substrate_taps {
+        for right in [false, true] {
+            let x = trunks.x[&("VSS".to_string(), right)];
+            let inward = if right { x - TRUNK_PITCH } else { x + TRUNK_PITCH };
+            wire::via1(&mut cell, inward, y);
+            trunks.land(&mut cell, "VSS", right, inward, y)?;
+        }
     }
 
     // Trunks, with ports on met3. Each spans the heights of its mirror too,
@@ -634,7 +768,7 @@ fn draw_with_lanes(sizes: &Sizes) -> Result<(Cell, Vec<Finger>, Vec<DrawnLane>)>
         cell.pins.push(Pin { name, layer: Layer::Met3, rects, direction, usage });
     }
     cell.pins.push(Pin { name: "VDD".into(), layer: Layer::Met1, rects: vec![vdd_rail], direction: PinDirection::Inout, usage: PinUse::Power });
-    cell.pins.push(Pin { name: "VSS".into(), layer: Layer::Met1, rects: vec![vss_rail], direction: PinDirection::Inout, usage: PinUse::Ground });
+    cell.pins.push(Pin { name: "VSS".into(), layer: Layer::Met1, rects: vss_rects, direction: PinDirection::Inout, usage: PinUse::Ground });
     for port in PORTS {
         if !cell.pins.iter().any(|p| p.name == port) {
             bail!("port {port} was not drawn");
@@ -645,7 +779,7 @@ fn draw_with_lanes(sizes: &Sizes) -> Result<(Cell, Vec<Finger>, Vec<DrawnLane>)>
     let bbox = cell.bbox();
     cell.translate(-bbox.x0, -bbox.y0);
     cell.check_grid(GRID)?;
-    Ok((cell, drawn, drawn_lanes))
+    Ok(Drawing { cell, fingers: drawn, lanes: drawn_lanes, tap_reach: worst_reach })
 }
 
 /// The lane of a channel that a stripe of `net` at x lands on.
@@ -934,7 +1068,7 @@ length_um = 0.15
         s.tail.fingers = 8;
         s.tail.width_nm = 2000;
         s.tail.length_nm = 500;
-        let (_, _, lanes) = draw_with_lanes(&s).unwrap();
+        let lanes = draw_all(&s).unwrap().lanes;
         let spans = |net: &str| -> Vec<(i64, i64)> { lanes.iter().filter(|l| l.0 == net).map(|l| (l.2, l.3)).collect() };
         let tail = spans("TAIL");
         assert_eq!(tail.len(), 2);
@@ -979,15 +1113,62 @@ length_um = 0.15
         Sizes::parse(&FIRST_CUT.replacen("fingers = 4", "fingers = 32", 1)).unwrap();
     }
 
+    fn uniform(width_nm: i64, fingers: usize, length_nm: i64) -> Sizes {
+        let size = DeviceSize { width_nm, fingers, length_nm };
+        let even = |n: usize| DeviceSize { fingers: n.max(2) + n % 2, ..size };
+        Sizes { tail: even(fingers), input: even(fingers.max(4)), latch_n: size, latch_p: size, reset: size }
+    }
+
     #[test]
-    fn sizes_past_the_latch_up_reach_fail() {
+    fn largest_legal_sizes_draw_within_latch_up_reach() {
+        for (width, fingers, length) in [(5000, 32, 1000), (5000, 1, 1000), (5000, 1, 150)] {
+            let reach = drawable(&uniform(width, fingers, length)).unwrap();
+            assert!(reach < LATCHUP_TAP_DISTANCE, "{width} nm x {fingers} x {length} nm: {reach} nm");
+        }
         let mut s = sizes();
         s.input.width_nm = 5000;
         s.latch_n.width_nm = 3500;
-        let message = format!("{:#}", draw(&s).unwrap_err());
-        assert!(message.contains("latch-up"), "{message}");
-        s.latch_n.width_nm = 2000;
-        draw(&s).unwrap();
+        drawable(&s).unwrap();
+    }
+
+    #[test]
+    fn tap_reach_takes_the_nearest_tap_at_the_worst_point() {
+        // a row between two taps is worst at their midpoint, in either order
+        assert_eq!(tap_reach(2000, 12000, &[0, 20000]), 10000);
+        assert_eq!(tap_reach(2000, 12000, &[20000, 0]), 10000);
+        // and at its far edge where the midpoint lies outside it
+        assert_eq!(tap_reach(2000, 6000, &[0, 20000]), 6000);
+        assert_eq!(tap_reach(14000, 18000, &[20000, 0]), 6000);
+        assert_eq!(tap_reach(3000, 7000, &[10000]), 7000);
+    }
+
+    #[test]
+    fn diffusion_just_past_the_latch_up_reach_is_refused() {
+        assert_eq!(check_tap_reach(0, Model::Nfet, 1000, LATCHUP_TAP_DISTANCE - GRID, &[0]).unwrap(), LATCHUP_TAP_DISTANCE - GRID);
+        let message = format!("{:#}", check_tap_reach(2, Model::Pfet, 1000, LATCHUP_TAP_DISTANCE, &[0]).unwrap_err());
+        assert!(message.contains("row 2 (pfet)") && message.contains("latch-up"), "{message}");
+        assert!(check_tap_reach(0, Model::Nfet, 0, 1000, &[]).is_err());
+    }
+
+    #[test]
+    fn via1_cuts_coincide_or_keep_their_spacing() {
+        // tail and input rows of unequal pitch, which once crowded one lane
+        let cases = [(4, 500, 200, 150), (6, 500, 300, 150), (4, 1000, 150, 180), (8, 2000, 500, 150), (32, 5000, 1000, 150)];
+        for (fingers, width, tail_length, input_length) in cases {
+            let mut s = sizes();
+            s.tail = DeviceSize { width_nm: width, fingers, length_nm: tail_length };
+            s.input.length_nm = input_length;
+            let (cell, _) = draw(&s).unwrap();
+            let mut cuts: Vec<Rect> = cell.shapes.iter().filter(|s| s.layer == Layer::Via).map(|s| s.rect).collect();
+            cuts.sort_by_key(|r| (r.x0, r.y0));
+            cuts.dedup();
+            for (i, a) in cuts.iter().enumerate() {
+                for b in &cuts[i + 1..] {
+                    let gap = (b.x0 - a.x1).max(a.x0 - b.x1).max(b.y0 - a.y1).max(a.y0 - b.y1);
+                    assert!(gap >= VIA_SPACE, "tail {fingers} x {width}/{tail_length}: via1 {a:?} and {b:?} {gap} nm apart");
+                }
+            }
+        }
     }
 
     #[test]

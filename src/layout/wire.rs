@@ -30,6 +30,10 @@ pub const PAD_MET1: i64 = max(VIA_SIZE + 2 * MET1_VIA_ENC_END, MCON_SIZE + 2 * M
 /// Height of a tap rail in met1.
 pub const RAIL_HEIGHT: i64 = 480;
 
+/// Height of the tap under a rail or strip, one licon row with its end
+/// enclosure above and below.
+pub const TAP_HEIGHT: i64 = LICON_SIZE + 2 * LICON_TAP_ENC_END;
+
 pub const fn max(a: i64, b: i64) -> i64 {
     if a > b {
         a
@@ -130,12 +134,18 @@ pub fn trunk(y0: i64, y1: i64, x: i64) -> Rect {
 /// The implant and the rail reach `reach` beyond the tap, to the cell edge,
 /// so that cells placed side by side share them. Returns the met1 rail.
 pub fn tap_rail(cell: &mut Cell, ntap: bool, x0: i64, x1: i64, y: i64, reach: i64) -> Rect {
-    let tap_height = LICON_SIZE + 2 * LICON_TAP_ENC_END;
-    let tap = Rect::new(x0, y - tap_height / 2, x1, y - tap_height / 2 + tap_height);
+    tap_strip(cell, ntap, (x0, x1, reach), y, RAIL_HEIGHT, reach)
+}
+
+/// Substrate or well tap between rows: a strip of met1 `met1_height` tall
+/// over it, with the implant `implant_y` above and below the tap and, like
+/// a rail, out to the cell edge `reach` beyond its ends. Returns the met1.
+pub fn tap_strip(cell: &mut Cell, ntap: bool, (x0, x1, reach): (i64, i64, i64), y: i64, met1_height: i64, implant_y: i64) -> Rect {
+    let tap = Rect::new(x0, y - TAP_HEIGHT / 2, x1, y - TAP_HEIGHT / 2 + TAP_HEIGHT);
     cell.add(Layer::Tap, tap);
     let implant = if ntap { Layer::Nsdm } else { Layer::Psdm };
     let enclosure = if ntap { NSDM_DIFF_ENC } else { PSDM_DIFF_ENC };
-    cell.add(implant, tap.grow(enclosure.max(reach)));
+    cell.add(implant, tap.grow_xy(enclosure.max(reach), enclosure.max(implant_y)));
 
     let licons = cut_row(cell, Layer::Licon, LICON_SIZE, LICON_SPACE, x0 + LICON_TAP_ENC_END, x1 - LICON_TAP_ENC_END, y);
     let licon_span = span(&licons);
@@ -143,9 +153,9 @@ pub fn tap_rail(cell: &mut Cell, ntap: bool, x0: i64, x1: i64, y: i64, reach: i6
     cell.add(Layer::Li1, li);
     cut_row(cell, Layer::Mcon, MCON_SIZE, MCON_SPACE, li.x0 + LI_MCON_ENC, li.x1 - LI_MCON_ENC, y);
 
-    let rail = Rect::new(x0 - reach, y - RAIL_HEIGHT / 2, x1 + reach, y - RAIL_HEIGHT / 2 + RAIL_HEIGHT);
-    cell.add(Layer::Met1, rail);
-    rail
+    let metal = Rect::new(x0 - reach, y - met1_height / 2, x1 + reach, y - met1_height / 2 + met1_height);
+    cell.add(Layer::Met1, metal);
+    metal
 }
 
 #[cfg(test)]
