@@ -32,7 +32,8 @@ enum Command {
 
 fn build(design: &Path, out: &Path) -> Result<()> {
     let sizes = Sizes::load(design)?;
-    let (cell, _) = sa_latch::draw(&sizes).context("drawing sa_latch")?;
+    let drawing = sa_latch::draw(&sizes).context("drawing sa_latch")?;
+    let cell = drawing.cell;
 
     let netlist = out.join("netlist").join(format!("{}.spice", sa_latch::CELL));
     std::fs::create_dir_all(netlist.parent().unwrap())?;
@@ -46,11 +47,12 @@ fn build(design: &Path, out: &Path) -> Result<()> {
 
     let bbox = cell.bbox();
     println!(
-        "{}: {} fingers, {:.3} x {:.3} um -> {}, {}, {}",
+        "{}: {} fingers, {:.3} x {:.3} um, taps within {:.3} um -> {}, {}, {}",
         sa_latch::CELL,
-        sa_latch::fingers(&sizes).len(),
+        drawing.fingers.len(),
         bbox.width() as f64 / 1000.0,
         bbox.height() as f64 / 1000.0,
+        drawing.tap_reach as f64 / 1000.0,
         netlist.display(),
         gds_path.display(),
         lef_path.display()

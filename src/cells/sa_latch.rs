@@ -454,31 +454,25 @@ struct Level {
 /// Points where stripes and risers land, by channel, lane and net.
 type Landings = BTreeMap<(usize, usize, String), Vec<i64>>;
 
-/// Draw the latch. Returns the cell and the finger list read back from the
-/// drawn rows.
-pub fn draw(sizes: &Sizes) -> Result<(Cell, Vec<Finger>)> {
-    let drawing = draw_all(sizes)?;
-    Ok((drawing.cell, drawing.fingers))
-}
-
 /// The limits of the floorplan at these sizes, for the sizer to check before
 /// it simulates them. Returns the largest distance in nm from any diffusion
 /// to the nearest tap of its well, or the reason why the sizes cannot be
 /// drawn. Every size inside the design file's ranges draws in this floorplan.
 pub fn drawable(sizes: &Sizes) -> Result<i64> {
-    Ok(draw_all(sizes)?.tap_reach)
+    Ok(draw(sizes)?.tap_reach)
 }
 
 /// A drawn met2 lane: net, height and extent.
 type DrawnLane = (String, i64, i64, i64);
 
-/// The drawn cell with what the checks read back from it.
-struct Drawing {
-    cell:      Cell,
-    fingers:   Vec<Finger>,
+/// The drawn latch: the cell, the finger list read back from the drawn rows
+/// and the largest distance in nm from any diffusion to a tap of its well.
+pub struct Drawing {
+    pub cell:      Cell,
+    pub fingers:   Vec<Finger>,
+    pub tap_reach: i64,
     #[cfg_attr(not(test), allow(dead_code))]
-    lanes:     Vec<DrawnLane>,
-    tap_reach: i64,
+    lanes:         Vec<DrawnLane>,
 }
 
 /// Largest distance from a point of the span y0..y1 to the nearest of the
@@ -515,7 +509,8 @@ fn check_tap_reach(r: usize, model: Model, y0: i64, y1: i64, taps: &[i64]) -> Re
     Ok(reach)
 }
 
-fn draw_all(sizes: &Sizes) -> Result<Drawing> {
+/// Draw the latch.
+pub fn draw(sizes: &Sizes) -> Result<Drawing> {
     let mut cell = Cell::new(CELL);
     let mut rows = floorplan(sizes)?;
 
@@ -779,7 +774,7 @@ fn draw_all(sizes: &Sizes) -> Result<Drawing> {
     let bbox = cell.bbox();
     cell.translate(-bbox.x0, -bbox.y0);
     cell.check_grid(GRID)?;
-    Ok(Drawing { cell, fingers: drawn, lanes: drawn_lanes, tap_reach: worst_reach })
+    Ok(Drawing { cell, fingers: drawn, tap_reach: worst_reach, lanes: drawn_lanes })
 }
 
 /// The lane of a channel that a stripe of `net` at x lands on.
@@ -1005,7 +1000,7 @@ length_um = 0.15
             s.latch_p.fingers = latch + 1;
             s.reset.fingers = reset;
             s.latch_p.width_nm = 420;
-            let (_, drawn) = draw(&s).unwrap();
+            let drawn = draw(&s).unwrap().fingers;
             let mut from_layout: Vec<_> = drawn.iter().map(unordered).collect();
             let mut from_netlist: Vec<_> = fingers(&s).iter().map(unordered).collect();
             from_layout.sort();
@@ -1035,7 +1030,7 @@ length_um = 0.15
 
     #[test]
     fn drawing_lies_on_the_grid_and_starts_at_the_origin() {
-        let (cell, _) = draw(&sizes()).unwrap();
+        let cell = draw(&sizes()).unwrap().cell;
         let bbox = cell.bbox();
         assert_eq!((bbox.x0, bbox.y0), (0, 0));
         cell.check_grid(GRID).unwrap();
@@ -1046,7 +1041,7 @@ length_um = 0.15
     #[test]
     fn halves_mirror_each_other() {
         // diffusion mirrors exactly; trunks stand at mirrored places
-        let (cell, _) = draw(&sizes()).unwrap();
+        let cell = draw(&sizes()).unwrap().cell;
         let bbox = cell.bbox();
         let axis2 = bbox.x0 + bbox.x1;
         let rects = |layer: Layer| -> Vec<Rect> { cell.shapes.iter().filter(|s| s.layer == layer).map(|s| s.rect).collect() };
@@ -1068,7 +1063,7 @@ length_um = 0.15
         s.tail.fingers = 8;
         s.tail.width_nm = 2000;
         s.tail.length_nm = 500;
-        let lanes = draw_all(&s).unwrap().lanes;
+        let lanes = draw(&s).unwrap().lanes;
         let spans = |net: &str| -> Vec<(i64, i64)> { lanes.iter().filter(|l| l.0 == net).map(|l| (l.2, l.3)).collect() };
         let tail = spans("TAIL");
         assert_eq!(tail.len(), 2);
@@ -1080,7 +1075,7 @@ length_um = 0.15
 
     #[test]
     fn rails_and_tap_implants_reach_the_cell_edge() {
-        let (cell, _) = draw(&sizes()).unwrap();
+        let cell = draw(&sizes()).unwrap().cell;
         let bbox = cell.bbox();
         for layer in [Layer::Met1, Layer::Psdm, Layer::Nsdm] {
             let reaches = |x: i64| cell.shapes.iter().any(|s| s.layer == layer && (s.rect.x0 == x || s.rect.x1 == x));
@@ -1158,7 +1153,7 @@ length_um = 0.15
             let mut s = sizes();
             s.tail = DeviceSize { width_nm: width, fingers, length_nm: tail_length };
             s.input.length_nm = input_length;
-            let (cell, _) = draw(&s).unwrap();
+            let cell = draw(&s).unwrap().cell;
             let mut cuts: Vec<Rect> = cell.shapes.iter().filter(|s| s.layer == Layer::Via).map(|s| s.rect).collect();
             cuts.sort_by_key(|r| (r.x0, r.y0));
             cuts.dedup();
