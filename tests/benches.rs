@@ -25,6 +25,7 @@ fn params(changes: &[(&str, &str)]) -> Vec<(String, String)> {
         ("offset", "0"),
         ("enable", "1"),
         ("cclk", "5f"),
+        ("rdown", "1k"),
     ]
     .iter()
     .map(|(k, v)| (k.to_string(), v.to_string()))
@@ -40,8 +41,13 @@ fn params(changes: &[(&str, &str)]) -> Vec<(String, String)> {
 /// signoff does: parameters and cell after the title line. Returns every
 /// `name = number` that the run prints, or the run's output when ngspice fails.
 fn run(bench: &str, cell: Option<&str>, changes: &[(&str, &str)]) -> Result<BTreeMap<String, f64>, String> {
+    run_deck(&Path::new(env!("CARGO_MANIFEST_DIR")).join("benches").join(bench), cell, changes)
+}
+
+/// As `run`, for the deck at `deck`.
+fn run_deck(deck: &Path, cell: Option<&str>, changes: &[(&str, &str)]) -> Result<BTreeMap<String, f64>, String> {
     let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
-    let deck = std::fs::read_to_string(root.join("benches").join(bench)).expect("bench deck");
+    let deck = std::fs::read_to_string(deck).expect("bench deck");
     let cell = cell.map(PathBuf::from).unwrap_or_else(|| root.join("tests/cases/sa_latch_standin.spice"));
     let (title, body) = deck.split_once('\n').expect("deck with a title line");
     let mut text = format!("{title}\n");
@@ -50,10 +56,7 @@ fn run(bench: &str, cell: Option<&str>, changes: &[(&str, &str)]) -> Result<BTre
     }
     text.push_str(&format!(".include {}\n{body}", cell.display()));
 
-    static RUNS: AtomicUsize = AtomicUsize::new(0);
-    let run = RUNS.fetch_add(1, Ordering::SeqCst);
-    let folder = std::env::temp_dir().join(format!("madlatch_bench_{}_{run}", std::process::id()));
-    std::fs::create_dir_all(&folder).unwrap();
+    let folder = run_folder("bench");
     let path = folder.join("run.sp");
     std::fs::write(&path, text).unwrap();
     let output = Command::new("ngspice").arg("-b").arg(&path).current_dir(&folder).output();
@@ -64,6 +67,15 @@ fn run(bench: &str, cell: Option<&str>, changes: &[(&str, &str)]) -> Result<BTre
         return Err(stdout);
     }
     Ok(figures(&stdout))
+}
+
+/// A new empty folder of this process under the temporary directory.
+fn run_folder(kind: &str) -> PathBuf {
+    static RUNS: AtomicUsize = AtomicUsize::new(0);
+    let run = RUNS.fetch_add(1, Ordering::SeqCst);
+    let folder = std::env::temp_dir().join(format!("madlatch_{kind}_{}_{run}", std::process::id()));
+    std::fs::create_dir_all(&folder).unwrap();
+    folder
 }
 
 fn figures(text: &str) -> BTreeMap<String, f64> {
@@ -144,6 +156,12 @@ fn transient_missing_cell_fails() {
 // Alternating bench
 // ----------------------------------------------------------------------------
 
+// pull-downs 0.35 ns after the clock, through 100k into 10 fF: RC = 1 ns
+const SHORT_SPLIT: [(&str, &str); 3] = [("tdn", "0.35n"), ("tdp", "0.35n"), ("rdown", "100k")];
+
+// pull-downs 0.9 ns after the clock, past the 0.85 ns sample
+const LATE_DECISION: [(&str, &str); 2] = [("tdn", "0.9n"), ("tdp", "0.9n")];
+
 #[test]
 fn alternating_counts_no_wrong_cycle_on_a_good_latch() {
     let map = run("alternating.sp", None, &[]).unwrap();
@@ -176,4 +194,73 @@ fn alternating_undecided_cycles_read_past_the_limit() {
     assert_eq!(figure(&map, "wrong"), 8.0);
     let slowest = figure(&map, "slowest_ns");
     assert!(slowest > 1.0, "slowest_ns = {slowest}");
+}
+
+#[test]
+fn alternating_counts_a_split_short_of_half_as_wrong() {
+    // pull-down from 1.4 ns, sample at 1.9 ns: VDD (1 - exp(-0.5 ns / 1 ns)) = 0.71 V
+    let tau = 100e3 * LOAD;
+    let split = VDD * (1.0 - (-0.5e-9 / tau).exp());
+    let map = run("alternating.sp", None, &SHORT_SPLIT).unwrap();
+    assert_eq!(figure(&map, "wrong"), 8.0, "split {split:.3} V at the sample, below VDD/2");
+
+    // the same ramp through VDD/2 on the transient bench
+    let map = run("transient.sp", None, &SHORT_SPLIT).unwrap();
+    assert_near(figure(&map, "decision_ns"), 0.35 + tau * 2f64.ln() * 1e9, 0.003, "decision_ns");
+}
+
+#[test]
+fn alternating_counts_a_decision_after_the_sample_as_wrong() {
+    // pull-downs from 1.95 ns, so both outputs are at VDD at the 1.9 ns sample
+    let map = run("alternating.sp", None, &LATE_DECISION).unwrap();
+    assert_eq!(figure(&map, "wrong"), 8.0);
+    let decision_ns = 0.9 + RON * LOAD * 2f64.ln() * 1e9;
+    assert_near(figure(&map, "slowest_ns"), decision_ns, 0.003, "slowest_ns, past the 0.85 ns sample");
+}
+
+// ----------------------------------------------------------------------------
+// Weakened alternating benches
+// ----------------------------------------------------------------------------
+
+/// Copy the alternating bench into a folder of its own and apply a patch of
+/// tests/faults to it there. Returns the folder and the patched deck.
+fn weakened(fault: &str) -> (PathBuf, PathBuf) {
+    let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+    let folder = run_folder("fault");
+    let deck = folder.join("benches/alternating.sp");
+    std::fs::create_dir_all(deck.parent().unwrap()).unwrap();
+    std::fs::copy(root.join("benches/alternating.sp"), &deck).unwrap();
+
+    let output = Command::new("patch")
+        .args(["-p1", "--forward", "--fuzz=0", "--no-backup-if-mismatch", "-i"])
+        .arg(root.join("tests/faults").join(fault))
+        .current_dir(&folder)
+        .output();
+    let changed = std::fs::read(&deck).ok() != std::fs::read(root.join("benches/alternating.sp")).ok();
+    match output {
+        Ok(output) if output.status.success() && changed => (folder, deck),
+        outcome => {
+            let _ = std::fs::remove_dir_all(&folder);
+            panic!("{fault} does not apply: {outcome:?}");
+        }
+    }
+}
+
+#[test]
+fn alternating_weakened_decks_pass_the_wrong_cycles() {
+    // low threshold: the 0.71 V split clears 0.1 V
+    // late sample: at 2.04 ns the split is VDD (1 - exp(-90 ps / 10 ps)) = 1.8 V
+    let faults = [
+        ("alternating_low_threshold.patch", &SHORT_SPLIT[..]),
+        ("alternating_late_sample.patch", &LATE_DECISION[..]),
+    ];
+    for (fault, case) in faults {
+        let (folder, deck) = weakened(fault);
+        let outcome = run_deck(&deck, None, case);
+        let _ = std::fs::remove_dir_all(&folder);
+        let weak = outcome.unwrap();
+        let real = run("alternating.sp", None, case).unwrap();
+        assert_eq!(figure(&real, "wrong"), 8.0, "{fault}, real deck");
+        assert_eq!(figure(&weak, "wrong"), 0.0, "{fault}, weakened deck");
+    }
 }

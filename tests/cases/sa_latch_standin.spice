@@ -10,6 +10,7 @@
 *   offset    split (INP - INN) at which the decision changes
 *   enable    0 keeps both outputs high
 *   cclk      capacitance on CLK
+*   rdown     on resistance of the OUTN and OUTP pull-downs
 
 .subckt sa_latch CLK INP INN OUTP OUTN VDD VSS
 
@@ -31,10 +32,11 @@ BCP    cp    0    V = {enable} * (v(dlyp) > v(vdd, vss) / 2 ? 1 : 0) * (v(clk, v
 BCR    cr    0    V = v(dlyr) < v(vdd, vss) / 2 ? 1 : 0
 
 * output switches
-SDN    OUTN  VSS  cn  0  swideal
-SDP    OUTP  VSS  cp  0  swideal
-SRN    OUTN  VDD  cr  0  swideal
-SRP    OUTP  VDD  cr  0  swideal
-.model swideal SW(VT=0.5 VH=0.1 RON=1k ROFF=1e12)
+SDN    OUTN  VSS  cn  0  swdown
+SDP    OUTP  VSS  cp  0  swdown
+SRN    OUTN  VDD  cr  0  swup
+SRP    OUTP  VDD  cr  0  swup
+.model swdown  SW(VT=0.5 VH=0.1 RON={rdown} ROFF=1e12)
+.model swup    SW(VT=0.5 VH=0.1 RON=1k      ROFF=1e12)
 
 .ends sa_latch
