@@ -3,8 +3,9 @@ Design review
 
 The following table is the project's record of failure cases found in review
 of the plan. Rows R1 to R10 come from the first review of the architecture,
-rows S1 to S3 from a second review, and rows W1 onwards from failures met
-while the blocks were built. Each case is kept until the part it
+rows S1 to S3 from a second review, rows R15 and R16 from probes of the first
+block, under the numbers that the architecture's own review gives them, and
+rows W1 onwards from failures met while the blocks were built. Each case is kept until the part it
 concerns is built and its covering test runs.
 
 .. list-table:: Failure cases and their fixes
@@ -241,10 +242,12 @@ concerns is built and its covering test runs.
        them without complaint.
      - medium
      - The generator refuses sizes whose diffusion lies 15 µm or more from
-       its tap rail, with a message that names the row and its distance.
+       the nearest tap of its well, with a message that names the row and
+       its distance. Since R15 a substrate tap strip keeps every legal size
+       within reach.
      - in force
-     - Unit test ``sizes_past_the_latch_up_reach_fail``. DRC in
-       ``signoff run``.
+     - Unit test ``diffusion_just_past_the_latch_up_reach_is_refused``. DRC
+       in ``signoff run`` and on the size corners.
    * - W5
      - With clock trunks at the row ends, CLK coupled 0.262 fF into INN and
        0.242 fF into INP, because the INN strap lies next to the tail row.
@@ -313,6 +316,45 @@ concerns is built and its covering test runs.
        row, so DN ran beside TAIL over a longer stretch than DP did.
        Tail 8 × 5.0/1.0 µm gave 6.9 mV of offset.
      - low
-     - Both TAIL lanes span every TAIL landing.
+     - Both TAIL lanes span every TAIL landing. Since R15 the tail row lands
+       on neither, so both hold the input row's landings alone.
      - in force
      - Unit test ``lanes_beside_the_input_row_are_images_of_each_other``.
+   * - R15
+     - Legal sizes built and then failed DRC. The TAIL lane above the tail
+       row took via1 landings from the tail row and from the input row, each
+       spaced by its own row's finger pitch, so unequal tail and input
+       lengths put cuts 0.1 µm apart (tail 4 × 0.5/0.2 µm failed via.1a_b).
+       Of 200 random legal sizings, 105 were refused because an nfet row lay
+       beyond the 15 µm latch-up reach of the only substrate tap, and 18 of
+       21 drawn in a second draw failed via1 or met1 spacing.
+     - high
+     - The tail row lands nothing on the lane. Its TAIL stripes end on a met1
+       bar that climbs to the lane only at the input row's own landings. A
+       substrate tap strip between the channel above the nfet latch row and
+       the pfet row keeps every nfet diffusion within 11.85 µm of a tap at
+       the largest legal sizes, for 0.495 µm of height and 3.2 fJ at
+       ff_cold. ``drawable`` gives the sizer the tap reach of any sizes.
+     - in force
+     - Sixteen size corners (``tests/cases/size_corners``) through the drawn
+       checks of ``signoff run`` in ``make test``. Unit tests
+       ``via1_cuts_coincide_or_keep_their_spacing``,
+       ``largest_legal_sizes_draw_within_latch_up_reach`` and
+       ``tap_reach_takes_the_nearest_tap_at_the_worst_point``. As a score,
+       not a gate, ``scripts/size_sweep.py --count 200 --seed 1 --signoff``
+       drew all 200 sizings clean.
+   * - R16
+     - The bench tests passed a weakened alternating bench. With the
+       wrong-decision threshold lowered to 0.1 V, or the sample moved to
+       2.04 ns, ``cargo test --test benches`` still passed, and on the
+       0.6 µm reset switch layout the bench then reported 0 wrong decisions
+       where the real bench reports 4.
+     - medium
+     - Stand-in cases whose decisions leave a 0.71 V split at the sample, or
+       come after it, must count all eight cycles wrong. Both weakenings are
+       kept as deliberate test bug patches in ``tests/faults`` and applied to
+       copies of the deck.
+     - in force
+     - Bench tests ``alternating_counts_a_split_short_of_half_as_wrong``,
+       ``alternating_counts_a_decision_after_the_sample_as_wrong`` and
+       ``alternating_weakened_decks_pass_the_wrong_cycles``.

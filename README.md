@@ -9,7 +9,7 @@ Two commands are used.
 | command | result |
 |---|---|
 | `make` | builds the program and writes `build/netlist/sa_latch.spice`, `build/gds/sa_latch.gds` and `build/lef/sa_latch.lef` from the committed sizes |
-| `make test` | runs the unit tests, builds every view, runs `signoff run signoff/sense_amp.toml` and prints `signoff/pending` |
+| `make test` | runs the unit tests, builds every view, draws every size corner and runs it through the drawn checks of `signoff run`, runs `signoff run signoff/sense_amp.toml` and prints `signoff/pending` |
 
 CI runs `.ci/run`, which calls `make test` on a clean clone. The unit tests include the benches, run in ngspice on an ideal stand-in of the latch whose figures are worked out by hand.
 
@@ -18,6 +18,10 @@ CI runs `.ci/run`, which calls `make test` on a clean clone. The unit tests incl
 The project needs the machine's `signoff` command, which judges what was built: DRC, LVS, extraction, the benches at every corner on the extracted netlist, the committed views and the lock. Only a run that ends in `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has every failing item listed in `signoff/pending`, which holds each row, cell and fault of the specification that is not built or not met yet, with its reason.
 
 The specification is `signoff/sense_amp.limits.toml`, a copy of the locked limits, included by `signoff/sense_amp.toml`. The benches are plain ngspice decks in `benches/`.
+
+## Size corners
+
+Every size that `designs/sense_amp.toml` accepts must draw clean, because the sizer will hand the generator sizes that nobody has looked at. The design files in `tests/cases/size_corners/` take each device group to the extremes of its range. `make test` draws each one into `build/corners/` and runs it through DRC, LVS, extraction and the LEF check as a variant of `signoff/sense_amp.toml`, and any SIGNOFF FAIL fails the test.
 
 ## Views
 
