@@ -358,3 +358,19 @@ concerns is built and its covering test runs.
      - Bench tests ``alternating_counts_a_split_short_of_half_as_wrong``,
        ``alternating_counts_a_decision_after_the_sample_as_wrong`` and
        ``alternating_weakened_decks_pass_the_wrong_cycles``.
+   * - W12
+     - The least split column of the reset width table in the Sense
+       amplifier datasheet did not hold for its drawing. At 0.84 µm, 7.0 mV
+       gave 4 wrong decisions and 7.2 mV was the first split with none, and
+       at 0.72 µm 10.1 mV was the first with none, against 7.0 and 9.7 mV in
+       the table. The probe that made the table was not kept.
+     - low
+     - The probes are committed (``probes/probe.py`` with
+       ``probes/least_split.sp``). The least split is bisected and then every
+       0.1 mV step up to the bench split is run, because the count of wrong
+       decisions need not fall monotonically, and the table gives the largest
+       split with a wrong decision beside it. On today's drawing the least
+       split is 7.2 mV at 0.84 µm and 10.4 mV at 0.72 µm.
+     - in force
+     - ``python3 probes/probe.py row --set reset.finger_width_um=W``, named in
+       the datasheet, section "Sizes". Not part of CI.

@@ -55,63 +55,77 @@ reset switch (each of 4)  0.84 µm       1        0.84 µm
 ========================  ============  =======  ===========
 
 The cell has 22 fingers in all, and ``madlatch build`` draws it as a cell of
-10.180 µm by 15.130 µm (154.0 µm\ :sup:`2`, reported as 154.02 µm\ :sup:`2` by
+10.180 µm by 15.625 µm (159.1 µm\ :sup:`2`, reported as 159.06 µm\ :sup:`2` by
 ``signoff run signoff/sense_amp.toml``). Every finger is one instance in the
 schematic netlist, so the simulated devices are the drawn ones.
 
 Energy at ff_cold is the binding row of this first cut. The extracted layout
-adds 30.2 fF of wiring capacitance and the drain and source junctions, which
+adds 31.5 fF of wiring capacitance and the drain and source junctions, which
 the schematic lacks, and together they raise the energy at ff_cold from
-143.3 fJ on the schematic to 234.9 fJ (section 7). The input fingers are
+143.3 fJ on the schematic to 238.1 fJ (section 7). The input fingers are
 therefore kept at 1.0 µm and the latch devices at 0.6 µm. With 1.5 µm input
 fingers and 1.0 µm fingers in both latch pairs, and the other sizes as above,
-the extracted latch takes 272.9 fJ at ff_cold
-(``signoff sim signoff/sense_amp.toml transient --corner ff_cold`` after
-``madlatch build --design`` and ``signoff extract`` with those sizes).
+the extracted latch takes 276.1 fJ at ff_cold (``python3 probes/probe.py row
+--set input.finger_width_um=1.5 --set latch_n.finger_width_um=1.0 --set
+latch_p.finger_width_um=1.0``, which draws those sizes and runs
+``signoff sim signoff/sense_amp.toml transient --corner ff_cold`` on their
+extraction).
 
 The reset switches are 0.84 µm wide because a narrower switch leaves part of
 the last decision on the outputs, and the next decision must overcome it. The
 effect of the reset width on the extracted latch is listed in the following
 table. The residue is OUTP − OUTN at the end of each 1 ns low phase of the
-alternating bench at ss_hot, read from the waveform of its deck, and it
-always points towards the previous decision. The least split is the smallest
-input split, bisected to 0.1 mV in copies of the same deck, for which the
-alternating bench at ss_hot counts no wrong decision. The other columns come
-from ``signoff sim signoff/sense_amp.toml transient`` and ``alternating`` at
-the corner named, after ``madlatch build --design`` and ``signoff extract``
-with the reset width changed.
+alternating bench at ss_hot, and it always points towards the previous
+decision. The least split is the smallest input split on a 0.1 mV grid for
+which the alternating bench at ss_hot counts no wrong decision. It is bisected
+between 0 and 51.2 mV in copies of that bench with the split as a parameter
+(``probes/least_split.sp``). The count of wrong decisions need not fall
+monotonically with the split, so every step of the grid up to 20 mV, or 2 mV
+past the least split where that is higher, is run as well, and the largest
+split that still gives a wrong decision is listed beside it. The reset delay,
+slowest, wrong and energy columns are the figures of
+``signoff sim signoff/sense_amp.toml transient`` and ``alternating`` at the
+corner named. Each row was produced by
+``python3 probes/probe.py row --set reset.finger_width_um=W``, with W the
+reset width of the row, which draws the committed sizes with that width and
+runs the benches and the probe deck on its extraction.
 
-=======  ======  ===============  ===========  ========  ========  ===========  =========
-reset    cell    residue          reset delay  slowest   wrong     least split  energy
-width    height  (ss_hot)         (ss_hot)     (ss_hot)  (ss_hot)  (ss_hot)     (ff_cold)
-=======  ======  ===============  ===========  ========  ========  ===========  =========
-0.60 µm  14.890  11.3 to 13.8 mV  0.514 ns     0.560 ns  4         above 20 mV  227.7 fJ
-0.72 µm  15.010  3.9 mV           0.426 ns     0.478 ns  0         9.7 mV       231.3 fJ
-0.84 µm  15.130  1.2 mV           0.368 ns     0.480 ns  0         7.0 mV       234.9 fJ
-=======  ======  ===============  ===========  ========  ========  ===========  =========
+=======  ======  ===============  ===========  ========  ========  ===========  =============  =========
+reset    cell    residue          reset delay  slowest   wrong     least split  largest split  energy
+width    height  (ss_hot)         (ss_hot)     (ss_hot)  (ss_hot)  (ss_hot)     with wrong     (ff_cold)
+=======  ======  ===============  ===========  ========  ========  ===========  =============  =========
+0.60 µm  15.385  11.1 to 14.4 mV  0.518 ns     0.579 ns  4         22.6 mV      22.5 mV (1)    230.9 fJ
+0.72 µm  15.505  4.1 to 4.2 mV    0.430 ns     0.482 ns  0         10.4 mV      10.3 mV (1)    234.5 fJ
+0.84 µm  15.625  1.3 mV           0.371 ns     0.484 ns  0         7.2 mV       7.1 mV (7)     238.1 fJ
+=======  ======  ===============  ===========  ========  ========  ===========  =============  =========
 
-Cell heights are in µm. With 0.6 µm switches the four wrong cycles are those
-in which OUTP must fall. They start from the larger residue, 12.4 to 13.8 mV
-left by the fall of OUTN, against 11.3 to 12.1 mV after a fall of OUTP. Their
+Cell heights are in µm, and the count of wrong decisions at the largest such
+split is given in brackets. In every row that split lies one grid step below
+the least split, so every split of the scan above the least split decides
+without error as well. With 0.6 µm switches the four wrong cycles are those in
+which OUTP must fall. They start from the larger residue, 13.0 to 14.4 mV left
+by the fall of OUTN, against 11.1 to 12.3 mV after a fall of OUTP. Their
 decisions come out the right way but late, and 0.85 ns after the clock the
-outputs differ by only 0.625 to 0.809 V, short of the 0.810 V (VDD/2) that
-the bench requires. The 0.72 µm switches also meet every row, and their
-slowest decision is 2 ps shorter, but they leave 3.9 mV of residue and need a
-split of 9.7 mV. The 0.84 µm switches are kept because they cut the residue
-to 1.2 mV and the least split to 7.0 mV, which leaves 13 mV of the 20 mV
-bench split in hand, for 3.6 fJ more at ff_cold.
+outputs differ by only 0.508 to 0.716 V, short of the 0.810 V (VDD/2) that the
+bench requires. The 0.72 µm switches also meet every row, and their slowest
+decision is 2 ps shorter, but they leave 4.2 mV of residue and need a split of
+10.4 mV. The 0.84 µm switches are kept because they cut the residue to 1.3 mV
+and the least split to 7.2 mV, which leaves 12.8 mV of the 20 mV bench split
+in hand, for 3.6 fJ more at ff_cold.
 
 Offset and noise are not sized for yet (section 8).
 
 3 Layout
 ========
 
-The cell is built from four device rows between two tap rails, from bottom to
-top as follows.
+The cell is built from four device rows between two tap rails, with a
+substrate tap strip between the nfet and pfet rows, from bottom to top as
+follows.
 
 1. A substrate tap under a VSS rail on met1.
 2. The tail row. Its two fingers share the TAIL region at the centre and
-   have VSS at both ends.
+   have VSS at both ends. Its TAIL stripes end on a met1 bar just above the
+   row.
 3. The input row, with a dummy at each end and the input fingers
    interdigitated as AABB|AABB (A for INP, B for INN). The row is drawn
    point-symmetric, so the INP gate strap runs above the row and the INN
@@ -120,12 +134,14 @@ top as follows.
 4. The nfet latch row, mirrored about the centre line. Each half holds both
    fingers of one latch device and ends on its drain at the centre, OUTN on
    the left and OUTP on the right.
-5. The pfet row, mirrored like the nfet latch row. Each half holds the DP or
+5. A substrate tap strip under a met1 strip tied to VSS, at the top of the
+   channel above the nfet latch row.
+6. The pfet row, mirrored like the nfet latch row. Each half holds the DP or
    DN reset switch and the output reset switch at the outside and the pfet
    latch device at the centre, which also ends on its drain. The gates of the
    reset switches are strapped below the row and those of the pfet latch pair
    above it. An n-well over the row reaches the top tap.
-6. An n-well tap under a VDD rail on met1.
+7. An n-well tap under a VDD rail on met1.
 
 Nets run between the rows on met2 lanes in the channel above each row. The
 lanes are listed in the following table, from bottom to top. A split lane
@@ -175,87 +191,133 @@ trunks, and VDD and VSS are ports on the met1 rails, which also tie the well
 and the substrate. The rails and the implants of their taps run to the cell
 edge, so that cells placed side by side, or flipped at a rail, share them.
 
-Every diffusion must lie within 15 µm of its tap rail to avoid latch-up, and
-``madlatch build`` refuses sizes that would place a row further away. In this
-cell the far edge of the nfet latch row lies 9.1 µm from the VSS rail. The
-generator also refuses an input pair of fewer than four fingers per side,
-which cannot be interdigitated as above.
+The tail row lands nothing on the TAIL lane above it. Its TAIL stripes end on
+a met1 bar, placed a met1 spacing above the highest stripe end of the row, and
+the bar climbs to the lane only where the input row lands its own TAIL
+stripes, or at the nearest such place. The two rows have their own finger
+pitches, which differ whenever their gate lengths differ, and landings of
+both rows on one lane could otherwise come closer than the via spacing. Every
+via on that lane therefore belongs to the input row. At the committed sizes
+the tail row has one TAIL region, at the centre under the input row's centre
+landing, so the bar is no longer than the stripe is wide.
+
+Every diffusion must lie within 15 µm of a tap of its own well to avoid
+latch-up. With wide fingers the VSS rail alone cannot reach the upper nfet
+rows, so the substrate tap strip runs the full width of the cell between the
+channel above the nfet latch row and the bottom gate strap of the pfet row.
+Its met1 strip reaches the cell edge like the rails, and the VSS trunks drop
+onto it. The strip stands 0.525 µm below the centre of the strap, where
+Magic's spacing of a poly contact to a p-tap binds, and it adds 0.495 µm to
+the height of the cell. ``madlatch build`` prints the largest distance from
+any diffusion to the nearest tap of its own well. It is 5.115 µm at the
+committed sizes and 11.850 µm when every finger is 5 µm wide, the largest
+legal width, so no size inside the design file's ranges is refused. The
+check stays in the generator, and the sizer can call it as ``drawable``
+before it simulates a point. The design file refuses an input pair of fewer
+than four fingers per side, which cannot be interdigitated as above.
+
+The strip adds wiring capacitance. Compared with the drawing before it
+(``signoff extract signoff/sense_amp.toml sa_latch`` at both drawings), DP
+and DN each gain 0.265 fF, mostly to VSS, the outputs 0.18 fF each and CLK
+0.20 fF, and the energy at ff_cold rises from 234.9 fJ to 238.1 fJ.
+
+Sixteen size corners in ``tests/cases/size_corners`` take each device group
+to its smallest and largest finger width, finger count and length, with
+unequal tail and input lengths and the largest cell (252.2 µm by 32.7 µm).
+``make test`` draws each and runs it through ``signoff run`` with the drawn
+checks (DRC, LVS, extraction and LEF) as a variant of the sense amplifier
+configuration, and every corner passes. A sweep of 200 random legal sizings
+(``python3 scripts/size_sweep.py --count 200 --seed 1 --signoff``) drew all
+200 and found each clean in DRC, LVS and extraction. Before the bar and the
+strip, the same draw refused 105 of the 200 for latch-up reach, and the
+40 sizings of a second draw (``--count 40 --seed 2``) failed DRC in 18 of
+the 21 that were drawn, every one in via1 or met1 spacing.
 
 The netlist that ``signoff extract signoff/sense_amp.toml sa_latch`` writes
-holds 30.2 fF of wiring capacitance between nets. The wiring of each net,
+holds 31.5 fF of wiring capacitance between nets. The wiring of each net,
 summed over every other net, is listed in the following table.
 
 ====  =============  ====  =============
 net   wiring         net   wiring
 ====  =============  ====  =============
-DP    5.39 fF        DN    5.40 fF
-OUTP  4.99 fF        OUTN  5.03 fF
+DP    5.65 fF        DN    5.66 fF
+OUTP  5.17 fF        OUTN  5.20 fF
 INP   1.86 fF        INN   1.85 fF
-TAIL  6.51 fF        CLK   3.49 fF
-VDD   10.63 fF       VSS   15.22 fF
+TAIL  6.51 fF        CLK   3.68 fF
+VDD   10.87 fF       VSS   16.54 fF
 ====  =============  ====  =============
 
-DP and DN differ by 0.014 fF (0.3%), and OUTP and OUTN by 0.033 fF (0.7%).
-Nearly all of the output difference lies in the couplings to VDD, 1.508 fF
-from OUTN against 1.474 fF from OUTP. CLK couples 0.326 fF into OUTP and
-0.327 fF into OUTN.
+DP and DN differ by 0.014 fF (0.2%), and OUTP and OUTN by 0.035 fF (0.7%).
+Nearly all of the output difference lies in the couplings to VDD, 1.494 fF
+from OUTN against 1.460 fF from OUTP. CLK couples 0.335 fF into OUTP and
+0.334 fF into OUTN.
 
 The systematic offset of the extracted latch was measured with a probe run,
-which is not a product bench. The probe is a copy of the deck that
-``signoff sim signoff/sense_amp.toml transient --corner tt`` runs, with the
-same models and extracted cell, INN at VDD and INP at VDD + s. Each value of s
-is one compare cycle from the reset state, and the sign of OUTP − OUTN
-1.15 ns after CLK rises gives the decision. The split s is bisected from
-±60 mV to a bracket narrower than 0.01 mV, with no noise sources and no
-mismatch. The copies for ss_hot and ff_cold take the models, supply and
-temperature of their corner.
+which is not a product bench. The probe deck ``probes/offset.sp`` takes the
+models, supply, temperature and extracted cell of the deck that
+``signoff sim signoff/sense_amp.toml transient --corner CORNER`` writes, and
+holds INN at VDD and INP at VDD + s. Each value of s is one compare cycle from
+the reset state, and the sign of OUTP − OUTN 1.15 ns after CLK rises through
+VDD/2 gives the decision. The split s is bisected from ±60 mV to a bracket
+narrower than 0.01 mV, with no noise sources and no mismatch. The figures
+were produced by ``python3 probes/probe.py offset``.
 
 The offset is given as the value of V(INP) − V(INN) at which the decision
 changes. Above it OUTN falls, and below it OUTP falls. It is positive at every
 corner, so with INP equal to INN the latch decides as for INP below INN (OUTP
-falls), and at tt OUTN falls only once INP is more than 0.27 mV above INN.
+falls), and at tt OUTN falls only once INP is more than 0.12 mV above INN.
 The results are listed in the following table.
 
 =======  ======================  ========
 corner   bracket of s            offset
 =======  ======================  ========
-tt       +0.264 to +0.271 mV     +0.27 mV
-ss_hot   +0.190 to +0.198 mV     +0.19 mV
-ff_cold  +0.315 to +0.322 mV     +0.32 mV
+tt       +0.117 to +0.125 mV     +0.12 mV
+ss_hot   +0.066 to +0.073 mV     +0.07 mV
+ff_cold  +0.168 to +0.176 mV     +0.17 mV
 =======  ======================  ========
 
-A tighter tolerance (reltol = 1e-4) gives the same bracket at tt. With the
-wiring capacitors removed the tt probe gives 0.00 mV, so the offset comes
-from the wiring.
+A tighter tolerance gives the same bracket at tt
+(``python3 probes/probe.py offset --corner tt --options reltol=1e-4``). With
+the wiring capacitors removed the tt probe gives 0.00 mV
+(``python3 probes/probe.py offset --corner tt --wiring none``), so the offset
+comes from the wiring.
 
 The probe at tt was repeated with one mirrored pair of wiring capacitors set
 to its mean at a time, over every pair whose two values differ by 5 aF or
-more. The pairs that move the offset most are listed in the following table
-with the offset that remains. The left half holds INP, DP and OUTN, and the
-right half INN, DN and OUTP.
+more (``python3 probes/probe.py pairs``). Six pairs differ by that much. They
+are listed in the following table with the offset that remains, in order of
+how far each pair moves it. The left half holds INP, DP and OUTN, and
+the right half INN, DN and OUTP.
 
 =====================  ==========  ==========  ============
 wiring pair            left half   right half  offset after
 =====================  ==========  ==========  ============
-OUTN–VDD, OUTP–VDD     1.508 fF    1.474 fF    −0.57 mV
-DP–VSS, DN–VSS         0.884 fF    0.894 fF    +0.46 mV
-DP–INP, DN–INN         0.465 fF    0.457 fF    +0.11 mV
-OUTN–VSS, OUTP–VSS     0.862 fF    0.867 fF    +0.39 mV
-DP–TAIL, DN–TAIL       1.706 fF    1.723 fF    +0.39 mV
-INP–OUTP, INN–OUTN     0.010 fF    0.005 fF    +0.39 mV
+OUTN–VDD, OUTP–VDD     1.494 fF    1.460 fF    −0.66 mV
+DP–VSS, DN–VSS         1.131 fF    1.140 fF    +0.29 mV
+DP–INP, DN–INN         0.465 fF    0.457 fF    −0.03 mV
+INP–OUTP, INN–OUTN     0.010 fF    0.005 fF    +0.25 mV
+DP–TAIL, DN–TAIL       1.706 fF    1.723 fF    +0.25 mV
+INP–VSS, INN–VSS       1.069 fF    1.079 fF    +0.12 mV
 =====================  ==========  ==========  ============
 
-The VDD pair moves the offset most, by −0.84 mV. OUTN carries 0.034 fF more
+The VDD pair moves the offset most, by −0.78 mV. OUTN carries 0.033 fF more
 to VDD than OUTP and falls more slowly, which favours OUTP falling. The other
-pairs move the offset by 0.19 mV or less, in both directions. The clock pair
-differs by less than 1 aF and is not among those probed. Setting every pair
-to its mean gives 0.00 mV.
+pairs move the offset by 0.17 mV or less, in both directions, and the pair
+of the inputs to VSS leaves it unchanged. The clock pair differs by less than
+1 aF and is not among those probed. Setting every pair to its mean gives
+0.00 mV at every corner (``python3 probes/probe.py offset --wiring mean``).
 
 4 Hand calculation
 ==================
 
 The estimates below serve as the second method for the delay and energy
-figures. The values used are listed in the following table.
+figures. They and the bench figures that sections 4 to 6 compare them with
+were made on the extracted netlist of the drawing before the substrate tap
+strip (section 3), which held 30.2 fF of wiring, so each comparison is made
+on one netlist. On today's drawing the transient bench at tt gives 0.289 ns,
+0.299 ns, 198.7 fJ and a clock share of 32.3 fJ (section 7), between 0.8% and
+1.9% above the bench column of sections 5 and 6. The values used are listed
+in the following table.
 They come from ngspice operating point, DC and AC (1 GHz) runs at tt, 27 °C
 and 1.80 V on the extracted netlist, with DP, DN and TAIL brought out and the
 nodes named in the bias column forced by sources. Each capacitance includes
@@ -452,12 +514,12 @@ same extracted netlist, which gives the same values for the other columns.
 =======  ========  ========  ========  =======  ========  =====
 corner   decision  reset     energy    clock    slowest   wrong
 =======  ========  ========  ========  =======  ========  =====
-tt       0.286 ns  0.296 ns  196.1 fJ  31.7 fJ  0.286 ns  0
-ss_hot   0.480 ns  0.368 ns  161.4 fJ  25.7 fJ  0.480 ns  0
-ff_cold  0.181 ns  0.245 ns  234.9 fJ  38.6 fJ  0.181 ns  0
+tt       0.289 ns  0.299 ns  198.7 fJ  32.3 fJ  0.289 ns  0
+ss_hot   0.484 ns  0.371 ns  163.6 fJ  26.2 fJ  0.484 ns  0
+ff_cold  0.183 ns  0.247 ns  238.1 fJ  39.4 fJ  0.183 ns  0
 =======  ========  ========  ========  =======  ========  =====
 
-The energy at ff_cold leaves 15.1 fJ below its limit, and the delays leave
+The energy at ff_cold leaves 11.9 fJ below its limit, and the delays leave
 more than half of theirs.
 
 The schematic figures are listed in the following table for comparison. Each
@@ -494,19 +556,19 @@ offset sigma of 14.4 mV. The latch pairs add to it, so the offset sigma is
 expected above the 12 mV row, and the offset sizing must enlarge the input
 pair.
 
-The wiring gives the extracted latch a systematic offset of +0.19 to
-+0.32 mV over the corners (section 3), which favours OUTP falling. The output
-couplings to VDD, 1.508 fF from OUTN against 1.474 fF from OUTP, account for
-0.84 mV of it at tt, and the other wiring pairs take part of that back. The
+The wiring gives the extracted latch a systematic offset of +0.07 to
++0.17 mV over the corners (section 3), which favours OUTP falling. The output
+couplings to VDD, 1.494 fF from OUTN against 1.460 fF from OUTP, account for
+0.78 mV of it at tt, and the other wiring pairs take part of that back. The
 clock couples into the two outputs alike. With the tab of the pfet latch
 crossing given to the OUTP pad instead, the VDD couplings change places
-(1.480 fF from OUTN against 1.502 fF from OUTP), but the clock then couples
-0.340 fF into OUTN against 0.313 fF into OUTP, and the probe of section 3
-gives +1.69 mV at tt (``signoff extract`` and the probe, on a build of the
-generator changed in that one respect). The present tab therefore gives the
-smaller offset. The systematic offset shifts the mean of the offset samples
-and does not enter their sigma, but it takes from the bit line split that the
-array must provide at sense enable.
+(1.465 fF from OUTN against 1.489 fF from OUTP), but the clock then couples
+0.348 fF into OUTN against 0.322 fF into OUTP, and the probe of section 3
+gives +1.59 mV at tt (``python3 probes/probe.py offset --corner tt`` on a
+build of the generator changed in that one respect). The present tab
+therefore gives the smaller offset. The systematic offset shifts the mean of
+the offset samples and does not enter their sigma, but it takes from the bit
+line split that the array must provide at sense enable.
 
 A linear threshold gradient across the cell also gives an offset, mostly
 from the nfet latch pair, whose two devices each sit entirely on their own
@@ -515,16 +577,17 @@ INP and INN fingers of the AABB|AABB input row. A probe of the kind described
 in section 3, at tt, with a source in series with each gate that stands for
 a threshold rise of 1 mV per µm of distance to the right of the centre line,
 moves the offset by −4.7 mV when applied to the nfet latch fingers and by
-−0.9 mV when applied to the input fingers. These are estimates of that probe
-and not figures of the product. A gradient rising to the left changes their
+−0.9 mV when applied to the input fingers. These are estimates of that probe,
+made on the drawing before the substrate tap strip, which left the devices
+where they are, and not figures of the product. A gradient rising to the left changes their
 sign.
 
 Noise is not sized for yet. The noise row needs 12 to 14 fF on DP and DN
 beyond the outputs (Design review of the architecture, section 2). The
-extracted DP and DN hold 5.4 fF of wiring each, and DP loads the integration
+extracted DP and DN hold 5.65 fF of wiring each, and DP loads the integration
 with 7.43 fF in all (section 4).
 
-The energy at ff_cold leaves 15.1 fJ below its 250 fJ limit (section 7). A
+The energy at ff_cold leaves 11.9 fJ below its 250 fJ limit (section 7). A
 larger input pair for offset, or more capacitance on DP and DN for noise,
 must find its energy elsewhere, because wider input and latch fingers alone
-take the extracted latch to 272.9 fJ at ff_cold (section 2).
+take the extracted latch to 276.1 fJ at ff_cold (section 2).
