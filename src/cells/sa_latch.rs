@@ -222,8 +222,8 @@ fn spec(device: &str, gate: &str, side: Side, size: DeviceSize) -> GateSpec {
 
 /// Where the source and drain stripes of a net run from their row. A bar
 /// joins the stripes just above their row and climbs to the channel above
-/// only where the row above lands the same net, so two rows of different
-/// finger pitch never land one lane at nearby points.
+/// only where the row above lands the same net over it, so two rows of
+/// different finger pitch never land one lane at nearby points.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 enum Reach {
     Up,
@@ -253,14 +253,17 @@ enum Cross {
 }
 
 /// A row of the floorplan, how its stripes leave it, the lanes of the
-/// channel above it from the bottom, and whether a substrate tap strip runs
-/// between the channel below and its bottom strap.
+/// channel above it from the bottom, whether a substrate tap strip runs
+/// between the channel below and its bottom strap, and whether the row is
+/// point-symmetric, with the lanes above it as far from its top strap as
+/// those below it are from its bottom strap.
 struct RowPlan {
-    row:     Row,
-    reach:   Vec<(&'static str, Reach)>,
-    lanes:   Vec<Lane>,
-    cross:   Cross,
-    tap:     bool,
+    row:       Row,
+    reach:     Vec<(&'static str, Reach)>,
+    lanes:     Vec<Lane>,
+    cross:     Cross,
+    tap:       bool,
+    symmetric: bool,
 }
 
 /// Half the distance between the two gate contact pads at the centre of a
@@ -331,32 +334,36 @@ fn floorplan(s: &Sizes) -> Result<Vec<RowPlan>> {
     let rising = |nets: &[&'static str]| nets.iter().map(|n| (*n, Reach::Up)).collect::<Vec<_>>();
     Ok(vec![
         RowPlan {
-            row:     Row::place(Model::Nfet, &mos::mirror_row(&tail, &swap, false, None)?)?,
-            reach:   vec![("VSS", Reach::Rail), ("TAIL", Reach::Bar)],
-            lanes:   vec![Lane::Shield("VSS"), Lane::Full("TAIL"), Lane::Full("DN")],
-            cross:   Cross::No,
-            tap:     false,
+            row:       Row::place(Model::Nfet, &mos::mirror_row(&tail, &swap, false, None)?)?,
+            reach:     vec![("VSS", Reach::Rail), ("TAIL", Reach::Bar)],
+            lanes:     vec![Lane::Shield("VSS"), Lane::Full("TAIL"), Lane::Full("DN")],
+            cross:     Cross::No,
+            tap:       false,
+            symmetric: false,
         },
         RowPlan {
-            row:     Row::place(Model::Nfet, &mos::mirror_row(&input, &swap, true, None)?)?,
-            reach:   vec![("DP", Reach::Up), ("DN", Reach::Down), ("TAIL", Reach::Both)],
-            lanes:   vec![Lane::Full("DP"), Lane::Full("TAIL"), Lane::Shield("VSS")],
-            cross:   Cross::No,
-            tap:     false,
+            row:       Row::place(Model::Nfet, &mos::mirror_row(&input, &swap, true, None)?)?,
+            reach:     vec![("DP", Reach::Up), ("DN", Reach::Down), ("TAIL", Reach::Both)],
+            lanes:     vec![Lane::Full("DP"), Lane::Full("TAIL"), Lane::Shield("VSS")],
+            cross:     Cross::No,
+            tap:       false,
+            symmetric: true,
         },
         RowPlan {
-            row:     Row::place(Model::Nfet, &mos::mirror_row(&latch_n, &swap, false, Some(centre_gap(Model::Nfet)))?)?,
-            reach:   rising(&["DP", "DN", "OUTN", "OUTP"]),
-            lanes:   halves.to_vec(),
-            cross:   Cross::Below(false),
-            tap:     false,
+            row:       Row::place(Model::Nfet, &mos::mirror_row(&latch_n, &swap, false, Some(centre_gap(Model::Nfet)))?)?,
+            reach:     rising(&["DP", "DN", "OUTN", "OUTP"]),
+            lanes:     halves.to_vec(),
+            cross:     Cross::Below(false),
+            tap:       false,
+            symmetric: false,
         },
         RowPlan {
-            row:     Row::place(Model::Pfet, &mos::mirror_row(&latch_p, &swap, false, Some(centre_gap(Model::Pfet)))?)?,
-            reach:   [("VDD", Reach::Rail)].into_iter().chain(rising(&["DP", "DN", "OUTN", "OUTP"])).collect(),
-            lanes:   halves.to_vec(),
-            cross:   Cross::Above(false),
-            tap:     true,
+            row:       Row::place(Model::Pfet, &mos::mirror_row(&latch_p, &swap, false, Some(centre_gap(Model::Pfet)))?)?,
+            reach:     [("VDD", Reach::Rail)].into_iter().chain(rising(&["DP", "DN", "OUTN", "OUTP"])).collect(),
+            lanes:     halves.to_vec(),
+            cross:     Cross::Above(false),
+            tap:       true,
+            symmetric: false,
         },
     ])
 }
@@ -376,6 +383,15 @@ const LANES_WITHOUT_TRUNK: [&str; 1] = ["TAIL"];
 /// Centre pitch of lanes, which leaves met1 spacing between a stripe that
 /// rises to one lane and a stripe that drops to the next.
 const LANE_PITCH: i64 = wire::max(TRACK_PITCH, 2 * (VIA_SIZE / 2 + MET1_VIA_ENC_END) + MET1_SPACE);
+
+/// Least height from a top gate strap to the first lane above it, with met2
+/// spacing between the strap's track and the lane
+const LANE_ABOVE_STRAP: i64 = TRACK_HEIGHT + MET2_SPACE;
+
+/// Least height from the last lane of a channel down to the bottom gate
+/// strap of the row above, with met1 spacing between the stripes that end at
+/// the lane and the strap's contact pads
+const LANE_BELOW_STRAP: i64 = VIA_SIZE / 2 + MET1_VIA_ENC_END + MET1_SPACE + PAD_MET1 / 2;
 
 /// Rise of the met1 tab that takes one inner gate pad over the other's met2.
 const TAB_RISE: i64 = TRACK_HEIGHT + MET2_SPACE;
@@ -473,6 +489,8 @@ pub struct Drawing {
     pub tap_reach: i64,
     #[cfg_attr(not(test), allow(dead_code))]
     lanes:         Vec<DrawnLane>,
+    #[cfg_attr(not(test), allow(dead_code))]
+    rows:          Vec<(i64, i64)>,
 }
 
 /// Largest distance from a point of the span y0..y1 to the nearest of the
@@ -550,7 +568,8 @@ pub fn draw(sizes: &Sizes) -> Result<Drawing> {
             bottom_strap += CROSS_CLEARANCE;
         }
         let diff_y = bottom_strap + mos::STRAP_OFFSET;
-        let mut first = plan.row.strap_y(diff_y, Side::Top) + TRACK_HEIGHT + MET2_SPACE;
+        let above = if plan.symmetric { LANE_ABOVE_STRAP.max(LANE_BELOW_STRAP) } else { LANE_ABOVE_STRAP };
+        let mut first = plan.row.strap_y(diff_y, Side::Top) + above;
         if let Cross::Above(_) = plan.cross {
             first += TAB_RISE;
         }
@@ -558,7 +577,7 @@ pub fn draw(sizes: &Sizes) -> Result<Drawing> {
         let last = *lanes.last().unwrap_or(&first);
         levels.push(Level { diff_y, lanes });
         last_lane = Some(last);
-        bottom_strap = last + VIA_SIZE / 2 + MET1_VIA_ENC_END + MET1_SPACE + PAD_MET1 / 2;
+        bottom_strap = last + LANE_BELOW_STRAP;
     }
     let vdd_y = top_rail_y(last_lane.unwrap_or(0));
 
@@ -644,20 +663,17 @@ pub fn draw(sizes: &Sizes) -> Result<Drawing> {
         }
     }
 
-    // Each bar joins its stripes and climbs to its lane at the landings of
-    // the row above that lie over it, or at the nearest one.
+    // each bar joins its stripes and climbs at the landings over it
     for ((r, net), (bar_y, xs)) in &bars {
         let (k, lane_y) = find_lane(&rows[*r].lanes, &levels[*r].lanes, net, xs[0])?;
         let Some(above) = landings.get(&(*r, k, net.clone())) else {
             bail!("row {r}: the row above lands no {net} on the lane that its bar climbs to");
         };
-        let (lo, hi) = (*xs.iter().min().unwrap(), *xs.iter().max().unwrap());
-        let mut climbs: Vec<i64> = above.iter().copied().filter(|x| (lo..=hi).contains(x)).collect();
+        let (x0, x1) = (*xs.iter().min().unwrap(), *xs.iter().max().unwrap());
+        let climbs: Vec<i64> = above.iter().copied().filter(|x| (x0..=x1).contains(x)).collect();
         if climbs.is_empty() {
-            climbs.extend(above.iter().copied().min_by_key(|x| (x - lo).abs().min((x - hi).abs())));
+            bail!("row {r}: the row above lands no {net} over the bar");
         }
-        let x0 = lo.min(*climbs.iter().min().unwrap());
-        let x1 = hi.max(*climbs.iter().max().unwrap());
         cell.add(Layer::Met1, Rect::new(x0 - STRIPE_WIDTH / 2, *bar_y, x1 + STRIPE_WIDTH / 2, bar_y + STRIPE_WIDTH));
         for x in climbs {
             cell.add(Layer::Met1, Rect::new(x - STRIPE_WIDTH / 2, *bar_y, x + STRIPE_WIDTH / 2, lane_y + via_reach));
@@ -774,7 +790,8 @@ pub fn draw(sizes: &Sizes) -> Result<Drawing> {
     let bbox = cell.bbox();
     cell.translate(-bbox.x0, -bbox.y0);
     cell.check_grid(GRID)?;
-    Ok(Drawing { cell, fingers: drawn, tap_reach: worst_reach, lanes: drawn_lanes })
+    let rows = rows.iter().zip(&levels).map(|(plan, level)| (level.diff_y, level.diff_y + plan.row.height())).collect();
+    Ok(Drawing { cell, fingers: drawn, tap_reach: worst_reach, lanes: drawn_lanes, rows })
 }
 
 /// The lane of a channel that a stripe of `net` at x lands on.
@@ -1071,6 +1088,19 @@ length_um = 0.15
         let (dp, dn) = (spans("DP"), spans("DN"));
         let (dp_low, dn_low) = (dp.iter().min_by_key(|s| s.0).unwrap(), dn.iter().max_by_key(|s| s.1).unwrap());
         assert_eq!(dp_low.0, -dn_low.1, "DP {dp_low:?} against DN {dn_low:?}");
+    }
+
+    #[test]
+    fn lanes_beside_the_input_row_stand_alike_from_its_straps() {
+        for (tail_fingers, latch_fingers) in [(2, 2), (32, 2), (2, 32)] {
+            let mut s = sizes();
+            s.tail.fingers = tail_fingers;
+            s.latch_n.fingers = latch_fingers;
+            let drawing = draw(&s).unwrap();
+            let (y0, y1) = drawing.rows[1];
+            let lane = |net: &str| drawing.lanes.iter().find(|l| l.0 == net).map(|l| l.1).unwrap();
+            assert_eq!(lane("DP") - y1, y0 - lane("DN"), "tail {tail_fingers}, nfet latch {latch_fingers}");
+        }
     }
 
     #[test]
