@@ -280,7 +280,10 @@ concerns is built and its covering test runs.
        cancellation. Each centre crossing has one run at the strap and one
        a tab higher, and OUTN takes 1.508 fF from VDD against 1.474 fF for
        OUTP. Other sizes that the generator accepts gave 1.2 to 3.4 mV on
-       the extracted latch (a probe over size corners).
+       the extracted latch (a probe over size corners). That probe ran before
+       W13 was mended, which found most of such an offset in the lanes beside
+       the input row; on today's drawing OUTN takes 1.494 fF from VDD against
+       1.460 fF for OUTP.
      - medium
      - A crossing balanced by construction, such as a twisted pair of runs
        with a bridge on met3. Not built. The nominal offset bench is to run
@@ -332,8 +335,8 @@ concerns is built and its covering test runs.
      - The tail row lands nothing on the lane. Its TAIL stripes end on a met1
        bar that climbs to the lane only at the input row's own landings. A
        substrate tap strip between the channel above the nfet latch row and
-       the pfet row keeps every nfet diffusion within 11.85 µm of a tap at
-       the largest legal sizes, for 0.495 µm of height and 3.2 fJ at
+       the pfet row keeps every nfet diffusion within 11.87 µm of a tap at
+       the largest legal sizes, for 0.495 µm of height and about 3 fJ at
        ff_cold. ``drawable`` gives the sizer the tap reach of any sizes.
      - in force
      - Sixteen size corners (``tests/cases/size_corners``) through the drawn
@@ -374,3 +377,52 @@ concerns is built and its covering test runs.
      - in force
      - ``python3 probes/probe.py row --set reset.finger_width_um=W``, named in
        the datasheet, section "Sizes". Not part of CI.
+   * - W13
+     - The surroundings of the input row were not point-symmetric. The DP
+       lane lay 420 nm above the INP strap and the DN lane 460 nm below the
+       INN strap, so wherever another row is wider than the input row the
+       INP and INN met2 runs out to their trunks coupled unequally to DP and
+       DN. DP–INP exceeded DN–INN by 0.040 fF with every group at
+       1.0 µm × 4 × 0.15 µm, by 0.17 fF at the size corner tail_wide_long and
+       by 0.77 to 0.79 fF at nfet_latch_wide and largest. A probe by the
+       offset method of the Sense amplifier datasheet gave +0.95 mV and
+       +6.24 mV at tt at the first two, most of it from that pair. At the
+       committed sizes the pair differed by 0.008 fF.
+     - high
+     - The first lane above a point-symmetric row stands as far above its
+       top strap as the last lane below it stands below its bottom strap,
+       which adds 40 nm of height. At the committed sizes DP–INP and DN–INN
+       now agree within 0.003 fF. A probe on a copy of the generator with the
+       same change gave +0.25 mV and +1.20 mV at tt at the two sizes above.
+     - in force
+     - Unit test ``lanes_beside_the_input_row_stand_alike_from_its_straps``.
+       The nominal offset at size corners stays in the pending list
+       (``project:review:nominal_offset``).
+   * - W14
+     - INN faces the tail row's CLK gates and INP faces the nfet latch row's
+       output gates, so the clock and the outputs couple unequally into the
+       inputs, which matters once the inputs have source impedance. At the
+       size corner many_narrow CLK–INN is 0.111 fF against 0.029 fF for
+       CLK–INP, and INP couples 0.200 fF to the outputs against 0.017 fF for
+       INN. With a 20 fF, 1 MΩ bit line on each input and W13 mended, a probe
+       gave +3.28 mV of offset at tt there, and +0.28 mV with those pairs at
+       their means.
+     - medium
+     - Not mended. The shapes that carry the coupling are not yet found. The
+       choice lies between shielding the input straps from the rows beyond
+       their channels and carrying the offset in the offset budget.
+     - open: nominal offset bench not built
+     - A row in the pending list holds the case
+       (``project:review:nominal_offset``, with bit line capacitance at size
+       corners).
+   * - W15
+     - The design file takes 1 to 32 fingers for every group but refuses an
+       odd tail count, which the architecture does not state, so a sizer that
+       draws from the stated ranges would propose tails that cannot be drawn,
+       and the smallest tail is 2 × 0.42 µm.
+     - low
+     - The datasheet states that the tail count is even, and the sizer is to
+       count tail fingers in pairs. An odd tail is not drawn, because the
+       halves of the tail row mirror.
+     - in force
+     - Unit test ``odd_tail_finger_count_fails``.

@@ -41,7 +41,11 @@ VSS         supply     ground and substrate
 The first-cut sizes are held in ``designs/sense_amp.toml`` and are listed in
 the following table. All lengths are 0.15 µm. Widths are per finger, and the
 totals are per side of a pair, per switch, or for the whole group where the
-group has no sides.
+group has no sides. The design file takes finger widths from 0.42 to 5 µm and
+lengths from 0.15 to 1 µm on a 10 nm grid, and 1 to 32 fingers per group. The
+tail count must be even, so that the two halves of the tail row mirror, and
+the input count per side must be even and at least 4, so that the pair
+interdigitates.
 
 ========================  ============  =======  ===========
 device group              finger width  fingers  total width
@@ -55,17 +59,17 @@ reset switch (each of 4)  0.84 µm       1        0.84 µm
 ========================  ============  =======  ===========
 
 The cell has 22 fingers in all, and ``madlatch build`` draws it as a cell of
-10.180 µm by 15.625 µm (159.1 µm\ :sup:`2`, reported as 159.06 µm\ :sup:`2` by
+10.180 µm by 15.665 µm (159.5 µm\ :sup:`2`, reported as 159.47 µm\ :sup:`2` by
 ``signoff run signoff/sense_amp.toml``). Every finger is one instance in the
 schematic netlist, so the simulated devices are the drawn ones.
 
 Energy at ff_cold is the binding row of this first cut. The extracted layout
 adds 31.5 fF of wiring capacitance and the drain and source junctions, which
 the schematic lacks, and together they raise the energy at ff_cold from
-143.3 fJ on the schematic to 238.1 fJ (section 7). The input fingers are
+143.3 fJ on the schematic to 238.2 fJ (section 7). The input fingers are
 therefore kept at 1.0 µm and the latch devices at 0.6 µm. With 1.5 µm input
 fingers and 1.0 µm fingers in both latch pairs, and the other sizes as above,
-the extracted latch takes 276.1 fJ at ff_cold (``python3 probes/probe.py row
+the extracted latch takes 276.2 fJ at ff_cold (``python3 probes/probe.py row
 --set input.finger_width_um=1.5 --set latch_n.finger_width_um=1.0 --set
 latch_p.finger_width_um=1.0``, which draws those sizes and runs
 ``signoff sim signoff/sense_amp.toml transient --corner ff_cold`` on their
@@ -94,23 +98,23 @@ runs the benches and the probe deck on its extraction.
 reset    cell    residue          reset delay  slowest   wrong     least split  largest split  energy
 width    height  (ss_hot)         (ss_hot)     (ss_hot)  (ss_hot)  (ss_hot)     with wrong     (ff_cold)
 =======  ======  ===============  ===========  ========  ========  ===========  =============  =========
-0.60 µm  15.385  11.1 to 14.4 mV  0.518 ns     0.579 ns  4         22.6 mV      22.5 mV (1)    230.9 fJ
-0.72 µm  15.505  4.1 to 4.2 mV    0.430 ns     0.482 ns  0         10.4 mV      10.3 mV (1)    234.5 fJ
-0.84 µm  15.625  1.3 mV           0.371 ns     0.484 ns  0         7.2 mV       7.1 mV (7)     238.1 fJ
+0.60 µm  15.425  11.2 to 14.4 mV  0.518 ns     0.578 ns  4         22.5 mV      22.4 mV (1)    231.0 fJ
+0.72 µm  15.545  4.2 mV           0.430 ns     0.482 ns  0         10.3 mV      10.2 mV (1)    234.6 fJ
+0.84 µm  15.665  1.3 mV           0.371 ns     0.484 ns  0         7.3 mV       7.2 mV (3)     238.2 fJ
 =======  ======  ===============  ===========  ========  ========  ===========  =============  =========
 
 Cell heights are in µm, and the count of wrong decisions at the largest such
 split is given in brackets. In every row that split lies one grid step below
 the least split, so every split of the scan above the least split decides
 without error as well. With 0.6 µm switches the four wrong cycles are those in
-which OUTP must fall. They start from the larger residue, 13.0 to 14.4 mV left
-by the fall of OUTN, against 11.1 to 12.3 mV after a fall of OUTP. Their
+which OUTP must fall. They start from the larger residue, 12.9 to 14.4 mV left
+by the fall of OUTN, against 11.2 to 12.4 mV after a fall of OUTP. Their
 decisions come out the right way but late, and 0.85 ns after the clock the
-outputs differ by only 0.508 to 0.716 V, short of the 0.810 V (VDD/2) that the
+outputs differ by only 0.516 to 0.729 V, short of the 0.810 V (VDD/2) that the
 bench requires. The 0.72 µm switches also meet every row, and their slowest
 decision is 2 ps shorter, but they leave 4.2 mV of residue and need a split of
-10.4 mV. The 0.84 µm switches are kept because they cut the residue to 1.3 mV
-and the least split to 7.2 mV, which leaves 12.8 mV of the 20 mV bench split
+10.3 mV. The 0.84 µm switches are kept because they cut the residue to 1.3 mV
+and the least split to 7.3 mV, which leaves 12.7 mV of the 20 mV bench split
 in hand, for 3.6 fJ more at ff_cold.
 
 Offset and noise are not sized for yet (section 8).
@@ -168,8 +172,11 @@ below its row, which is raised 0.7 µm above the channel below it, and the VSS
 shield lane at the top of that channel lies under the crossing. The pfet latch
 crossing lies above its row, between the row and its channel, whose lanes
 start 0.42 µm higher, the rise of the tab. A second shield lane lies at the
-bottom of the channel under the input row, so the input row's surroundings
-stay point-symmetric.
+bottom of the channel under the input row, and the DP lane stands 0.46 µm
+above the INP strap, as far as the DN lane stands below the INN strap, so the
+input row's surroundings stay point-symmetric. Where another row is wider than
+the input row, the INP and INN runs out to their trunks then pass DP and DN
+at equal distances.
 
 CLK runs up one met3 trunk on the centre line, from the bottom gate strap of
 the tail row to the bottom gate strap of the pfet row, which holds the reset
@@ -210,16 +217,17 @@ onto it. The strip stands 0.525 µm below the centre of the strap, where
 Magic's spacing of a poly contact to a p-tap binds, and it adds 0.495 µm to
 the height of the cell. ``madlatch build`` prints the largest distance from
 any diffusion to the nearest tap of its own well. It is 5.115 µm at the
-committed sizes and 11.850 µm when every finger is 5 µm wide, the largest
+committed sizes and 11.870 µm when every finger is 5 µm wide, the largest
 legal width, so no size inside the design file's ranges is refused. The
 check stays in the generator, and the sizer can call it as ``drawable``
 before it simulates a point. The design file refuses an input pair of fewer
 than four fingers per side, which cannot be interdigitated as above.
 
-The strip adds wiring capacitance. Compared with the drawing before it
+The strip adds wiring capacitance. Compared with the drawing before it and
+before the change of the lanes above the input row described above
 (``signoff extract signoff/sense_amp.toml sa_latch`` at both drawings), DP
-and DN each gain 0.265 fF, mostly to VSS, the outputs 0.18 fF each and CLK
-0.20 fF, and the energy at ff_cold rises from 234.9 fJ to 238.1 fJ.
+gains 0.280 fF and DN 0.269 fF, mostly to VSS, the outputs 0.18 fF each and
+CLK 0.20 fF, and the energy at ff_cold rises from 234.9 fJ to 238.2 fJ.
 
 Sixteen size corners in ``tests/cases/size_corners`` take each device group
 to its smallest and largest finger width, finger count and length, with
@@ -240,14 +248,14 @@ summed over every other net, is listed in the following table.
 ====  =============  ====  =============
 net   wiring         net   wiring
 ====  =============  ====  =============
-DP    5.65 fF        DN    5.66 fF
+DP    5.67 fF        DN    5.67 fF
 OUTP  5.17 fF        OUTN  5.20 fF
-INP   1.86 fF        INN   1.85 fF
-TAIL  6.51 fF        CLK   3.68 fF
-VDD   10.87 fF       VSS   16.54 fF
+INP   1.85 fF        INN   1.85 fF
+TAIL  6.54 fF        CLK   3.69 fF
+VDD   10.87 fF       VSS   16.56 fF
 ====  =============  ====  =============
 
-DP and DN differ by 0.014 fF (0.2%), and OUTP and OUTN by 0.035 fF (0.7%).
+DP and DN differ by 0.003 fF (0.05%), and OUTP and OUTN by 0.035 fF (0.7%).
 Nearly all of the output difference lies in the couplings to VDD, 1.494 fF
 from OUTN against 1.460 fF from OUTP. CLK couples 0.335 fF into OUTP and
 0.334 fF into OUTN.
@@ -265,15 +273,15 @@ were produced by ``python3 probes/probe.py offset``.
 The offset is given as the value of V(INP) − V(INN) at which the decision
 changes. Above it OUTN falls, and below it OUTP falls. It is positive at every
 corner, so with INP equal to INN the latch decides as for INP below INN (OUTP
-falls), and at tt OUTN falls only once INP is more than 0.12 mV above INN.
+falls), and at tt OUTN falls only once INP is more than 0.14 mV above INN.
 The results are listed in the following table.
 
 =======  ======================  ========
 corner   bracket of s            offset
 =======  ======================  ========
-tt       +0.117 to +0.125 mV     +0.12 mV
+tt       +0.132 to +0.139 mV     +0.14 mV
 ss_hot   +0.066 to +0.073 mV     +0.07 mV
-ff_cold  +0.168 to +0.176 mV     +0.17 mV
+ff_cold  +0.190 to +0.198 mV     +0.19 mV
 =======  ======================  ========
 
 A tighter tolerance gives the same bracket at tt
@@ -284,26 +292,25 @@ comes from the wiring.
 
 The probe at tt was repeated with one mirrored pair of wiring capacitors set
 to its mean at a time, over every pair whose two values differ by 5 aF or
-more (``python3 probes/probe.py pairs``). Six pairs differ by that much. They
-are listed in the following table with the offset that remains, in order of
-how far each pair moves it. The left half holds INP, DP and OUTN, and
+more (``python3 probes/probe.py pairs``). Three pairs differ by that much.
+They are listed in the following table with the offset that remains, in
+order of how far each pair moves it. The left half holds INP, DP and OUTN, and
 the right half INN, DN and OUTP.
 
 =====================  ==========  ==========  ============
 wiring pair            left half   right half  offset after
 =====================  ==========  ==========  ============
-OUTN–VDD, OUTP–VDD     1.494 fF    1.460 fF    −0.66 mV
-DP–VSS, DN–VSS         1.131 fF    1.140 fF    +0.29 mV
-DP–INP, DN–INN         0.465 fF    0.457 fF    −0.03 mV
-INP–OUTP, INN–OUTN     0.010 fF    0.005 fF    +0.25 mV
-DP–TAIL, DN–TAIL       1.706 fF    1.723 fF    +0.25 mV
-INP–VSS, INN–VSS       1.069 fF    1.079 fF    +0.12 mV
+OUTN–VDD, OUTP–VDD     1.494 fF    1.460 fF    −0.65 mV
+DP–VSS, DN–VSS         1.136 fF    1.144 fF    +0.28 mV
+INP–VSS, INN–VSS       1.069 fF    1.079 fF    +0.14 mV
 =====================  ==========  ==========  ============
 
-The VDD pair moves the offset most, by −0.78 mV. OUTN carries 0.033 fF more
-to VDD than OUTP and falls more slowly, which favours OUTP falling. The other
-pairs move the offset by 0.17 mV or less, in both directions, and the pair
-of the inputs to VSS leaves it unchanged. The clock pair differs by less than
+The VDD pair moves the offset most, by −0.79 mV. OUTN carries 0.033 fF more
+to VDD than OUTP and falls more slowly, which favours OUTP falling. The DP
+and DN pair to VSS moves it by +0.14 mV, and the pair of the inputs to VSS
+leaves it unchanged. DP–INP against DN–INN and DP–TAIL against DN–TAIL, which
+differed by 8 and 17 aF before the lanes above the input row were moved,
+now differ by less than 5 aF. The clock pair differs by less than
 1 aF and is not among those probed. Setting every pair to its mean gives
 0.00 mV at every corner (``python3 probes/probe.py offset --wiring mean``).
 
@@ -315,8 +322,8 @@ figures. They and the bench figures that sections 4 to 6 compare them with
 were made on the extracted netlist of the drawing before the substrate tap
 strip (section 3), which held 30.2 fF of wiring, so each comparison is made
 on one netlist. On today's drawing the transient bench at tt gives 0.289 ns,
-0.299 ns, 198.7 fJ and a clock share of 32.3 fJ (section 7), between 0.8% and
-1.9% above the bench column of sections 5 and 6. The values used are listed
+0.299 ns, 198.8 fJ and a clock share of 32.3 fJ (section 7), between 0.9% and
+2.0% above the bench column of sections 5 and 6. The values used are listed
 in the following table.
 They come from ngspice operating point, DC and AC (1 GHz) runs at tt, 27 °C
 and 1.80 V on the extracted netlist, with DP, DN and TAIL brought out and the
@@ -514,12 +521,12 @@ same extracted netlist, which gives the same values for the other columns.
 =======  ========  ========  ========  =======  ========  =====
 corner   decision  reset     energy    clock    slowest   wrong
 =======  ========  ========  ========  =======  ========  =====
-tt       0.289 ns  0.299 ns  198.7 fJ  32.3 fJ  0.289 ns  0
+tt       0.289 ns  0.299 ns  198.8 fJ  32.3 fJ  0.289 ns  0
 ss_hot   0.484 ns  0.371 ns  163.6 fJ  26.2 fJ  0.484 ns  0
-ff_cold  0.183 ns  0.247 ns  238.1 fJ  39.4 fJ  0.183 ns  0
+ff_cold  0.183 ns  0.247 ns  238.2 fJ  39.4 fJ  0.183 ns  0
 =======  ========  ========  ========  =======  ========  =====
 
-The energy at ff_cold leaves 11.9 fJ below its limit, and the delays leave
+The energy at ff_cold leaves 11.8 fJ below its limit, and the delays leave
 more than half of theirs.
 
 The schematic figures are listed in the following table for comparison. Each
@@ -557,9 +564,9 @@ expected above the 12 mV row, and the offset sizing must enlarge the input
 pair.
 
 The wiring gives the extracted latch a systematic offset of +0.07 to
-+0.17 mV over the corners (section 3), which favours OUTP falling. The output
++0.19 mV over the corners (section 3), which favours OUTP falling. The output
 couplings to VDD, 1.494 fF from OUTN against 1.460 fF from OUTP, account for
-0.78 mV of it at tt, and the other wiring pairs take part of that back. The
+0.79 mV of it at tt, and the other wiring pairs take part of that back. The
 clock couples into the two outputs alike. With the tab of the pfet latch
 crossing given to the OUTP pad instead, the VDD couplings change places
 (1.465 fF from OUTN against 1.489 fF from OUTP), but the clock then couples
@@ -584,10 +591,10 @@ sign.
 
 Noise is not sized for yet. The noise row needs 12 to 14 fF on DP and DN
 beyond the outputs (Design review of the architecture, section 2). The
-extracted DP and DN hold 5.65 fF of wiring each, and DP loads the integration
+extracted DP and DN hold 5.67 fF of wiring each, and DP loads the integration
 with 7.43 fF in all (section 4).
 
-The energy at ff_cold leaves 11.9 fJ below its 250 fJ limit (section 7). A
+The energy at ff_cold leaves 11.8 fJ below its 250 fJ limit (section 7). A
 larger input pair for offset, or more capacitance on DP and DN for noise,
 must find its energy elsewhere, because wider input and latch fingers alone
-take the extracted latch to 276.1 fJ at ff_cold (section 2).
+take the extracted latch to 276.2 fJ at ff_cold (section 2).

@@ -1202,6 +1202,13 @@ length_um = 0.15
     }
 
     #[test]
+    fn odd_tail_finger_count_fails() {
+        assert_fails(&FIRST_CUT.replacen("fingers = 4", "fingers = 3", 1), "[tail] fingers = 3 must be even");
+        assert_fails(&FIRST_CUT.replacen("fingers = 4", "fingers = 1", 1), "[tail] fingers = 1 must be even");
+        Sizes::parse(&FIRST_CUT.replacen("fingers = 4", "fingers = 2", 1)).unwrap();
+    }
+
+    #[test]
     fn odd_input_finger_count_fails() {
         assert_fails(&FIRST_CUT.replacen("fingers = 4\nlength_um = 0.15\n[latch_n]", "fingers = 3\nlength_um = 0.15\n[latch_n]", 1), "must be even");
     }
