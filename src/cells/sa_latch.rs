@@ -380,9 +380,12 @@ const CENTRE_NET: &str = "CLK";
 /// Nets whose lanes are joined by stripes alone.
 const LANES_WITHOUT_TRUNK: [&str; 1] = ["TAIL"];
 
+/// Reach of a met1 stripe beyond the centre of the via1 that it lands on a lane
+const STRIPE_END: i64 = VIA_SIZE / 2 + MET1_VIA_ENC_END;
+
 /// Centre pitch of lanes, which leaves met1 spacing between a stripe that
 /// rises to one lane and a stripe that drops to the next.
-const LANE_PITCH: i64 = wire::max(TRACK_PITCH, 2 * (VIA_SIZE / 2 + MET1_VIA_ENC_END) + MET1_SPACE);
+const LANE_PITCH: i64 = wire::max(TRACK_PITCH, 2 * STRIPE_END + MET1_SPACE);
 
 /// Least height from a top gate strap to the first lane above it, with met2
 /// spacing between the strap's track and the lane
@@ -391,7 +394,7 @@ const LANE_ABOVE_STRAP: i64 = TRACK_HEIGHT + MET2_SPACE;
 /// Least height from the last lane of a channel down to the bottom gate
 /// strap of the row above, with met1 spacing between the stripes that end at
 /// the lane and the strap's contact pads
-const LANE_BELOW_STRAP: i64 = VIA_SIZE / 2 + MET1_VIA_ENC_END + MET1_SPACE + PAD_MET1 / 2;
+const LANE_BELOW_STRAP: i64 = STRIPE_END + MET1_SPACE + PAD_MET1 / 2;
 
 /// Rise of the met1 tab that takes one inner gate pad over the other's met2.
 const TAB_RISE: i64 = TRACK_HEIGHT + MET2_SPACE;
@@ -406,7 +409,7 @@ const TAP_STRIP_MET1: i64 = STRIPE_WIDTH;
 /// it: met1 spacing to the stripes that end at the lane, and met2 spacing
 /// from the lane to the track that drops VSS onto the strip.
 const LANE_TO_TAP: i64 = largest(&[
-    VIA_SIZE / 2 + MET1_VIA_ENC_END + MET1_SPACE + TAP_STRIP_MET1 / 2,
+    STRIPE_END + MET1_SPACE + TAP_STRIP_MET1 / 2,
     TRACK_HEIGHT + MET2_SPACE,
 ]);
 
@@ -594,7 +597,6 @@ pub fn draw(sizes: &Sizes) -> Result<Drawing> {
     }
 
     // devices, straps and stripes of each row
-    let via_reach = VIA_SIZE / 2 + MET1_VIA_ENC_END;
     let mut landings: Landings = BTreeMap::new();
     let mut bars: BTreeMap<(usize, String), (i64, Vec<i64>)> = BTreeMap::new();
     let mut drawn = vec![];
@@ -631,7 +633,7 @@ pub fn draw(sizes: &Sizes) -> Result<Drawing> {
             }
             if matches!(reach, Reach::Up | Reach::Both) {
                 let (k, y) = find_lane(&plan.lanes, &level.lanes, &column.net, x)?;
-                cell.add(Layer::Met1, stripe(bottom, y + via_reach));
+                cell.add(Layer::Met1, stripe(bottom, y + STRIPE_END));
                 wire::via1(&mut cell, x, y);
                 landings.entry((r, k, column.net.clone())).or_default().push(x);
             }
@@ -640,7 +642,7 @@ pub fn draw(sizes: &Sizes) -> Result<Drawing> {
                     bail!("the bottom row has no channel below it");
                 }
                 let (k, y) = find_lane(&rows[r - 1].lanes, &levels[r - 1].lanes, &column.net, x)?;
-                cell.add(Layer::Met1, stripe(y - via_reach, top));
+                cell.add(Layer::Met1, stripe(y - STRIPE_END, top));
                 wire::via1(&mut cell, x, y);
                 landings.entry((r - 1, k, column.net.clone())).or_default().push(x);
             }
@@ -676,7 +678,7 @@ pub fn draw(sizes: &Sizes) -> Result<Drawing> {
         }
         cell.add(Layer::Met1, Rect::new(x0 - STRIPE_WIDTH / 2, *bar_y, x1 + STRIPE_WIDTH / 2, bar_y + STRIPE_WIDTH));
         for x in climbs {
-            cell.add(Layer::Met1, Rect::new(x - STRIPE_WIDTH / 2, *bar_y, x + STRIPE_WIDTH / 2, lane_y + via_reach));
+            cell.add(Layer::Met1, Rect::new(x - STRIPE_WIDTH / 2, *bar_y, x + STRIPE_WIDTH / 2, lane_y + STRIPE_END));
         }
     }
 
@@ -811,7 +813,7 @@ fn find_lane(lanes: &[Lane], heights: &[i64], net: &str, x: i64) -> Result<(usiz
 
 /// Centre of the top rail above the last channel.
 fn top_rail_y(last_lane: i64) -> i64 {
-    last_lane + VIA_SIZE / 2 + MET1_VIA_ENC_END + MET1_SPACE + RAIL_HEIGHT / 2
+    last_lane + STRIPE_END + MET1_SPACE + RAIL_HEIGHT / 2
 }
 
 /// Join the gates of each net on each side with a poly strap. A strap whose
