@@ -6,10 +6,11 @@ CARGO    ?= cargo
 JOBS     ?= $(shell nproc)
 MADLATCH := target/release/madlatch
 DESIGN   := designs/sense_amp.toml
+WIRING   := netlist/sa_latch.wiring.toml
 CORNERS  := $(sort $(basename $(notdir $(wildcard tests/cases/size_corners/*.toml))))
 SOURCES  := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 
-.PHONY: all build test signoff views corners
+.PHONY: all build test signoff views wiring extract-wiring unit corners agreement
 
 all: build
 
@@ -21,27 +22,52 @@ $(MADLATCH): $(SOURCES)
 	$(CARGO) build --release --locked
 
 build: $(MADLATCH) $(DESIGN)
-	$(MADLATCH) build --design $(DESIGN) --out build
+	$(MADLATCH) build --design $(DESIGN) --out build --wiring $(WIRING)
 
-# Refresh the committed netlist and LEF views after a change of sizes or layout
-views: build
+# The committed sizes are drawn, extracted by signoff and read back into the
+# wiring of each pair of nets, from which the sizing netlist of any sizes is
+# scaled. It is extracted again on every test, and sign-off compares it with
+# the committed wiring, so a new point is committed with its own wiring.
+extract-wiring: $(MADLATCH)
+	$(MADLATCH) build --design $(DESIGN) --out build/wiring --no-sizing
+	signoff extract signoff/sense_amp.toml sa_latch -D variant=wiring -D views=build/wiring \
+	    -D netlist=build/wiring/netlist -D lefdir=build/wiring/lef --to build/wiring/extracted --out build/wiring/extracted
+	$(MADLATCH) wiring --design $(DESIGN) --extracted build/wiring/extracted/sa_latch.spice --out build/wiring/sa_latch.wiring.toml
+
+wiring: extract-wiring
+	cp build/wiring/sa_latch.wiring.toml $(WIRING)
+
+# Refresh the committed views after a change of sizes or layout
+views: wiring
+	$(MAKE) build
 	cp build/netlist/sa_latch.spice netlist/sa_latch.spice
+	cp build/sizing/sa_latch.spice netlist/sa_latch.sizing.spice
 	cp build/lef/sa_latch.lef lef/sa_latch.lef
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test:
-	$(CARGO) test --release --locked
-	$(MAKE) build
+test: unit
 	$(MAKE) -k -j $(JOBS) --output-sync=target corners
+	$(MAKE) agreement
 	$(MAKE) signoff
 
-signoff:
+unit:
+	$(CARGO) test --release --locked
+	python3 -m unittest discover -s tests -p 'test_*.py'
+
+signoff: build extract-wiring
 	signoff run signoff/sense_amp.toml
 	@echo "signoff/pending:"
 	@grep -vE '^\s*(#|$$)' signoff/pending
+
+# The sizing netlist must give the transient figures of the extraction within
+# 5% at the committed sizes and at wider input and latch fingers, whose wiring
+# is scaled from the committed layout.
+agreement: build
+	python3 scripts/agreement.py figures --gate --jobs $(JOBS) --out build/agreement \
+	    --design $(DESIGN) --design tests/cases/agreement/wide_input_latch.toml
 
 # ----------------------------------------------------------------------------
 # Size corners
@@ -49,10 +75,15 @@ signoff:
 
 # Each design file of tests/cases/size_corners is drawn and run through DRC,
 # LVS, extraction and the LEF check as a variant of the sense amplifier
-# sign-off, so that the generator is held to the whole legal range.
+# sign-off, so that the generator is held to the whole legal range. Its
+# extraction must also give the junctions that its sizing netlist books.
 corners: $(CORNERS:%=corner-%)
 
 corner-%: $(MADLATCH)
-	$(MADLATCH) build --design tests/cases/size_corners/$*.toml --out build/corners/$*
+	$(MADLATCH) build --design tests/cases/size_corners/$*.toml --out build/corners/$* --wiring $(WIRING)
 	signoff run signoff/sense_amp.toml --only drawn -j 1 -D variant=$* \
 	    -D views=build/corners/$* -D netlist=build/corners/$*/netlist -D lefdir=build/corners/$*/lef
+	signoff extract signoff/sense_amp.toml sa_latch -D variant=$* -D views=build/corners/$* \
+	    -D netlist=build/corners/$*/netlist -D lefdir=build/corners/$*/lef \
+	    --to build/corners/$*/extracted --out build/corners/$*/extracted
+	$(MADLATCH) junctions --design tests/cases/size_corners/$*.toml --extracted build/corners/$*/extracted/sa_latch.spice

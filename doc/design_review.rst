@@ -3,7 +3,7 @@ Design review
 
 The following table is the project's record of failure cases found in review
 of the plan. Rows R1 to R10 come from the first review of the architecture,
-rows S1 to S3 from a second review, rows R15 and R16 from probes of the first
+rows S1 to S3 from a second review, rows R14 to R16 from probes of the first
 block, under the numbers that the architecture's own review gives them, and
 rows W1 onwards from failures met while the blocks were built. Each case is kept until the part it
 concerns is built and its covering test runs.
@@ -323,6 +323,28 @@ concerns is built and its covering test runs.
        on neither, so both hold the input row's landings alone.
      - in force
      - Unit test ``lanes_beside_the_input_row_are_images_of_each_other``.
+   * - R14
+     - The schematic netlist had no junctions or wiring. At ff_cold it took
+       143 fJ where the extracted latch takes 235 fJ, and at ss_hot it
+       decided in 0.306 ns against 0.480 ns, so a sizer on the schematic
+       would return points that fail after extraction.
+     - high
+     - The netlister writes the drain and source areas and perimeters of the
+       drawn diffusion on every finger. ``madlatch build`` writes a sizing
+       netlist with those junctions and the wiring of each pair of nets from
+       the extraction of the committed layout, scaled by drawn wire length
+       and averaged with its mirror image. ``make test`` extracts the
+       committed sizes again and sign-off compares the wiring file.
+     - in force
+     - Agreement table of the Sense amplifier datasheet, section "Sizing netlist" (``python3
+       scripts/agreement.py figures``): within 0.4% at three corners at the
+       committed sizes and at 1.5 times wider input and latch fingers. Unit
+       tests ``two_fingers_split_the_region_that_they_share``,
+       ``junctions_follow_the_finger_count``,
+       ``junctions_add_up_to_the_drawn_diffusion`` and
+       ``sizing_netlist_carries_junctions_and_mirrored_wiring``, the
+       ``wiring`` module's reader tests, and the ``[[rebuilt]]`` entries of
+       the wiring file and the sizing view in ``signoff run``.
    * - R15
      - Legal sizes built and then failed DRC. The TAIL lane above the tail
        row took via1 landings from the tail row and from the input row, each
@@ -426,3 +448,40 @@ concerns is built and its covering test runs.
        halves of the tail row mirror.
      - in force
      - Unit test ``odd_tail_finger_count_fails``.
+   * - W16
+     - Magic books a dummy whose drain and source are both TAIL with one
+       side of its diffusion, and gives the other terminal of the first
+       dummy the whole TAIL diffusion again (2.11 µm\ :sup:`2`, 19.5 µm).
+       The extracted TAIL junction is counted about twice, which makes the
+       sign-off figures 2.3% slower at ss_hot and 1.9% higher in energy at
+       ff_cold than the drawn diffusion gives. A sizing netlist with the
+       drawn diffusion would be that much optimistic against sign-off.
+     - low
+     - The sizing netlist books the dummies as the extraction does, and the
+       schematic keeps the drawn diffusion. The sign-off figures keep the
+       pessimism, which the datasheet states and a ``tool:`` row of the
+       pending list records. ``madlatch junctions`` fails once the
+       extraction books the dummies otherwise.
+     - in force
+     - ``madlatch junctions`` on the extraction of every size corner in
+       ``make test``. Unit tests
+       ``extraction_books_the_whole_tail_diffusion_on_one_dummy`` and
+       ``junction_check_holds_the_sizing_netlist_against_an_extraction``.
+       Agreement table of the Sense amplifier datasheet, section "Sizing
+       netlist".
+   * - W17
+     - The wiring of the sizing netlist is scaled by each net's drawn wire
+       length, which does not follow the distance over which two nets run
+       side by side. At size corners that change several groups at once the
+       scaled wiring of a net misses its extraction by up to −60% (CLK of
+       ``largest``) and +167% (TAIL of ``nfet_latch_wide``), and the clock
+       share of ``many_narrow`` comes out 9.4 to 9.6% high.
+     - medium
+     - None in the scaling yet. Every other figure of the three size corners
+       in the agreement table lies within 2.6%, because at large sizes the
+       devices hold most of the capacitance. A chosen point is extracted
+       again before it is committed (``make views``), and its own wiring
+       serves the next run.
+     - open: scaling by the side-by-side run of each pair of nets not built
+     - Wiring study and agreement table of the Sense amplifier datasheet, section "Sizing netlist"
+       (``python3 scripts/agreement.py wiring`` and ``figures``).

@@ -63,10 +63,11 @@ The cell has 22 fingers in all, and ``madlatch build`` draws it as a cell of
 ``signoff run signoff/sense_amp.toml``). Every finger is one instance in the
 schematic netlist, so the simulated devices are the drawn ones.
 
-Energy at ff_cold is the binding row of this first cut. The extracted layout
-adds 31.5 fF of wiring capacitance and the drain and source junctions, which
-the schematic lacks, and together they raise the energy at ff_cold from
-143.3 fJ on the schematic to 238.2 fJ (section 7). The input fingers are
+Energy at ff_cold is the binding row of this first cut. The schematic
+carries the drain and source junctions of the drawn diffusion but no wiring.
+The extracted layout adds 31.5 fF of wiring capacitance, which raises the
+energy at ff_cold from 158.3 fJ on the schematic to 238.2 fJ (section 7).
+The input fingers are
 therefore kept at 1.0 µm and the latch devices at 0.6 µm. With 1.5 µm input
 fingers and 1.0 µm fingers in both latch pairs, and the other sizes as above,
 the extracted latch takes 276.2 fJ at ff_cold (``python3 probes/probe.py row
@@ -117,7 +118,7 @@ decision is 2 ps shorter, but they leave 4.2 mV of residue and need a split of
 and the least split to 7.3 mV, which leaves 12.7 mV of the 20 mV bench split
 in hand, for 3.6 fJ more at ff_cold.
 
-Offset and noise are not sized for yet (section 8).
+Offset and noise are not sized for yet (section 9).
 
 3 Layout
 ========
@@ -534,18 +535,140 @@ figure was produced by
 ``signoff sim signoff/sense_amp.toml BENCH --corner CORNER --schematic``,
 with BENCH the bench that prints it (transient for the first four columns,
 alternating for the last two) and CORNER the corner of its row. The schematic
-has no wiring and no junction capacitance, because its netlist gives no
-drain and source areas.
+gives each finger the drain and source areas and perimeters of its drawn
+diffusion (section 8) and has no wiring.
 
 =======  ========  ========  ========  =======  ========  =====
 corner   decision  reset     energy    clock    slowest   wrong
 =======  ========  ========  ========  =======  ========  =====
-tt       0.187 ns  0.212 ns  117.8 fJ  17.2 fJ  0.187 ns  0
-ss_hot   0.306 ns  0.261 ns  95.6 fJ   14.0 fJ  0.306 ns  0
-ff_cold  0.121 ns  0.176 ns  143.3 fJ  21.1 fJ  0.121 ns  0
+tt       0.206 ns  0.230 ns  132.7 fJ  17.2 fJ  0.206 ns  0
+ss_hot   0.339 ns  0.286 ns  109.6 fJ  14.0 fJ  0.339 ns  0
+ff_cold  0.132 ns  0.189 ns  158.3 fJ  21.1 fJ  0.132 ns  0
 =======  ========  ========  ========  =======  ========  =====
 
-8 Open points
+8 Sizing netlist
+================
+
+The sizer simulates the sizing netlist, which ``madlatch build`` writes for
+any design file as ``build/sizing/sa_latch.spice``. It holds the schematic's
+fingers with their junctions and the wiring capacitance between every pair
+of nets. The view of the committed sizes is kept as
+``netlist/sa_latch.sizing.spice``.
+
+Each finger owns the diffusion on either side of its gate. A region between
+two gates is split evenly between them, and a region at the end of a
+diffusion segment belongs to its one gate. The perimeter counts all four
+edges of the region, gate edges included. This is how Magic books the
+diffusion of the drawn fingers, and the extraction of the committed layout
+gives every input, latch, tail and reset finger the same values as the
+schematic. An end region of a 1.0 µm input finger is 0.285 µm long, so it
+gives 0.285 µm\ :sup:`2` and 2.57 µm, and a shared region of 0.280 µm gives
+each of its fingers 0.14 µm\ :sup:`2` and 1.28 µm.
+
+The two dummies, whose drain and source are both TAIL, are booked wrongly
+by the extraction. Magic keeps the diffusion on one side of each dummy and
+gives the other terminal of the first dummy the whole TAIL diffusion once
+more (2.11 µm\ :sup:`2` and 19.5 µm at the committed sizes). The TAIL
+junctions of the extracted latch are therefore counted about twice, against
+the drawing, which is a fault of the extraction.
+On the transient bench that extra junction costs 2.3% of the decision delay
+at ss_hot and 1.9% of the energy at ff_cold (0.484 against 0.473 ns and
+238.2 against 233.6 fJ). The second figures come from the deck of
+``signoff sim signoff/sense_amp.toml transient`` run on a copy of the
+extracted netlist in which each dummy's second terminal was given its own
+side of diffusion (0.285 µm\ :sup:`2` and 2.57 µm at the outer end,
+0.14 µm\ :sup:`2` and 1.28 µm at the inner side). The sign-off figures carry that pessimism, and the sizing
+netlist books the dummies as the extraction does, so that it predicts them.
+The schematic keeps the diffusion that is drawn.
+
+The wiring comes from ``netlist/sa_latch.wiring.toml``, which ``make wiring``
+writes: it draws the committed sizes, extracts them with ``signoff extract``
+and reads every capacitor of the extracted netlist with ``madlatch wiring``.
+The file also records the length of drawn wire of each net at those sizes,
+summed over its met1, met2 and met3 shapes and its poly and li1 outside the
+diffusion. For other sizes each capacitance is scaled by the ratio of drawn
+wire length, the geometric mean of the two ratios for a pair of signal nets,
+the ratio of the signal net for a pair with a supply, and 1 between the
+supplies. Each capacitance is then averaged with its mirror image, so the
+sizing netlist has no offset from wiring. ``make test`` extracts the
+committed sizes again, and sign-off compares the result with the committed
+wiring file, so a new point is committed together with its own wiring
+(``make views`` refreshes both).
+
+The sizing netlist is compared with the extracted netlist in the following
+table. Each entry gives the extracted figure and the difference of the
+sizing netlist from it. The table was produced by ``python3
+scripts/agreement.py figures`` with the design files of its first column
+(``designs/sense_amp.toml`` for committed,
+``tests/cases/agreement/wide_input_latch.toml`` with 1.5 µm input and
+0.9 µm latch fingers, and files of ``tests/cases/size_corners``) and with
+the committed wiring file, which none of the other sizings refreshes. The
+first five sizings were one run, and ``tail_wide_long`` and ``largest`` one
+run each. ``make test`` repeats the first two sizings and fails if a figure
+lies outside 5%.
+
+================  =======  ================  ================  ================  ================
+sizing            corner   decision          reset             energy            clock share
+================  =======  ================  ================  ================  ================
+committed         tt       0.289 ns −0.08%   0.299 ns −0.06%   198.8 fJ −0.03%   32.3 fJ +0.00%
+committed         ss_hot   0.484 ns −0.05%   0.371 ns −0.06%   163.6 fJ −0.02%   26.2 fJ +0.01%
+committed         ff_cold  0.183 ns −0.08%   0.247 ns −0.06%   238.2 fJ −0.03%   39.4 fJ +0.00%
+wide_input_latch  tt       0.285 ns +0.36%   0.337 ns +0.23%   229.5 fJ +0.32%   32.9 fJ +0.02%
+wide_input_latch  ss_hot   0.480 ns +0.39%   0.419 ns +0.21%   190.8 fJ +0.30%   26.7 fJ +0.02%
+wide_input_latch  ff_cold  0.183 ns +0.34%   0.279 ns +0.26%   272.3 fJ +0.33%   40.1 fJ +0.02%
+smallest          tt       0.421 ns +0.49%   0.479 ns −0.33%   150.2 fJ −0.48%   24.3 fJ −0.75%
+smallest          ss_hot   0.810 ns +1.22%   0.637 ns −0.31%   120.6 fJ −0.50%   19.6 fJ −0.76%
+smallest          ff_cold  0.248 ns −0.00%   0.360 ns −0.38%   183.8 fJ −0.52%   29.7 fJ −0.74%
+uneven            tt       0.424 ns −0.79%   0.934 ns −0.42%   1378 fJ −1.32%    502 fJ −2.54%
+uneven            ss_hot   0.713 ns −0.54%   1.272 ns −0.56%   1119 fJ −1.40%    411 fJ −2.53%
+uneven            ff_cold  0.270 ns −0.96%   0.645 ns −0.44%   1666 fJ −1.35%    616 fJ −2.51%
+many_narrow       tt       0.154 ns −2.44%   0.114 ns +1.11%   1241 fJ +1.85%    349 fJ +9.54%
+many_narrow       ss_hot   0.290 ns −2.09%   0.145 ns +1.38%   1019 fJ +2.00%    281 fJ +9.61%
+many_narrow       ff_cold  0.094 ns −2.57%   0.090 ns +0.87%   1494 fJ +1.71%    430 fJ +9.40%
+tail_wide_long    tt       0.198 ns +4.08%   1.198 ns −1.27%   4667 fJ −2.63%    3620 fJ −2.40%
+tail_wide_long    ss_hot   0.353 ns +1.91%   1.547 ns −0.90%   3771 fJ −2.43%    2892 fJ −2.39%
+tail_wide_long    ff_cold  0.119 ns +4.67%   0.925 ns −1.70%   5614 fJ −2.70%    4461 fJ −2.35%
+largest           tt       0.722 ns −1.27%   1.048 ns −0.35%   31058 fJ −1.33%   14071 fJ −2.90%
+largest           ss_hot   1.195 ns −1.33%   1.159 ns +0.35%   24146 fJ −1.64%   11422 fJ −2.86%
+largest           ff_cold  0.457 ns −1.19%   0.883 ns −0.97%   41052 fJ −1.43%   17381 fJ −2.76%
+================  =======  ================  ================  ================  ================
+
+Every figure of the committed and the 1.5 times wider sizing lies within
+0.4% of the extraction, inside the 5% that the sizer needs. The clock share
+of many_narrow, 32 fingers of 0.42 µm in every group, is a listed miss at
++9.4 to +9.6%, because the scaled wiring of CLK is 21.7% above its
+extraction there. Its other figures, and every figure of the other size
+corners, lie within 4.7%. The size corners ``nfet_latch_wide``,
+``pfet_latch_wide`` and ``tall_long`` are not in the table, because the
+transient bench finds no decision or no reset on their extraction at one
+corner (ss_hot, ff_cold and ss_hot), so they have no figures to compare.
+
+The wiring itself follows the sizes less closely than the figures do,
+because at large sizes the devices hold most of the capacitance, so the
+figures alone would hide a poor wiring model there. The total
+wiring capacitance of each signal net in the sizing netlist was compared
+with the extraction at every design file of ``tests/cases/size_corners`` and
+at ``wide_input_latch`` (``python3 scripts/agreement.py wiring``). At
+``wide_input_latch``, ``smallest``, ``input_018``, ``tail_4x020`` and
+``tail_6x030``, which stay close to the committed sizes, every net lies
+within 7.5%. At the corners that change the width and count of several
+groups at once the length scaling
+misses by up to 60% (CLK of ``largest``, 65.3 against 164.6 fF) and 167%
+(TAIL of ``nfet_latch_wide``, 17.1 against 6.4 fF), because the coupling
+between two nets follows the distance over which they run side by side,
+which the drawn length of each net alone does not give. A chosen point is
+therefore extracted again before it is committed, and its own wiring then
+serves the next sizing run.
+
+The junctions are held against the extraction at every size corner. Each
+``corner-NAME`` target of ``make test`` extracts the drawing and runs
+``madlatch junctions``, which fails unless the extraction has one device per
+finger and, on every net and flavour, the total drain and source area and
+perimeter that the sizing netlist books, within 0.5%. It also fails once a
+later Magic books the dummies with the drawn diffusion, and the sizing
+netlist must then follow.
+
+9 Open points
 =============
 
 Offset is not sized for yet. The sky130A models give each nfet_01v8 instance

@@ -5,3 +5,4 @@
 pub mod cells;
 pub mod layout;
 pub mod spice;
+pub mod wiring;

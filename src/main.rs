@@ -9,6 +9,7 @@ use clap::{Parser, Subcommand};
 
 use madlatch::cells::sa_latch::{self, Sizes};
 use madlatch::layout::{gds, lef};
+use madlatch::wiring::{self, Wiring};
 
 #[derive(Parser)]
 #[command(name = "madlatch", version, about = "Sizing and layout of the sky130 sense amplifier")]
@@ -19,7 +20,7 @@ struct Cli {
 
 #[derive(Subcommand)]
 enum Command {
-    /// Write the netlist, GDS and LEF of every cell from the committed sizes
+    /// Write the netlist, sizing netlist, GDS and LEF of every cell from the committed sizes
     Build {
         /// Sense amplifier sizes
         #[arg(long, default_value = "designs/sense_amp.toml")]
@@ -27,41 +28,119 @@ enum Command {
         /// Output folder
         #[arg(long, default_value = "build")]
         out: PathBuf,
+        /// Wiring of the reference layout, scaled into the sizing netlist
+        #[arg(long, default_value = "netlist/sa_latch.wiring.toml")]
+        wiring: PathBuf,
+        /// Write no sizing netlist, for the layout from which the wiring is extracted
+        #[arg(long)]
+        no_sizing: bool,
+    },
+    /// Write the wiring file from the extracted netlist of a drawn design
+    Wiring {
+        /// Sizes that the extracted layout was drawn from
+        #[arg(long, default_value = "designs/sense_amp.toml")]
+        design: PathBuf,
+        /// Netlist written by signoff extract for that layout
+        #[arg(long, default_value = "build/wiring/extracted/sa_latch.spice")]
+        extracted: PathBuf,
+        /// Wiring file to write
+        #[arg(long, default_value = "netlist/sa_latch.wiring.toml")]
+        out: PathBuf,
+    },
+    /// Hold the junctions of the sizing netlist against an extraction of the same sizes
+    Junctions {
+        /// Sizes that the extracted layout was drawn from
+        #[arg(long, default_value = "designs/sense_amp.toml")]
+        design: PathBuf,
+        /// Netlist written by signoff extract for that layout
+        #[arg(long)]
+        extracted: PathBuf,
     },
 }
 
-fn build(design: &Path, out: &Path) -> Result<()> {
+fn write(path: &Path, text: &str) -> Result<()> {
+    if let Some(folder) = path.parent() {
+        std::fs::create_dir_all(folder).with_context(|| format!("cannot create {}", folder.display()))?;
+    }
+    std::fs::write(path, text).with_context(|| format!("cannot write {}", path.display()))
+}
+
+fn build(design: &Path, out: &Path, wiring_path: &Path, sizing: bool) -> Result<()> {
     let sizes = Sizes::load(design)?;
     let drawing = sa_latch::draw(&sizes).context("drawing sa_latch")?;
-    let cell = drawing.cell;
+    let cell = &drawing.cell;
+    let design_name = design.display().to_string();
+
+    // the reference wiring is read before anything is written
+    let sizing_text = if sizing {
+        let reference = Wiring::load(wiring_path)?;
+        Some(sa_latch::sizing_netlist(&sizes, &drawing, &reference, &design_name, &wiring_path.display().to_string())?)
+    } else {
+        None
+    };
 
     let netlist = out.join("netlist").join(format!("{}.spice", sa_latch::CELL));
-    std::fs::create_dir_all(netlist.parent().unwrap())?;
-    std::fs::write(&netlist, sa_latch::netlist(&sizes, &design.display().to_string()))
-        .with_context(|| format!("cannot write {}", netlist.display()))?;
-
+    write(&netlist, &sa_latch::netlist(&sizes, &drawing.fingers, &design_name)?)?;
     let gds_path = out.join("gds").join(format!("{}.gds", sa_latch::CELL));
-    gds::write_gds(&cell, &gds_path)?;
+    gds::write_gds(cell, &gds_path)?;
     let lef_path = out.join("lef").join(format!("{}.lef", sa_latch::CELL));
-    lef::write_lef(&cell, &lef_path)?;
+    lef::write_lef(cell, &lef_path)?;
+    let mut views = vec![netlist, gds_path, lef_path];
+    if let Some(text) = sizing_text {
+        let path = out.join("sizing").join(format!("{}.spice", sa_latch::CELL));
+        write(&path, &text)?;
+        views.push(path);
+    }
 
     let bbox = cell.bbox();
+    let names: Vec<String> = views.iter().map(|p| p.display().to_string()).collect();
     println!(
-        "{}: {} fingers, {:.3} x {:.3} um, taps within {:.3} um -> {}, {}, {}",
+        "{}: {} fingers, {:.3} x {:.3} um, taps within {:.3} um -> {}",
         sa_latch::CELL,
         drawing.fingers.len(),
         bbox.width() as f64 / 1000.0,
         bbox.height() as f64 / 1000.0,
         drawing.tap_reach as f64 / 1000.0,
-        netlist.display(),
-        gds_path.display(),
-        lef_path.display()
+        names.join(", ")
     );
+    Ok(())
+}
+
+/// Read an extracted netlist and hold its junctions against the drawing.
+fn extraction(design: &Path, extracted: &Path) -> Result<(Sizes, sa_latch::Drawing, String)> {
+    let sizes = Sizes::load(design)?;
+    let drawing = sa_latch::draw(&sizes).context("drawing sa_latch")?;
+    let text = std::fs::read_to_string(extracted).with_context(|| format!("cannot read extracted netlist {}", extracted.display()))?;
+    let worst = sa_latch::check_junctions(&sizes, &drawing, &text)
+        .with_context(|| format!("junctions of {} against the drawing of {}", extracted.display(), design.display()))?;
+    println!("{}: junctions of {} within {:.2}% of the sizing netlist's", sa_latch::CELL, extracted.display(), worst * 100.0);
+    Ok((sizes, drawing, text))
+}
+
+fn write_wiring(design: &Path, extracted: &Path, out: &Path) -> Result<()> {
+    let (sizes, drawing, text) = extraction(design, extracted)?;
+    let caps = wiring::read_extracted(&text, sa_latch::CELL, &sa_latch::nets())
+        .with_context(|| format!("extracted netlist {}", extracted.display()))?;
+    let wiring = Wiring {
+        cell: sa_latch::CELL.to_string(),
+        design: design.display().to_string(),
+        extracted: extracted.display().to_string(),
+        sizes: sa_latch::summary(&sizes),
+        wire_um: drawing.wire_nm.iter().map(|(net, nm)| (net.clone(), *nm as f64 / 1000.0)).collect(),
+        caps,
+    };
+    let text = wiring.to_toml("madlatch wiring");
+    Wiring::parse(&text).context("the wiring file just written does not read back")?;
+    write(out, &text)?;
+    let total: f64 = wiring.caps.iter().map(|c| c.ff).sum();
+    println!("{}: {} capacitances, {:.2} fF in all -> {}", sa_latch::CELL, wiring.caps.len(), total, out.display());
     Ok(())
 }
 
 fn main() -> Result<()> {
     match Cli::parse().command {
-        Command::Build { design, out } => build(&design, &out),
+        Command::Build { design, out, wiring, no_sizing } => build(&design, &out, &wiring, !no_sizing),
+        Command::Wiring { design, extracted, out } => write_wiring(&design, &extracted, &out),
+        Command::Junctions { design, extracted } => extraction(&design, &extracted).map(|_| ()),
     }
 }

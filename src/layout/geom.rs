@@ -143,6 +143,17 @@ impl Rect {
     }
 }
 
+/// Area of the overlap of two rectangles.
+fn overlap(a: &Rect, b: &Rect) -> i64 {
+    let w = a.x1.min(b.x1) - a.x0.max(b.x0);
+    let h = a.y1.min(b.y1) - a.y0.max(b.y0);
+    if w > 0 && h > 0 {
+        w * h
+    } else {
+        0
+    }
+}
+
 // ----------------------------------------------------------------------------
 // Drawn cell
 // ----------------------------------------------------------------------------
@@ -162,10 +173,14 @@ pub enum PinUse {
     Clock,
 }
 
+/// A drawn rectangle, with the net that it carries where the generator
+/// knows it: wires, contacts, gates, and the taps with their implants. The
+/// diffusion of the devices and the wells carry none.
 #[derive(Clone, Debug)]
 pub struct Shape {
     pub layer: Layer,
     pub rect:  Rect,
+    pub net:   Option<String>,
 }
 
 /// A port: its shapes are drawn, pinned and labelled on one metal.
@@ -200,7 +215,45 @@ impl Cell {
     }
 
     pub fn add(&mut self, layer: Layer, rect: Rect) {
-        self.shapes.push(Shape { layer, rect });
+        self.shapes.push(Shape { layer, rect, net: None });
+    }
+
+    /// Give `net` to every shape drawn since the first `start` shapes that
+    /// has no net yet.
+    pub fn name_since(&mut self, start: usize, net: &str) {
+        for shape in &mut self.shapes[start..] {
+            if shape.net.is_none() {
+                shape.net = Some(net.to_string());
+            }
+        }
+    }
+
+    /// Drawn length of wire of each net in nm: the long side of each of its
+    /// met1, met2 and met3 shapes, and the area of its poly and li1 outside
+    /// the diffusion over their width. Poly over diffusion is a channel, which
+    /// the device models hold, and li1 over diffusion lies on its own terminal.
+    pub fn wire_lengths(&self) -> std::collections::BTreeMap<String, i64> {
+        let diffusion: Vec<Rect> = self.shapes.iter().filter(|s| s.layer == Layer::Diff).map(|s| s.rect).collect();
+        let mut lengths = std::collections::BTreeMap::new();
+        for shape in &self.shapes {
+            let Some(net) = &shape.net else { continue };
+            let r = shape.rect;
+            let length = match shape.layer {
+                Layer::Met1 | Layer::Met2 | Layer::Met3 => r.width().max(r.height()),
+                Layer::Poly | Layer::Li1 => {
+                    let covered: i64 = diffusion.iter().map(|d| overlap(&r, d)).sum();
+                    let area = (r.area() - covered).max(0);
+                    if area == 0 {
+                        0
+                    } else {
+                        (area / r.width().min(r.height())).max(1)
+                    }
+                }
+                _ => continue,
+            };
+            *lengths.entry(net.clone()).or_insert(0) += length;
+        }
+        lengths
     }
 
     /// Bounding box of every drawn shape.
@@ -234,5 +287,26 @@ impl Cell {
             }
         }
         Ok(())
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn wire_length_leaves_out_channels_and_untagged_shapes() {
+        // a met1 stripe 2 µm long, a poly gate 0.15 µm wide whose 0.5 µm over
+        // the diffusion is a channel, li1 wholly over the diffusion, and an
+        // untagged met2 track
+        let mut cell = Cell::new("hand");
+        cell.add(Layer::Diff, Rect::new(0, 0, 1000, 500));
+        let start = cell.shapes.len();
+        cell.add(Layer::Met1, Rect::new(0, 0, 140, 2000));
+        cell.add(Layer::Poly, Rect::new(400, -300, 550, 700));
+        cell.add(Layer::Li1, Rect::new(100, 100, 270, 400));
+        cell.name_since(start, "A");
+        cell.add(Layer::Met2, Rect::new(0, 0, 5000, 140));
+        assert_eq!(cell.wire_lengths(), [("A".to_string(), 2000 + 500)].into_iter().collect());
     }
 }

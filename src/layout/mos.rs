@@ -7,7 +7,7 @@ use anyhow::{bail, Result};
 use super::geom::{Cell, Layer, Rect};
 use super::rules::*;
 use super::wire::{self, PAD_MET1, STRIPE_WIDTH};
-use crate::spice::Model;
+use crate::spice::{Junction, Model};
 
 // ----------------------------------------------------------------------------
 // Row geometry
@@ -180,14 +180,17 @@ pub fn mirror_row(left: &HalfRow, swap: &dyn Fn(&str) -> String, flip_straps: bo
 // Placed rows
 // ----------------------------------------------------------------------------
 
-/// A gate after placement, with the nets of the regions on either side.
+/// A gate after placement, with the nets of the regions on either side and
+/// the diffusion that it owns of each.
 #[derive(Clone, Debug)]
 pub struct PlacedGate {
-    pub spec:  GateSpec,
-    pub x0:    i64,
-    pub x1:    i64,
-    pub left:  String,
-    pub right: String,
+    pub spec:           GateSpec,
+    pub x0:             i64,
+    pub x1:             i64,
+    pub left:           String,
+    pub right:          String,
+    pub left_junction:  Junction,
+    pub right_junction: Junction,
 }
 
 /// A contacted source or drain region.
@@ -238,7 +241,15 @@ impl Row {
                     };
                     if let Some((spec, x0, x1)) = pending_gate.take() {
                         let left = row.columns.last().map(|c| c.net.clone()).unwrap_or_default();
-                        row.gates.push(PlacedGate { spec, x0, x1, left, right: net.clone() });
+                        row.gates.push(PlacedGate {
+                            spec,
+                            x0,
+                            x1,
+                            left,
+                            right: net.clone(),
+                            left_junction: Junction::default(),
+                            right_junction: Junction::default(),
+                        });
                     }
                     row.columns.push(SdColumn { net: net.clone(), x: licon_x0 + LICON_SIZE / 2, height: 0 });
                     segment_columns += 1;
@@ -279,7 +290,26 @@ impl Row {
             bail!("a row must end on a source or drain region");
         }
         close_segment(&mut row, segment_x0, last_licon_x1, segment_width, segment_columns, items.len())?;
+        row.assign_junctions();
         Ok(row)
+    }
+
+    /// Give each gate the diffusion on either side of it. A region between
+    /// two gates is split evenly between them, and a region at the end of a
+    /// segment belongs wholly to its one gate. A region's perimeter counts
+    /// all four of its edges, gate edges included, which is how Magic
+    /// assigns the diffusion of a drawn finger to its terminals.
+    fn assign_junctions(&mut self) {
+        let segment_of = |x: i64| self.segments.iter().copied().find(|s| s.x0 <= x && x <= s.x1);
+        let count = self.gates.len();
+        for k in 0..count {
+            let (x0, x1, width) = (self.gates[k].x0, self.gates[k].x1, self.gates[k].spec.width_nm);
+            let Some(segment) = segment_of(x0) else { continue };
+            let before = (k > 0 && self.gates[k - 1].x1 >= segment.x0).then(|| self.gates[k - 1].x1);
+            let after = (k + 1 < count && self.gates[k + 1].x0 <= segment.x1).then(|| self.gates[k + 1].x0);
+            self.gates[k].left_junction = region(x0 - before.unwrap_or(segment.x0), width, before.is_some());
+            self.gates[k].right_junction = region(after.unwrap_or(segment.x1) - x1, width, after.is_some());
+        }
     }
 
     pub fn x0(&self) -> i64 {
@@ -335,11 +365,14 @@ impl Row {
                 Side::Top => top_strap + STRAP_HEIGHT / 2,
                 Side::Bottom => y + height + POLY_ENDCAP,
             };
+            let start = cell.shapes.len();
             cell.add(Layer::Poly, Rect::new(g.x0, y0, g.x1, y1));
+            cell.name_since(start, &g.spec.gate);
         }
 
         let mut mcon_spans = vec![];
         for c in &self.columns {
+            let start = cell.shapes.len();
             let licons = wire::cut_column(
                 cell,
                 Layer::Licon,
@@ -356,6 +389,7 @@ impl Row {
             }
             cell.add(Layer::Li1, li);
             let mcons = wire::cut_column(cell, Layer::Mcon, MCON_SIZE, MCON_SPACE, c.x, li.y0 + LI_MCON_ENC, li.y1 - LI_MCON_ENC);
+            cell.name_since(start, &c.net);
             mcon_spans.push(wire::span(&mcons));
         }
         mcon_spans
@@ -367,6 +401,17 @@ impl Row {
             Side::Top => y + self.height() + STRAP_OFFSET,
             Side::Bottom => y - STRAP_OFFSET,
         }
+    }
+}
+
+/// The share of a region `length` nm long across a finger `width` nm wide
+/// that one gate owns, half of it when `shared` with the next gate.
+fn region(length: i64, width: i64, shared: bool) -> Junction {
+    let whole = Junction { area_nm2: length * width, perimeter_nm: 2 * (length + width) };
+    if shared {
+        Junction { area_nm2: whole.area_nm2 / 2, perimeter_nm: whole.perimeter_nm / 2 }
+    } else {
+        whole
     }
 }
 
@@ -489,6 +534,44 @@ mod tests {
             assert!(pair[1].x0 - pair[0].x1 >= POLY_SPACE);
         }
         assert!(SD_END + LICON_SIZE + LICON_DIFF_GATE_SPACE >= DIFF_EXT);
+    }
+
+    #[test]
+    fn a_lone_finger_owns_both_end_regions() {
+        // licon.5c 60 + licon.1 170 + licon.11 55 = 285 nm of diffusion on
+        // either side of an 840 nm finger: 285 x 840 nm², 2 x (285 + 840) nm
+        let mut half = HalfRow::new();
+        half.group(&spec("MA", "G", 840), 1, "S", "A");
+        let row = Row::place(Model::Pfet, &half.items).unwrap();
+        let end = Junction { area_nm2: 239_400, perimeter_nm: 2250 };
+        assert_eq!((row.gates[0].left_junction, row.gates[0].right_junction), (end, end));
+    }
+
+    #[test]
+    fn two_fingers_split_the_region_that_they_share() {
+        // the shared region is 55 + 170 + 55 = 280 nm long; each finger of
+        // 1000 nm owns half of 280 x 1000 nm² and of 2 x (280 + 1000) nm
+        let mut half = HalfRow::new();
+        half.group(&spec("MA", "G", 1000), 2, "S", "A");
+        let row = Row::place(Model::Nfet, &half.items).unwrap();
+        let end = Junction { area_nm2: 285_000, perimeter_nm: 2570 };
+        let shared = Junction { area_nm2: 140_000, perimeter_nm: 1280 };
+        assert_eq!((row.gates[0].left_junction, row.gates[0].right_junction), (end, shared));
+        assert_eq!((row.gates[1].left_junction, row.gates[1].right_junction), (shared, end));
+    }
+
+    #[test]
+    fn junctions_add_up_to_the_drawn_diffusion() {
+        // a break and a mirrored centre gap, with unequal widths
+        let mut half = HalfRow::new();
+        half.group(&spec("MA", "G", 1000), 3, "S", "A");
+        half.group(&spec("MC", "G", 420), 2, "S", "A");
+        let items = mirror_row(&half, &swap, false, Some(1000)).unwrap();
+        let row = Row::place(Model::Nfet, &items).unwrap();
+        let drawn: i64 = row.segments.iter().map(|s| (s.x1 - s.x0) * s.height).sum::<i64>()
+            - row.gates.iter().map(|g| (g.x1 - g.x0) * g.spec.width_nm).sum::<i64>();
+        let owned: i64 = row.gates.iter().map(|g| g.left_junction.area_nm2 + g.right_junction.area_nm2).sum();
+        assert_eq!(owned, drawn);
     }
 
     #[test]

@@ -24,6 +24,21 @@ impl Model {
     }
 }
 
+/// Area in nm² and perimeter in nm of the diffusion that one side of a
+/// finger owns.
+#[derive(Clone, Copy, Debug, Default, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub struct Junction {
+    pub area_nm2:     i64,
+    pub perimeter_nm: i64,
+}
+
+/// Drain and source diffusion of a drawn finger.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub struct Junctions {
+    pub drain:  Junction,
+    pub source: Junction,
+}
+
 /// One drawn finger, which is one instance in the netlist.
 #[derive(Clone, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
 pub struct Finger {
@@ -35,6 +50,7 @@ pub struct Finger {
     pub body:      String,
     pub width_nm:  i64,
     pub length_nm: i64,
+    pub junctions: Option<Junctions>,
 }
 
 // ----------------------------------------------------------------------------
@@ -43,7 +59,15 @@ pub struct Finger {
 
 /// Microns from nanometres, printed with no trailing zeros.
 pub fn microns(nm: i64) -> String {
-    let text = format!("{:.3}", nm as f64 / 1000.0);
+    short(format!("{:.3}", nm as f64 / 1000.0))
+}
+
+/// Square microns from square nanometres, printed with no trailing zeros.
+pub fn square_microns(nm2: i64) -> String {
+    short(format!("{:.6}", nm2 as f64 / 1e6))
+}
+
+fn short(text: String) -> String {
     let text = text.trim_end_matches('0');
     text.trim_end_matches('.').to_string()
 }
@@ -56,7 +80,7 @@ pub fn subckt(name: &str, ports: &[&str], fingers: &[Finger], header: &[String])
     }
     let _ = writeln!(text, ".subckt {} {}", name, ports.join(" "));
     for f in fingers {
-        let _ = writeln!(
+        let _ = write!(
             text,
             "X{} {} {} {} {} {} w={} l={}",
             f.name,
@@ -68,6 +92,17 @@ pub fn subckt(name: &str, ports: &[&str], fingers: &[Finger], header: &[String])
             microns(f.width_nm),
             microns(f.length_nm)
         );
+        if let Some(j) = f.junctions {
+            let _ = write!(
+                text,
+                " ad={} as={} pd={} ps={}",
+                square_microns(j.drain.area_nm2),
+                square_microns(j.source.area_nm2),
+                microns(j.drain.perimeter_nm),
+                microns(j.source.perimeter_nm)
+            );
+        }
+        text.push('\n');
     }
     let _ = writeln!(text, ".ends {name}");
     text
@@ -96,11 +131,32 @@ mod tests {
             body:      "VSS".into(),
             width_nm:  1000,
             length_nm: 150,
+            junctions: None,
         };
         let text = subckt("cell", &["CLK", "VSS"], &[finger.clone(), finger], &[]);
         assert!(text.contains(".subckt cell CLK VSS\n"));
         assert_eq!(text.matches("XMTAIL_0 TAIL CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15").count(), 2);
         assert!(!text.contains("m="));
         assert!(text.ends_with(".ends cell\n"));
+    }
+
+    #[test]
+    fn junctions_print_in_microns() {
+        let finger = Finger {
+            name:      "MRON_0".into(),
+            model:     Model::Pfet,
+            drain:     "OUTN".into(),
+            gate:      "CLK".into(),
+            source:    "VDD".into(),
+            body:      "VDD".into(),
+            width_nm:  840,
+            length_nm: 150,
+            junctions: Some(Junctions {
+                drain:  Junction { area_nm2: 239_400, perimeter_nm: 2250 },
+                source: Junction { area_nm2: 117_600, perimeter_nm: 1120 },
+            }),
+        };
+        let text = subckt("cell", &["CLK"], &[finger], &[]);
+        assert!(text.contains("XMRON_0 OUTN CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.1176 pd=2.25 ps=1.12\n"), "{text}");
     }
 }
