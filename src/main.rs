@@ -126,7 +126,7 @@ fn write_wiring(design: &Path, extracted: &Path, out: &Path) -> Result<()> {
         design: design.display().to_string(),
         extracted: extracted.display().to_string(),
         sizes: sa_latch::summary(&sizes),
-        wire_um: drawing.wire_nm.iter().map(|(net, nm)| (net.clone(), *nm as f64 / 1000.0)).collect(),
+        wire_um: drawing.wire_um(),
         caps,
     };
     let text = wiring.to_toml("madlatch wiring");

@@ -300,8 +300,7 @@ pub fn sizing_netlist(sizes: &Sizes, drawing: &Drawing, wiring: &Wiring, design:
         }
     }
     extraction_junctions(&mut list);
-    let wire_um: BTreeMap<String, f64> = drawing.wire_nm.iter().map(|(net, nm)| (net.clone(), *nm as f64 / 1000.0)).collect();
-    let caps = wiring.scaled(&wire_um, &SUPPLIES, &swap)?;
+    let caps = wiring.scaled(&drawing.wire_um(), &SUPPLIES, &swap)?;
     let header = vec![
         "=".repeat(76),
         format!("{CELL}.spice  Sizing view of the StrongARM latch, with junctions and wiring"),
@@ -637,6 +636,13 @@ pub struct Drawing {
     lanes:         Vec<DrawnLane>,
     #[cfg_attr(not(test), allow(dead_code))]
     rows:          Vec<(i64, i64)>,
+}
+
+impl Drawing {
+    /// Drawn wire of each net in µm.
+    pub fn wire_um(&self) -> BTreeMap<String, f64> {
+        self.wire_nm.iter().map(|(net, nm)| (net.clone(), *nm as f64 / 1000.0)).collect()
+    }
 }
 
 /// Largest distance from a point of the span y0..y1 to the nearest of the
@@ -1272,7 +1278,7 @@ length_um = 0.15
             design:    "tests".into(),
             extracted: "tests".into(),
             sizes:     summary(s),
-            wire_um:   drawing.wire_nm.iter().map(|(net, nm)| (net.clone(), *nm as f64 / 1000.0)).collect(),
+            wire_um:   drawing.wire_um(),
             caps:      vec![
                 wiring::Cap { a: "DP".into(), b: "VSS".into(), ff: 1.0 },
                 wiring::Cap { a: "DN".into(), b: "VSS".into(), ff: 1.2 },
@@ -1301,10 +1307,10 @@ length_um = 0.15
         let mut wide = s;
         wide.tail.width_nm = 3000;
         let drawing = draw(&wide).unwrap();
-        let ratio = drawing.wire_nm["TAIL"] as f64 / 1000.0 / reference.wire_um["TAIL"];
+        let ratio = drawing.wire_um()["TAIL"] / reference.wire_um["TAIL"];
         assert!(ratio > 1.05, "{ratio}");
         let text = sizing_netlist(&wide, &drawing, &reference, "d", "w").unwrap();
-        let clk_ratio = drawing.wire_nm["CLK"] as f64 / 1000.0 / reference.wire_um["CLK"];
+        let clk_ratio = drawing.wire_um()["CLK"] / reference.wire_um["CLK"];
         let expected = format!("Cw_CLK_TAIL CLK TAIL {:.5}f", 0.25 * (ratio * clk_ratio).sqrt());
         assert!(text.contains(&expected), "{expected} not in {text}");
     }
