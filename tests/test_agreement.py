@@ -3,6 +3,7 @@
 # ============================================================================
 
 import importlib.util
+import tempfile
 import unittest
 from pathlib import Path
 
@@ -85,3 +86,45 @@ class Totals(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+# ----------------------------------------------------------------------------
+# Sign-off output and the sizing deck
+# ----------------------------------------------------------------------------
+
+class Runs(unittest.TestCase):
+
+    LINE = "transient tt: vsupply=1.8, decision_ns=0.28866, reset_ns=0.29855, energy_fj=198.8, clock_fj=32.332\n"
+
+    def test_signoff_line_parses(self):
+        figures = agreement.signoff_figures(self.LINE, "tt")
+        self.assertEqual(figures["reset_ns"], 0.29855)
+
+    def test_signoff_line_of_another_corner_raises(self):
+        with self.assertRaises(ValueError):
+            agreement.signoff_figures(self.LINE, "ss_hot")
+
+    def test_signoff_figure_that_is_no_number_raises(self):
+        with self.assertRaises(ValueError):
+            agreement.signoff_figures(self.LINE.replace("0.29855", "nan_"), "tt")
+
+    def deck(self, folder, deck, cells):
+        source = folder / "sim_tt" / "spec" / "transient" / "tt"
+        source.mkdir(parents=True)
+        (source / "run.sp").write_text(deck)
+        (source / "cells.spice").write_text(cells)
+
+    def test_deck_that_includes_no_cells_file_raises(self):
+        # the sizing run would otherwise simulate the extracted netlist again
+        with tempfile.TemporaryDirectory() as name:
+            folder = Path(name)
+            self.deck(folder, "* title\n.include extracted.spice\n", agreement.TITLE + "\n")
+            with self.assertRaises(agreement.RunFailure):
+                agreement.sizing_run("case", folder, "tt")
+
+    def test_cells_file_of_another_bench_raises(self):
+        with tempfile.TemporaryDirectory() as name:
+            folder = Path(name)
+            self.deck(folder, "* title\n.include cells.spice\n", "* The cells of bench alternating\n")
+            with self.assertRaises(agreement.RunFailure):
+                agreement.sizing_run("case", folder, "tt")
