@@ -207,7 +207,7 @@ pub fn netlist(sizes: &Sizes, drawn: &[Finger], design: &str) -> Result<String> 
         "Drain and source areas and perimeters are those of the drawn diffusion.".to_string(),
         "=".repeat(76),
     ];
-    Ok(spice::subckt(CELL, &PORTS, &fingers_with_junctions(sizes, drawn)?, &header))
+    Ok(spice::subckt(CELL, &PORTS, &fingers_with_junctions(sizes, drawn)?, "", &header))
 }
 
 /// Nets of the latch: its ports, then its inner nets.
@@ -312,11 +312,7 @@ pub fn sizing_netlist(sizes: &Sizes, drawing: &Drawing, wiring: &Wiring, design:
         "averaged with its mirror image.".to_string(),
         "=".repeat(76),
     ];
-    let mut text = spice::subckt(CELL, &PORTS, &list, &header);
-    let end = format!(".ends {CELL}\n");
-    let Some(body) = text.strip_suffix(&end) else { bail!("the subcircuit writer gave no .ends line") };
-    text = format!("{body}{}{end}", wiring::spice(&caps));
-    Ok(text)
+    Ok(spice::subckt(CELL, &PORTS, &list, &wiring::spice(&caps), &header))
 }
 
 /// One line of the sizes, for the wiring file.

@@ -72,8 +72,9 @@ fn short(text: String) -> String {
     text.trim_end_matches('.').to_string()
 }
 
-/// A subcircuit with one instance per finger; `m=` is never written.
-pub fn subckt(name: &str, ports: &[&str], fingers: &[Finger], header: &[String]) -> String {
+/// A subcircuit with one instance per finger, followed by the element lines
+/// of `elements`; `m=` is never written.
+pub fn subckt(name: &str, ports: &[&str], fingers: &[Finger], elements: &str, header: &[String]) -> String {
     let mut text = String::new();
     for line in header {
         let _ = writeln!(text, "* {line}");
@@ -104,6 +105,7 @@ pub fn subckt(name: &str, ports: &[&str], fingers: &[Finger], header: &[String])
         }
         text.push('\n');
     }
+    text.push_str(elements);
     let _ = writeln!(text, ".ends {name}");
     text
 }
@@ -133,7 +135,7 @@ mod tests {
             length_nm: 150,
             junctions: None,
         };
-        let text = subckt("cell", &["CLK", "VSS"], &[finger.clone(), finger], &[]);
+        let text = subckt("cell", &["CLK", "VSS"], &[finger.clone(), finger], "", &[]);
         assert!(text.contains(".subckt cell CLK VSS\n"));
         assert_eq!(text.matches("XMTAIL_0 TAIL CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15").count(), 2);
         assert!(!text.contains("m="));
@@ -156,7 +158,7 @@ mod tests {
                 source: Junction { area_nm2: 117_600, perimeter_nm: 1120 },
             }),
         };
-        let text = subckt("cell", &["CLK"], &[finger], &[]);
+        let text = subckt("cell", &["CLK"], &[finger], "", &[]);
         assert!(text.contains("XMRON_0 OUTN CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.1176 pd=2.25 ps=1.12\n"), "{text}");
     }
 }
