@@ -55,34 +55,19 @@ fn farads(value: &str) -> Option<f64> {
     number.parse::<f64>().ok().map(|x| x * scale)
 }
 
-/// Wiring capacitances of subcircuit `cell` in a flat netlist written by
-/// Magic, with net names in the spelling of `known`. Parallel capacitors
-/// are summed.
-pub fn read_extracted(text: &str, cell: &str, known: &[&str]) -> Result<Vec<Cap>> {
-    let spelling: BTreeMap<String, &str> = known.iter().map(|net| (net.to_ascii_uppercase(), *net)).collect();
-    let mut pairs: BTreeMap<(String, String), f64> = BTreeMap::new();
-    let mut touched: BTreeSet<&str> = BTreeSet::new();
+/// Walk the lines of subcircuit `cell` in a flat netlist, after its
+/// `.subckt` line and up to its `.ends`, with `$` comments cut and `*`
+/// comments and blank lines left out. `visit` takes the fields of each
+/// line, and its error is given the line's number and text.
+fn walk_subckt(text: &str, cell: &str, mut visit: impl FnMut(&[&str]) -> Result<()>) -> Result<()> {
     let mut start: Option<usize> = None;
-    let mut ended = false;
-
-    // Continuations, refused before any line is read because each one
-    // changes the meaning of the line above it
-    for (index, raw) in text.lines().enumerate() {
-        if raw.trim_start().starts_with('+') {
-            bail!("line {} `{}`: continuation lines are not read, join them to the line above", index + 1, raw.trim());
-        }
-    }
-
     for (index, raw) in text.lines().enumerate() {
         let number = index + 1;
         let line = raw.split('$').next().unwrap_or("").trim();
-        let fail = |what: &str| anyhow!("line {number} `{}`: {what}", raw.trim());
-
-        // Comments
+        let fail = |what: String| anyhow!("line {number} `{}`: {what}", raw.trim());
         if line.is_empty() || line.starts_with('*') {
             continue;
         }
-
         let fields: Vec<&str> = line.split_whitespace().collect();
         let keyword = fields[0].to_ascii_lowercase();
 
@@ -96,18 +81,40 @@ pub fn read_extracted(text: &str, cell: &str, known: &[&str]) -> Result<Vec<Cap>
         if keyword == ".ends" {
             if let Some(name) = fields.get(1) {
                 if !name.eq_ignore_ascii_case(cell) {
-                    return Err(fail(&format!("ends subcircuit {name} inside {cell}")));
+                    return Err(fail(format!("ends subcircuit {name} inside {cell}")));
                 }
             }
-            ended = true;
-            break;
+            return Ok(());
         }
+        visit(&fields).map_err(|error| fail(format!("{error:#}")))?;
+    }
+    match start {
+        None => bail!("no `.subckt {cell}` line in the extracted netlist"),
+        Some(start) => bail!("the extracted netlist is truncated: no `.ends` after `.subckt {cell}` on line {start}"),
+    }
+}
 
-        // Body lines
-        match keyword.chars().next() {
+/// Wiring capacitances of subcircuit `cell` in a flat netlist written by
+/// Magic, with net names in the spelling of `known`. Parallel capacitors
+/// are summed.
+pub fn read_extracted(text: &str, cell: &str, known: &[&str]) -> Result<Vec<Cap>> {
+    let spelling: BTreeMap<String, &str> = known.iter().map(|net| (net.to_ascii_uppercase(), *net)).collect();
+    let mut pairs: BTreeMap<(String, String), f64> = BTreeMap::new();
+    let mut touched: BTreeSet<&str> = BTreeSet::new();
+
+    // Continuations, refused before any line is read because each one
+    // changes the meaning of the line above it
+    for (index, raw) in text.lines().enumerate() {
+        if raw.trim_start().starts_with('+') {
+            bail!("line {} `{}`: continuation lines are not read, join them to the line above", index + 1, raw.trim());
+        }
+    }
+
+    walk_subckt(text, cell, |fields| {
+        match fields[0].to_ascii_lowercase().chars().next() {
             Some('x') | Some('m') => {
                 if fields.len() < 6 {
-                    return Err(fail("device line has fewer than 6 fields"));
+                    bail!("device line has fewer than 6 fields");
                 }
                 for net in &fields[1..5] {
                     if let Some(name) = spelling.get(&net.to_ascii_uppercase()) {
@@ -117,38 +124,33 @@ pub fn read_extracted(text: &str, cell: &str, known: &[&str]) -> Result<Vec<Cap>
             }
             Some('c') => {
                 if fields.len() != 4 {
-                    return Err(fail(&format!("capacitor line has {} fields, expected 4 (name, net, net, value)", fields.len())));
+                    bail!("capacitor line has {} fields, expected 4 (name, net, net, value)", fields.len());
                 }
                 let mut ends = Vec::with_capacity(2);
                 for net in &fields[1..3] {
                     match spelling.get(&net.to_ascii_uppercase()) {
                         Some(name) => ends.push(*name),
-                        None => return Err(fail(&format!("capacitor to net {net}, which is not a net of {cell}"))),
+                        None => bail!("capacitor to net {net}, which is not a net of {cell}"),
                     }
                 }
                 if ends[0] == ends[1] {
-                    return Err(fail(&format!("capacitor with both ends on net {}", ends[0])));
+                    bail!("capacitor with both ends on net {}", ends[0]);
                 }
-                let value = farads(fields[3]).ok_or_else(|| fail(&format!("capacitor value {} does not parse", fields[3])))?;
+                let value = farads(fields[3]).ok_or_else(|| anyhow!("capacitor value {} does not parse", fields[3]))?;
                 if !value.is_finite() || value < 0.0 {
-                    return Err(fail(&format!("capacitor value {} is not a finite value of at least 0", fields[3])));
+                    bail!("capacitor value {} is not a finite value of at least 0", fields[3]);
                 }
                 touched.insert(ends[0]);
                 touched.insert(ends[1]);
                 *pairs.entry(ordered(ends[0], ends[1])).or_insert(0.0) += value * 1e15;
             }
-            Some('r') => return Err(fail("resistance extraction is not read, extract capacitance only")),
-            _ => return Err(fail("neither a device, a capacitor nor a comment")),
+            Some('r') => bail!("resistance extraction is not read, extract capacitance only"),
+            _ => bail!("neither a device, a capacitor nor a comment"),
         }
-    }
+        Ok(())
+    })?;
 
     // Whole-file checks
-    let Some(start) = start else {
-        bail!("no `.subckt {cell}` line in the extracted netlist");
-    };
-    if !ended {
-        bail!("the extracted netlist is truncated: no `.ends` after `.subckt {cell}` on line {start}");
-    }
     for net in known {
         if !touched.contains(net) {
             bail!("net {net} is missing from the extracted netlist");
@@ -175,61 +177,41 @@ pub fn read_junctions(text: &str, cell: &str, known: &[&str]) -> Result<(Junctio
     let spelling: BTreeMap<String, &str> = known.iter().map(|net| (net.to_ascii_uppercase(), *net)).collect();
     let mut totals = JunctionTotals::new();
     let mut count = 0;
-    let mut inside = false;
-    let mut ended = false;
-    for (index, raw) in text.lines().enumerate() {
-        let line = raw.split('$').next().unwrap_or("").trim();
-        let fail = |what: &str| anyhow!("line {} `{}`: {what}", index + 1, raw.trim());
-        let fields: Vec<&str> = line.split_whitespace().collect();
-        let Some(first) = fields.first() else { continue };
-        let keyword = first.to_ascii_lowercase();
-        if !inside {
-            inside = keyword == ".subckt" && fields.get(1).is_some_and(|name| name.eq_ignore_ascii_case(cell));
-            continue;
-        }
-        if keyword == ".ends" {
-            ended = true;
-            break;
-        }
-        if !keyword.starts_with('x') {
-            continue;
+    walk_subckt(text, cell, |fields| {
+        if !fields[0].to_ascii_lowercase().starts_with('x') {
+            return Ok(());
         }
         if fields.len() < 6 {
-            return Err(fail("device line has fewer than 6 fields"));
+            bail!("device line has fewer than 6 fields");
         }
         let model = match fields[5] {
             "sky130_fd_pr__nfet_01v8" => Model::Nfet,
             "sky130_fd_pr__pfet_01v8" => Model::Pfet,
-            other => return Err(fail(&format!("device of model {other}, which the latch does not use"))),
+            other => bail!("device of model {other}, which the latch does not use"),
         };
         let mut values = BTreeMap::new();
         for pair in &fields[6..] {
-            let Some((key, value)) = pair.split_once('=') else { return Err(fail(&format!("parameter {pair} has no value"))) };
-            let number: f64 = value.parse().map_err(|_| fail(&format!("parameter {pair} does not parse")))?;
+            let Some((key, value)) = pair.split_once('=') else { bail!("parameter {pair} has no value") };
+            let number: f64 = value.parse().map_err(|_| anyhow!("parameter {pair} does not parse"))?;
             if !number.is_finite() || number < 0.0 {
-                return Err(fail(&format!("parameter {pair} is not a finite value of at least 0")));
+                bail!("parameter {pair} is not a finite value of at least 0");
             }
             values.insert(key.to_ascii_lowercase(), number);
         }
         for (net, area, perimeter) in [(fields[1], "ad", "pd"), (fields[3], "as", "ps")] {
             let Some(name) = spelling.get(&net.to_ascii_uppercase()) else {
-                return Err(fail(&format!("device terminal on net {net}, which is not a net of {cell}")));
+                bail!("device terminal on net {net}, which is not a net of {cell}");
             };
             let (Some(a), Some(p)) = (values.get(area), values.get(perimeter)) else {
-                return Err(fail(&format!("device line gives no {area} and {perimeter}")));
+                bail!("device line gives no {area} and {perimeter}");
             };
             let total = totals.entry((name.to_string(), model)).or_insert((0.0, 0.0));
             total.0 += a;
             total.1 += p;
         }
         count += 1;
-    }
-    if !inside {
-        bail!("no `.subckt {cell}` line in the extracted netlist");
-    }
-    if !ended {
-        bail!("the extracted netlist is truncated: no `.ends` after `.subckt {cell}`");
-    }
+        Ok(())
+    })?;
     Ok((totals, count))
 }
 
