@@ -8,9 +8,9 @@ MADLATCH := target/release/madlatch
 DESIGN   := designs/sense_amp.toml
 WIRING   := netlist/sa_latch.wiring.toml
 CORNERS  := $(sort $(basename $(notdir $(wildcard tests/cases/size_corners/*.toml))))
-SOURCES  := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
+SOURCES  := Cargo.toml Cargo.lock $(shell find src -name '*.rs') benches/transient.sp signoff/sense_amp.limits.toml
 
-.PHONY: all build test signoff views wiring extract-wiring unit corners agreement
+.PHONY: all build size size-smoke test signoff views wiring extract-wiring unit corners agreement
 
 all: build
 
@@ -45,10 +45,34 @@ views: wiring
 	cp build/lef/sa_latch.lef lef/sa_latch.lef
 
 # ----------------------------------------------------------------------------
+# Sizing
+# ----------------------------------------------------------------------------
+
+# A short seeded NSGA-II run on energy and decision delay; run it again to
+# resume after an interruption.
+size: $(MADLATCH)
+	$(MADLATCH) size --design $(DESIGN) --wiring $(WIRING)
+
+# A few individuals with a fixed seed, once straight and once interrupted
+# after the first generation and resumed; both must give the same front.
+# A batch file of two sizings is then simulated as a scheduler would hand it
+# out, and must give a figure line for each.
+size-smoke: $(MADLATCH)
+	rm -rf build/size_smoke
+	$(MADLATCH) size --runs build/size_smoke --name straight --population 4 --generations 2 --seed 7 --workers 2
+	$(MADLATCH) size --runs build/size_smoke --name resumed --population 4 --generations 1 --seed 7 --workers 2
+	$(MADLATCH) size --runs build/size_smoke --name resumed --population 4 --generations 2 --seed 7 --workers 2
+	cmp build/size_smoke/straight/front.csv build/size_smoke/resumed/front.csv
+	$(MADLATCH) evaluate --batch tests/cases/batch/committed.csv --out build/size_smoke/batch.csv \
+	    --work build/size_smoke/batch_work --workers 2
+	test $$(grep -cE ',(yes|no),$$' build/size_smoke/batch.csv) -eq 2
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
 test: unit
+	$(MAKE) size-smoke
 	$(MAKE) -k -j $(JOBS) --output-sync=target corners
 	$(MAKE) agreement
 	$(MAKE) signoff

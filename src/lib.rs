@@ -4,5 +4,7 @@
 
 pub mod cells;
 pub mod layout;
+pub mod nsga;
+pub mod sizer;
 pub mod spice;
 pub mod wiring;

@@ -9,6 +9,7 @@ use clap::{Parser, Subcommand};
 
 use madlatch::cells::sa_latch::{self, Sizes};
 use madlatch::layout::{gds, lef};
+use madlatch::sizer::run::{self, RunPlan, RunSettings};
 use madlatch::wiring::{self, Wiring};
 
 #[derive(Parser)]
@@ -56,6 +57,63 @@ enum Command {
         #[arg(long)]
         extracted: PathBuf,
     },
+    /// Size sa_latch by NSGA-II on energy and decision delay, resuming a run of the same name
+    Size {
+        /// Sense amplifier sizes, which join the first generation
+        #[arg(long, default_value = "designs/sense_amp.toml")]
+        design: PathBuf,
+        /// Wiring of the reference layout, scaled into every sizing netlist
+        #[arg(long, default_value = "netlist/sa_latch.wiring.toml")]
+        wiring: PathBuf,
+        /// Individuals per generation
+        #[arg(long, default_value_t = RunSettings::default().population)]
+        population: usize,
+        /// Generations after the first
+        #[arg(long, default_value_t = RunSettings::default().generations)]
+        generations: usize,
+        /// Seed of the one random stream of the run
+        #[arg(long, default_value_t = RunSettings::default().seed)]
+        seed: u64,
+        /// Probability of mutating each variable
+        #[arg(long, default_value_t = RunSettings::default().mutation_probability)]
+        mutation: f64,
+        /// Workers, each with one ngspice per corner; default one per core
+        #[arg(long)]
+        workers: Option<usize>,
+        /// Name of the run folder; default from the seed and sizes of the run
+        #[arg(long)]
+        name: Option<String>,
+        /// Folder that holds the run folders
+        #[arg(long, default_value = "runs")]
+        runs: PathBuf,
+    },
+    /// Simulate a CSV file of individuals and write their figures
+    Evaluate {
+        /// Individuals, one per line, with a header naming the variables
+        #[arg(long)]
+        batch: PathBuf,
+        /// Figures of every individual
+        #[arg(long)]
+        out: PathBuf,
+        /// Folder of the workers
+        #[arg(long, default_value = "build/evaluate")]
+        work: PathBuf,
+        /// Wiring of the reference layout, scaled into every sizing netlist
+        #[arg(long, default_value = "netlist/sa_latch.wiring.toml")]
+        wiring: PathBuf,
+        /// Workers, each with one ngspice per corner; default one per core
+        #[arg(long)]
+        workers: Option<usize>,
+    },
+}
+
+/// ngspice as the environment names it, for tests that point it elsewhere.
+fn ngspice_program() -> String {
+    std::env::var("MADLATCH_NGSPICE").unwrap_or_else(|_| "ngspice".to_string())
+}
+
+fn cores() -> usize {
+    std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1)
 }
 
 fn write(path: &Path, text: &str) -> Result<()> {
@@ -142,5 +200,14 @@ fn main() -> Result<()> {
         Command::Build { design, out, wiring, no_sizing } => build(&design, &out, &wiring, !no_sizing),
         Command::Wiring { design, extracted, out } => write_wiring(&design, &extracted, &out),
         Command::Junctions { design, extracted } => extraction(&design, &extracted).map(|_| ()),
+        Command::Size { design, wiring, population, generations, seed, mutation, workers, name, runs } => {
+            let settings = RunSettings { population, generations, seed, mutation_probability: mutation };
+            let name = name.unwrap_or_else(|| format!("sa_latch_s{seed}_p{population}_g{generations}"));
+            let plan = RunPlan { name, runs, design, wiring, workers: workers.unwrap_or_else(cores), program: ngspice_program(), settings };
+            run::size(&plan).map(|_| ())
+        }
+        Command::Evaluate { batch, out, work, wiring, workers } => {
+            run::evaluate_batch(&batch, &out, &work, workers.unwrap_or_else(cores), &ngspice_program(), &wiring)
+        }
     }
 }

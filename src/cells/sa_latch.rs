@@ -22,10 +22,13 @@ pub const PORTS: [&str; 7] = ["CLK", "INP", "INN", "OUTP", "OUTN", "VDD", "VSS"]
 // Sizes
 // ----------------------------------------------------------------------------
 
-const GRID_NM: i64 = 10;
-const WIDTH_RANGE_NM: (i64, i64) = (GATE_MIN_W, 5000);
-const LENGTH_RANGE_NM: (i64, i64) = (150, 1000);
-const MAX_FINGERS: i64 = 32;
+pub const GRID_NM:         i64        = 10;
+pub const WIDTH_RANGE_NM:  (i64, i64) = (GATE_MIN_W, 5000);
+pub const LENGTH_RANGE_NM: (i64, i64) = (150, 1000);
+pub const MAX_FINGERS:     usize      = 32;
+
+/// Device groups in the order of the design file.
+pub const GROUPS: [&str; 5] = ["tail", "input", "latch_n", "latch_p", "reset"];
 
 /// One device group: finger width, finger count and length.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -78,18 +81,35 @@ impl SizeEntry {
     fn check(&self, group: &str) -> Result<DeviceSize> {
         let width_nm = grid_nm(self.finger_width_um, &format!("[{group}] finger_width_um"))?;
         let length_nm = grid_nm(self.length_um, &format!("[{group}] length_um"))?;
-        if width_nm < WIDTH_RANGE_NM.0 || width_nm > WIDTH_RANGE_NM.1 {
+        if self.fingers < 1 || self.fingers > MAX_FINGERS as i64 {
+            bail!("[{group}] fingers = {} lies outside 1 to {MAX_FINGERS}", self.fingers);
+        }
+        let size = DeviceSize { width_nm, fingers: self.fingers as usize, length_nm };
+        size.check(group)?;
+        Ok(size)
+    }
+}
+
+impl DeviceSize {
+    /// Hold one group to the grid and the ranges that every drawing accepts.
+    pub fn check(&self, group: &str) -> Result<()> {
+        for (what, nm) in [("finger_width_um", self.width_nm), ("length_um", self.length_nm)] {
+            if nm % GRID_NM != 0 {
+                bail!("[{group}] {what} = {} um is off the {GRID_NM} nm grid", spice::microns(nm));
+            }
+        }
+        if self.width_nm < WIDTH_RANGE_NM.0 || self.width_nm > WIDTH_RANGE_NM.1 {
             bail!(
                 "[{group}] finger_width_um = {} um lies outside {} to {} um",
-                self.finger_width_um,
+                spice::microns(self.width_nm),
                 spice::microns(WIDTH_RANGE_NM.0),
                 spice::microns(WIDTH_RANGE_NM.1)
             );
         }
-        if length_nm < LENGTH_RANGE_NM.0 || length_nm > LENGTH_RANGE_NM.1 {
+        if self.length_nm < LENGTH_RANGE_NM.0 || self.length_nm > LENGTH_RANGE_NM.1 {
             bail!(
                 "[{group}] length_um = {} um lies outside {} to {} um",
-                self.length_um,
+                spice::microns(self.length_nm),
                 spice::microns(LENGTH_RANGE_NM.0),
                 spice::microns(LENGTH_RANGE_NM.1)
             );
@@ -97,7 +117,7 @@ impl SizeEntry {
         if self.fingers < 1 || self.fingers > MAX_FINGERS {
             bail!("[{group}] fingers = {} lies outside 1 to {MAX_FINGERS}", self.fingers);
         }
-        Ok(DeviceSize { width_nm, fingers: self.fingers as usize, length_nm })
+        Ok(())
     }
 }
 
@@ -120,13 +140,35 @@ impl Sizes {
             latch_p: file.latch_p.check("latch_p")?,
             reset:   file.reset.check("reset")?,
         };
-        if !sizes.input.fingers.is_multiple_of(2) || sizes.input.fingers < 4 {
-            bail!("[input] fingers = {} must be even and at least 4, so that the pair interdigitates", sizes.input.fingers);
-        }
-        if !sizes.tail.fingers.is_multiple_of(2) {
-            bail!("[tail] fingers = {} must be even so that the halves mirror", sizes.tail.fingers);
-        }
+        sizes.check()?;
         Ok(sizes)
+    }
+
+    /// Hold sizes from any source to the rules of the design file: every
+    /// group on the grid and in range, and the finger counts that let the
+    /// input pair interdigitate and the halves mirror.
+    pub fn check(&self) -> Result<()> {
+        for (group, size) in self.groups() {
+            size.check(group)?;
+        }
+        if !self.input.fingers.is_multiple_of(2) || self.input.fingers < 4 {
+            bail!("[input] fingers = {} must be even and at least 4, so that the pair interdigitates", self.input.fingers);
+        }
+        if !self.tail.fingers.is_multiple_of(2) {
+            bail!("[tail] fingers = {} must be even so that the halves mirror", self.tail.fingers);
+        }
+        Ok(())
+    }
+
+    /// The groups with their names, in the order of `GROUPS`.
+    pub fn groups(&self) -> [(&'static str, DeviceSize); 5] {
+        [("tail", self.tail), ("input", self.input), ("latch_n", self.latch_n), ("latch_p", self.latch_p), ("reset", self.reset)]
+    }
+
+    /// Sizes from groups in the order of `GROUPS`.
+    pub fn from_groups(groups: [DeviceSize; 5]) -> Sizes {
+        let [tail, input, latch_n, latch_p, reset] = groups;
+        Sizes { tail, input, latch_n, latch_p, reset }
     }
 }
 
@@ -317,8 +359,8 @@ pub fn sizing_netlist(sizes: &Sizes, drawing: &Drawing, wiring: &Wiring, design:
 
 /// One line of the sizes, for the wiring file.
 pub fn summary(sizes: &Sizes) -> String {
-    let groups = [("tail", sizes.tail), ("input", sizes.input), ("latch_n", sizes.latch_n), ("latch_p", sizes.latch_p), ("reset", sizes.reset)];
-    let parts: Vec<String> = groups
+    let parts: Vec<String> = sizes
+        .groups()
         .iter()
         .map(|(name, size)| format!("{name} {} x {} / {} um", spice::microns(size.width_nm), size.fingers, spice::microns(size.length_nm)))
         .collect();

@@ -1,0 +1,366 @@
+// ============================================================================
+// run.rs  Sizing runs and evaluation batches of sa_latch
+// ============================================================================
+
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
+use std::time::Instant;
+
+use anyhow::{bail, Context, Result};
+use serde::{Deserialize, Serialize};
+
+use crate::cells::sa_latch::Sizes;
+use crate::nsga::{self, zdt, Nsga};
+use crate::wiring::Wiring;
+
+use super::engine::{Engine, Outcome, SizingView};
+use super::report::{self, Entry};
+use super::spec::{Bench, Specification};
+use super::{key, sizes_of, values_of, Goals, LatchProblem, Tally};
+
+// ----------------------------------------------------------------------------
+// Settings
+// ----------------------------------------------------------------------------
+
+/// Settings of a sizing run. The defaults make the short run of `make size`.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct RunSettings {
+    pub population:           usize,
+    pub generations:          usize,
+    pub seed:                 u64,
+    pub mutation_probability: f64,
+}
+
+impl Default for RunSettings {
+    fn default() -> RunSettings {
+        RunSettings { population: 20, generations: 10, seed: 1, mutation_probability: 0.1 }
+    }
+}
+
+/// Where a run reads its inputs and how many workers it uses.
+pub struct RunPlan {
+    pub name:     String,
+    pub runs:     PathBuf,
+    pub design:   PathBuf,
+    pub wiring:   PathBuf,
+    pub workers:  usize,
+    pub program:  String,
+    pub settings: RunSettings,
+}
+
+/// What a run keeps after every generation, so that it can resume.
+#[derive(Serialize, Deserialize)]
+pub struct Checkpoint {
+    pub settings:     RunSettings,
+    pub design:       String,
+    pub start:        Vec<f64>,
+    pub code_version: String,
+    pub versions:     Vec<String>,
+    pub tally:        Tally,
+    pub cpu_seconds:  f64,
+    pub wall_seconds: f64,
+    pub state:        nsga::State,
+}
+
+const CHECKPOINT: &str = "checkpoint.toml";
+
+/// The code version as git describes the work tree, or the package version
+/// outside one.
+pub fn code_version() -> String {
+    let described = std::process::Command::new("git")
+        .args(["describe", "--always", "--dirty", "--abbrev=12"])
+        .output()
+        .ok()
+        .filter(|o| o.status.success())
+        .map(|o| String::from_utf8_lossy(&o.stdout).trim().to_string());
+    match described {
+        Some(v) if !v.is_empty() => format!("madlatch {} at {v}", env!("CARGO_PKG_VERSION")),
+        _ => format!("madlatch {} outside a git work tree", env!("CARGO_PKG_VERSION")),
+    }
+}
+
+/// CPU seconds of this process so far, from /proc/self/stat.
+pub fn own_cpu_seconds() -> Result<f64> {
+    let text = std::fs::read_to_string("/proc/self/stat").context("cannot read /proc/self/stat")?;
+    let after = text.rsplit_once(')').context("garbled /proc/self/stat")?.1;
+    let fields: Vec<&str> = after.split_whitespace().collect();
+    let ticks = |k: usize| -> Result<f64> { fields.get(k).context("short /proc/self/stat")?.parse::<f64>().context("garbled /proc/self/stat") };
+    // utime and stime are fields 14 and 15, the 12th and 13th after the name
+    Ok((ticks(11)? + ticks(12)?) / 100.0)
+}
+
+fn write_atomic(path: &Path, text: &str) -> Result<()> {
+    let temporary = path.with_extension("partial");
+    std::fs::write(&temporary, text).with_context(|| format!("cannot write {}", temporary.display()))?;
+    std::fs::rename(&temporary, path).with_context(|| format!("cannot replace {}", path.display()))
+}
+
+// ----------------------------------------------------------------------------
+// Sizing run
+// ----------------------------------------------------------------------------
+
+/// Run, or resume, a sizing of the latch on delay and energy.
+pub fn size(plan: &RunPlan) -> Result<PathBuf> {
+    let spec = Specification::builtin()?;
+    let bench = Bench::transient()?;
+    let goals = Goals::delay_energy(&spec)?;
+    let committed = Sizes::load(&plan.design)?;
+    let wiring = Wiring::load(&plan.wiring)?;
+    let folder = plan.runs.join(&plan.name);
+    let checkpoint_path = folder.join(CHECKPOINT);
+    let version = code_version();
+    let start = values_of(&committed);
+    if plan.settings.population < 4 || !plan.settings.population.is_multiple_of(2) {
+        bail!("population = {} must be even and at least 4", plan.settings.population);
+    }
+    if !(0.0..=1.0).contains(&plan.settings.mutation_probability) {
+        bail!("mutation probability {} lies outside 0 to 1", plan.settings.mutation_probability);
+    }
+
+    // resume only the same run
+    let mut checkpoint = if checkpoint_path.exists() {
+        let text = std::fs::read_to_string(&checkpoint_path).with_context(|| format!("cannot read {}", checkpoint_path.display()))?;
+        let saved: Checkpoint = toml::from_str(&text).with_context(|| format!("{} is not a readable checkpoint", checkpoint_path.display()))?;
+        let same = RunSettings { generations: saved.settings.generations, ..plan.settings.clone() } == saved.settings;
+        if !same || saved.start != start {
+            bail!(
+                "{} holds a run with other settings or other starting sizes ({:?}); choose another --name or remove the folder",
+                folder.display(),
+                saved.settings
+            );
+        }
+        if plan.settings.generations < saved.state.generation {
+            bail!("{} has already run {} generations, more than the {} asked", folder.display(), saved.state.generation, plan.settings.generations);
+        }
+        println!("resuming {} at generation {}", folder.display(), saved.state.generation);
+        Some(saved)
+    } else {
+        None
+    };
+
+    // kernel benchmark
+    let clock = Instant::now();
+    let cpu = own_cpu_seconds()?;
+    let (igd, hypervolume, zdt_evaluations) = zdt::zdt1_benchmark(1);
+    let zdt_line = format!(
+        "ZDT1, 30 variables, 100 individuals, 250 generations, seed 1: IGD {igd:.5}, hypervolume {hypervolume:.4}, {zdt_evaluations} evaluations in {:.2} s wall and {:.2} s CPU",
+        clock.elapsed().as_secs_f64(),
+        own_cpu_seconds()? - cpu
+    );
+
+    std::fs::create_dir_all(&folder).with_context(|| format!("cannot create {}", folder.display()))?;
+    let mut engine = Engine::start(
+        &plan.program,
+        &folder.join("work"),
+        plan.workers,
+        &goals.corners.iter().map(|c| spec.corner(c).cloned()).collect::<Result<Vec<_>>>()?,
+        &bench,
+        SizingView { wiring, wiring_path: plan.wiring.display().to_string(), design: plan.design.display().to_string() },
+    )?;
+
+    let settings = nsga::Settings::new(plan.settings.population, plan.settings.generations, plan.settings.seed, plan.settings.mutation_probability);
+    let (mut kernel, tally, cpu_before, wall_before, mut versions) = match checkpoint.take() {
+        Some(saved) => {
+            let mut versions = saved.versions.clone();
+            if !versions.contains(&version) {
+                versions.push(version.clone());
+            }
+            (Nsga::resume(settings, saved.state)?, saved.tally, saved.cpu_seconds, saved.wall_seconds, versions)
+        }
+        None => (Nsga::new(settings, vec![start.clone()]), Tally::default(), 0.0, 0.0, vec![version.clone()]),
+    };
+    versions.dedup();
+
+    let mut problem = LatchProblem::new(goals, &mut engine, tally);
+    let clock = Instant::now();
+    let own_start = own_cpu_seconds()?;
+    let engine_start = problem.engine.cpu_seconds()?;
+    let generations = plan.settings.generations;
+    let state = {
+        let mut on_generation = |state: &nsga::State, problem: &LatchProblem| -> Result<()> {
+            let cpu = cpu_before + own_cpu_seconds()? - own_start + problem.engine.cpu_seconds()? - engine_start;
+            let wall = wall_before + clock.elapsed().as_secs_f64();
+            let saved = Checkpoint {
+                settings: plan.settings.clone(),
+                design: plan.design.display().to_string(),
+                start: start.clone(),
+                code_version: version.clone(),
+                versions: versions.clone(),
+                tally: problem.tally.clone(),
+                cpu_seconds: cpu,
+                wall_seconds: wall,
+                state: state.clone(),
+            };
+            write_atomic(&checkpoint_path, &toml::to_string(&saved).context("cannot write the checkpoint")?)?;
+            println!("{}", progress(state, &problem.tally, generations, cpu));
+            Ok(())
+        };
+        kernel.run(&mut problem, &mut on_generation)?
+    };
+
+    finish(plan, &folder, &state, &mut problem, &zdt_line)?;
+    Ok(folder)
+}
+
+/// One line per generation.
+fn progress(state: &nsga::State, tally: &Tally, generations: usize, cpu: f64) -> String {
+    let front = nsga::front(state);
+    let span = |k: usize| -> String {
+        let values: Vec<f64> = front.iter().map(|i| i.evaluation.objectives[k]).collect();
+        let low = values.iter().cloned().fold(f64::INFINITY, f64::min);
+        let high = values.iter().cloned().fold(f64::NEG_INFINITY, f64::max);
+        format!("{low:.3} to {high:.3}")
+    };
+    let feasible = state.population.iter().filter(|i| i.is_feasible()).count();
+    let mut line = format!(
+        "generation {}/{generations}: {} simulated, {} repeated, {} feasible in the population",
+        state.generation,
+        tally.simulated,
+        tally.repeated,
+        feasible
+    );
+    if !front.is_empty() {
+        let _ = write!(line, "; front {} points, energy {} fJ at tt, decision {} ns at ss_hot", front.len(), span(0), span(1));
+    }
+    let _ = write!(
+        line,
+        "; lost {} to ngspice, {} to measures, {} to layout; {:.2} core-s per evaluation",
+        tally.simulator,
+        tally.measure,
+        tally.layout,
+        cpu / tally.simulated.max(1) as f64
+    );
+    line
+}
+
+/// Write the front, its plot and the report.
+fn finish(plan: &RunPlan, folder: &Path, state: &nsga::State, problem: &mut LatchProblem, zdt_line: &str) -> Result<()> {
+    let text = std::fs::read_to_string(folder.join(CHECKPOINT))?;
+    let saved: Checkpoint = toml::from_str(&text)?;
+    let front: Vec<&nsga::Individual> = nsga::front(state);
+    let mut front_sizes: Vec<Sizes> = front.iter().map(|i| sizes_of(&i.variables)).collect::<Result<_>>()?;
+    front_sizes.sort_by_key(key);
+    let committed = Sizes::load(&plan.design)?;
+    let mut wanted = front_sizes.clone();
+    wanted.push(committed);
+    let outcomes = problem.outcomes(&wanted)?;
+
+    // front sorted by energy at tt
+    let goals = &problem.goals;
+    let mut entries: Vec<Entry> = front_sizes.iter().zip(&outcomes).map(|(s, o)| Entry { values: values_of(s), outcome: o.clone() }).collect();
+    let energy = |e: &Entry| goals.evaluation(&e.outcome).objectives[0];
+    entries.sort_by(|a, b| energy(a).total_cmp(&energy(b)));
+    let bench = Bench::transient()?;
+    let columns = report::figure_columns(&goals.corners, &bench.figures);
+    let feasible: Vec<bool> = entries.iter().map(|e| goals.evaluation(&e.outcome).feasible_under(&goals.constraints.iter().map(|c| c.0.clone()).collect::<Vec<_>>())).collect();
+    let csv_path = folder.join("front.csv");
+    write_atomic(&csv_path, &report::csv(&entries, &columns, &feasible))?;
+
+    // plot
+    let point = |o: &Outcome| -> Option<report::Point> {
+        let e = goals.evaluation(o);
+        e.failure.is_none().then(|| (e.objectives[0], e.objectives[1]))
+    };
+    let population: Vec<report::Point> = state
+        .population
+        .iter()
+        .filter(|i| i.is_feasible())
+        .map(|i| (i.evaluation.objectives[0], i.evaluation.objectives[1]))
+        .collect();
+    let front_points: Vec<report::Point> = entries.iter().filter_map(|e| point(&e.outcome)).collect();
+    let committed_outcome = outcomes.last().context("no outcome for the committed sizes")?;
+    let title = format!("sa_latch, seed {}, population {}, {} generations", plan.settings.seed, plan.settings.population, state.generation);
+    let delay_limit = goals.limit(0)?;
+    let plot_path = folder.join("front.png");
+    let plot_note = match report::plot(&plot_path, &title, &population, &front_points, point(committed_outcome), delay_limit) {
+        Ok(()) => format!("The plot is {}.", plot_path.display()),
+        Err(e) => format!("No plot was drawn: {e:#}."),
+    };
+
+    // report
+    let tally = &saved.tally;
+    let per_evaluation = saved.cpu_seconds / tally.simulated.max(1) as f64;
+    let mut r = String::new();
+    let _ = writeln!(r, "Sizing run {}", plan.name);
+    let _ = writeln!(r, "{}\n", "=".repeat(11 + plan.name.len()));
+    let _ = writeln!(r, "This run sized sa_latch (StrongARM) on energy per decision at tt and decision delay at ss_hot by NSGA-II, with decision and reset delay below {} ns at ss_hot and energy at most {} fJ at ff_cold, each measured by the transient bench on the sizing netlist. Noise is not yet in the loop, so this front does not answer the noise row.\n", goals.limit(0)?, goals.limit(2)?);
+    let _ = writeln!(r, "Settings and cost of the run are given in the following table.\n");
+    let rows: Vec<(String, String)> = vec![
+        ("seed".into(), plan.settings.seed.to_string()),
+        ("population".into(), plan.settings.population.to_string()),
+        ("generations".into(), state.generation.to_string()),
+        ("mutation probability per variable".into(), plan.settings.mutation_probability.to_string()),
+        ("crossover".into(), "SBX, probability 0.9, eta 20".into()),
+        ("mutation".into(), "polynomial, eta 20".into()),
+        ("design file (first individual)".into(), plan.design.display().to_string()),
+        ("wiring file".into(), plan.wiring.display().to_string()),
+        ("code version".into(), saved.versions.join(", then ")),
+        ("workers".into(), problem.engine.workers().to_string()),
+        ("cores of the machine".into(), std::thread::available_parallelism().map(|n| n.get().to_string()).unwrap_or_else(|_| "unknown".into())),
+        ("individuals asked".into(), tally.requested.to_string()),
+        ("individuals simulated".into(), tally.simulated.to_string()),
+        ("repeats not simulated again".into(), tally.repeated.to_string()),
+        ("lost to ngspice".into(), tally.simulator.to_string()),
+        ("failed a measure".into(), tally.measure.to_string()),
+        ("not drawable".into(), tally.layout.to_string()),
+        ("wall time".into(), format!("{:.0} s", saved.wall_seconds)),
+        ("CPU time, ngspice and madlatch".into(), format!("{:.0} s", saved.cpu_seconds)),
+        ("core-seconds per evaluation".into(), format!("{per_evaluation:.2}")),
+    ];
+    let width = rows.iter().map(|(a, _)| a.len()).max().unwrap_or(0);
+    let value_width = rows.iter().map(|(_, b)| b.len()).max().unwrap_or(0);
+    let rule = format!("{} {}", "=".repeat(width), "=".repeat(value_width));
+    let _ = writeln!(r, "{rule}\n{:width$} value\n{rule}", "item");
+    for (a, b) in &rows {
+        let _ = writeln!(r, "{a:width$} {b}");
+    }
+    let _ = writeln!(r, "{rule}\n");
+    let _ = writeln!(r, "An evaluation simulates one compare and reset cycle at tt, ss_hot and ff_cold. The kernel benchmark of the same run: {zdt_line}.\n");
+    let _ = writeln!(r, "The Pareto front holds {} points and is written to {} with every figure at every corner. {plot_note}", entries.len(), csv_path.display());
+    match point(committed_outcome) {
+        Some((e, d)) => {
+            let _ = writeln!(r, "The committed sizes give {e:.1} fJ at tt and {d:.3} ns at ss_hot on the sizing netlist.");
+        }
+        None => {
+            let _ = writeln!(r, "The committed sizes have no figures on the sizing netlist.");
+        }
+    }
+    write_atomic(&folder.join("report.rst"), &r)?;
+    println!("{}: {} points on the front -> {}", plan.name, entries.len(), folder.display());
+    Ok(())
+}
+
+// ----------------------------------------------------------------------------
+// Evaluation batch
+// ----------------------------------------------------------------------------
+
+/// Simulate a file of individuals and write their figures. Every line is
+/// read and checked before anything is simulated, and the output is written
+/// only when every individual has an outcome.
+pub fn evaluate_batch(batch: &Path, out: &Path, work: &Path, workers: usize, program: &str, wiring_path: &Path) -> Result<()> {
+    let text = std::fs::read_to_string(batch).with_context(|| format!("cannot read batch file {}", batch.display()))?;
+    let values = report::read_batch(&text).with_context(|| format!("batch file {}", batch.display()))?;
+    let sizes: Vec<Sizes> = values
+        .iter()
+        .enumerate()
+        .map(|(k, v)| sizes_of(v).with_context(|| format!("batch file {}, individual {}", batch.display(), k + 1)))
+        .collect::<Result<_>>()?;
+    let spec = Specification::builtin()?;
+    let bench = Bench::transient()?;
+    let goals = Goals::delay_energy(&spec)?;
+    let wiring = Wiring::load(wiring_path)?;
+    let corners = goals.corners.iter().map(|c| spec.corner(c).cloned()).collect::<Result<Vec<_>>>()?;
+    let view = SizingView { wiring, wiring_path: wiring_path.display().to_string(), design: batch.display().to_string() };
+    let mut engine = Engine::start(program, work, workers.min(sizes.len()), &corners, &bench, view)?;
+    let outcomes = engine.evaluate(&sizes)?;
+    let constraints: Vec<nsga::Constraint> = goals.constraints.iter().map(|c| c.0.clone()).collect();
+    let feasible: Vec<bool> = outcomes.iter().map(|o| goals.evaluation(o).feasible_under(&constraints)).collect();
+    let entries: Vec<Entry> = sizes.iter().zip(outcomes).map(|(s, o)| Entry { values: values_of(s), outcome: o }).collect();
+    let columns = report::figure_columns(&goals.corners, &bench.figures);
+    if let Some(folder) = out.parent().filter(|p| !p.as_os_str().is_empty()) {
+        std::fs::create_dir_all(folder).with_context(|| format!("cannot create {}", folder.display()))?;
+    }
+    write_atomic(out, &report::csv(&entries, &columns, &feasible))?;
+    println!("{} individuals, {} feasible -> {}", entries.len(), feasible.iter().filter(|f| **f).count(), out.display());
+    Ok(())
+}
