@@ -8,8 +8,10 @@ Two commands are used.
 
 | command | result |
 |---|---|
-| `make` | builds the program and writes `build/netlist/sa_latch.spice`, `build/sizing/sa_latch.spice`, `build/gds/sa_latch.gds` and `build/lef/sa_latch.lef` from the committed sizes |
-| `make test` | runs the unit tests, builds every view, draws every size corner and runs it through the drawn checks of `signoff run`, runs `signoff run signoff/sense_amp.toml` and prints `signoff/pending` |
+| `make size` | runs a short seeded NSGA-II sizing of `sa_latch` on energy per decision at tt and decision delay at ss_hot, simulating every individual with ngspice at tt, ss_hot and ff_cold, and writes the Pareto front, its plot and a report to `runs/sa_latch_s1_p20_g10/`; started again, it resumes from the last generation |
+| `make test` | runs the unit tests, the ZDT1 recovery of the NSGA-II kernel and a short sizing run, builds every view, draws every size corner and runs it through the drawn checks of `signoff run`, runs `signoff run signoff/sense_amp.toml` and prints `signoff/pending` |
+
+`make` alone builds the program and writes `build/netlist/sa_latch.spice`, `build/sizing/sa_latch.spice`, `build/gds/sa_latch.gds` and `build/lef/sa_latch.lef` from the committed sizes. `madlatch size --population 64 --generations 156` is a full run of the reference study's size, and `madlatch evaluate --batch F --out G` simulates a CSV file of individuals so that a batch scheduler can spread a generation. Noise is not yet in the loop. The sizer is described in `doc/sizing.rst`.
 
 After a change of sizes or layout, `make views` extracts the new layout, refreshes the wiring file and rebuilds the committed views. CI runs `.ci/run`, which calls `make test` on a clean clone. The unit tests include the benches, run in ngspice on an ideal stand-in of the latch whose figures are worked out by hand, and the Python tests of `scripts/agreement.py`, which compares the sizing netlist with the extraction.
 
@@ -29,8 +31,8 @@ The netlist `netlist/sa_latch.spice`, the sizing netlist `netlist/sa_latch.sizin
 
 ## Dependencies
 
-The crates are gds21 and lef21 at exactly 3.0.0-pre.2 (the versions that build here), serde with toml, clap and anyhow. lef21 3.0.0-pre.2 writes a stray semicolon after the macro name, which its own reader refuses, so the LEF writer removes it after lef21 has formatted the library.
+The crates are gds21 and lef21 at exactly 3.0.0-pre.2 (the versions that build here), serde with toml, clap, anyhow, rand with rand_chacha for the seeded stream of the optimizer, and plotters for the Pareto plot. plotters finds its font through fontconfig, so building needs the fontconfig headers and pkg-config, and the plot needs the DejaVu Sans font; `.ci/run` installs them where they are missing. The sizer runs ngspice from the PATH (or the program named by `MADLATCH_NGSPICE`) and reads the models under `$PDK_ROOT`. lef21 3.0.0-pre.2 writes a stray semicolon after the macro name, which its own reader refuses, so the LEF writer removes it after lef21 has formatted the library.
 
 ## Documents
 
-The sense amplifier datasheet is `doc/sense_amp.rst`. The design review of the plan is kept in `doc/design_review.rst`.
+The sense amplifier datasheet is `doc/sense_amp.rst`, and the sizer and its committed run are described in `doc/sizing.rst`. The design review of the plan is kept in `doc/design_review.rst`.
