@@ -201,6 +201,18 @@ pub struct Tally {
 }
 
 impl Tally {
+    /// Count one simulated individual by its outcome.
+    pub fn record(&mut self, outcome: &Outcome) {
+        self.simulated += 1;
+        if let Outcome::Failed { kind, .. } = outcome {
+            match kind {
+                FailureKind::Simulator => self.simulator += 1,
+                FailureKind::Measure => self.measure += 1,
+                FailureKind::Layout => self.layout += 1,
+            }
+        }
+    }
+
     /// Fraction of simulated individuals lost to the simulator.
     pub fn lost_fraction(&self) -> f64 {
         if self.simulated == 0 {
@@ -208,6 +220,19 @@ impl Tally {
         } else {
             self.simulator as f64 / self.simulated as f64
         }
+    }
+
+    /// Refuse a run that has lost more than its share to the simulator.
+    pub fn check(&self) -> Result<()> {
+        if self.lost_fraction() > MAX_LOST_FRACTION {
+            bail!(
+                "the simulator lost {} of {} individuals, more than {:.0}%",
+                self.simulator,
+                self.simulated,
+                MAX_LOST_FRACTION * 100.0
+            );
+        }
+        Ok(())
     }
 }
 
@@ -251,17 +276,10 @@ impl<'a> LatchProblem<'a> {
         self.tally.repeated += batch.len() - fresh.len();
         let results = self.engine.evaluate(&fresh)?;
         for (sizes, outcome) in fresh.iter().zip(results) {
-            self.tally.simulated += 1;
-            if let Outcome::Failed { kind, .. } = &outcome {
-                match kind {
-                    FailureKind::Simulator => self.tally.simulator += 1,
-                    FailureKind::Measure => self.tally.measure += 1,
-                    FailureKind::Layout => self.tally.layout += 1,
-                }
-            }
+            self.tally.record(&outcome);
             self.outcomes.insert(key(sizes), outcome);
         }
-        if self.tally.lost_fraction() > MAX_LOST_FRACTION {
+        if let Err(error) = self.tally.check() {
             let reasons: Vec<String> = self
                 .outcomes
                 .values()
@@ -271,13 +289,7 @@ impl<'a> LatchProblem<'a> {
                 })
                 .take(3)
                 .collect();
-            bail!(
-                "the simulator lost {} of {} individuals, more than {:.0}%; first reasons: {}",
-                self.tally.simulator,
-                self.tally.simulated,
-                MAX_LOST_FRACTION * 100.0,
-                reasons.join("; ")
-            );
+            bail!("{error}; first reasons: {}", reasons.join("; "));
         }
         Ok(batch.iter().map(|s| self.outcomes[&key(s)].clone()).collect())
     }
@@ -408,6 +420,34 @@ mod tests {
         assert!(violation(&figures(1.001, 0.5, 80.0, 120.0)) > 0.0);
         assert!(violation(&figures(0.5, 1.001, 80.0, 120.0)) > 0.0);
         assert!(violation(&figures(0.5, 0.5, 80.0, 250.1)) > 0.0);
+    }
+
+    #[test]
+    fn losses_just_past_five_percent_stop_the_run() {
+        let lost = Outcome::Failed { kind: FailureKind::Simulator, reason: "timestep too small".into() };
+        let mut tally = Tally::default();
+        tally.record(&lost);
+        for _ in 0..19 {
+            tally.record(&figures(0.4, 0.3, 80.0, 120.0));
+        }
+        assert!(tally.check().is_ok(), "1 of 20 is exactly 5%");
+        tally.record(&lost);
+        for _ in 0..19 {
+            tally.record(&figures(0.4, 0.3, 80.0, 120.0));
+        }
+        assert!(tally.check().is_ok(), "2 of 40 is exactly 5%");
+        tally.record(&lost);
+        assert!(tally.check().is_err(), "3 of 41 is past 5%");
+    }
+
+    #[test]
+    fn measure_and_layout_failures_are_not_losses() {
+        let mut tally = Tally::default();
+        for kind in [FailureKind::Measure, FailureKind::Layout, FailureKind::Measure] {
+            tally.record(&Outcome::Failed { kind, reason: "no crossing".into() });
+        }
+        assert_eq!((tally.simulated, tally.simulator, tally.measure, tally.layout), (3, 0, 2, 1));
+        assert!(tally.check().is_ok());
     }
 
     #[test]

@@ -122,12 +122,11 @@ pub fn size(plan: &RunPlan) -> Result<PathBuf> {
         let text = std::fs::read_to_string(&checkpoint_path).with_context(|| format!("cannot read {}", checkpoint_path.display()))?;
         let saved: Checkpoint = toml::from_str(&text).with_context(|| format!("{} is not a readable checkpoint", checkpoint_path.display()))?;
         let same = RunSettings { generations: saved.settings.generations, ..plan.settings.clone() } == saved.settings;
-        if !same || saved.start != start {
-            bail!(
-                "{} holds a run with other settings or other starting sizes ({:?}); choose another --name or remove the folder",
-                folder.display(),
-                saved.settings
-            );
+        if !same {
+            bail!("{} holds a run with other settings ({:?}); choose another --name or remove the folder", folder.display(), saved.settings);
+        }
+        if saved.start != start {
+            bail!("{} holds a run with other starting sizes than {}; choose another --name or remove the folder", folder.display(), plan.design.display());
         }
         if plan.settings.generations < saved.state.generation {
             bail!("{} has already run {} generations, more than the {} asked", folder.display(), saved.state.generation, plan.settings.generations);
