@@ -8,7 +8,7 @@ MADLATCH := target/release/madlatch
 DESIGN   := designs/sense_amp.toml
 WIRING   := netlist/sa_latch.wiring.toml
 CORNERS  := $(sort $(basename $(notdir $(wildcard tests/cases/size_corners/*.toml))))
-SOURCES  := Cargo.toml Cargo.lock $(shell find src -name '*.rs') benches/transient.sp signoff/sense_amp.limits.toml
+SOURCES  := Cargo.toml Cargo.lock build.rs $(shell find src -name '*.rs') benches/transient.sp signoff/sense_amp.limits.toml
 
 .PHONY: all build size size-smoke test signoff views wiring extract-wiring unit corners agreement
 
@@ -54,7 +54,8 @@ size: $(MADLATCH)
 	$(MADLATCH) size --design $(DESIGN) --wiring $(WIRING)
 
 # A few individuals with a fixed seed, once straight and once interrupted
-# after the first generation and resumed; both must give the same front.
+# after the first generation and resumed; both must give the same front,
+# the same outcomes and the same counts.
 # A batch file of two sizings is then simulated as a scheduler would hand it
 # out, and must give a figure line for each.
 size-smoke: $(MADLATCH)
@@ -63,6 +64,10 @@ size-smoke: $(MADLATCH)
 	$(MADLATCH) size --runs build/size_smoke --name resumed --population 4 --generations 1 --seed 7 --workers 2
 	$(MADLATCH) size --runs build/size_smoke --name resumed --population 4 --generations 2 --seed 7 --workers 2
 	cmp build/size_smoke/straight/front.csv build/size_smoke/resumed/front.csv
+	cmp build/size_smoke/straight/evaluations.csv build/size_smoke/resumed/evaluations.csv
+	for run in straight resumed; do \
+	    grep -E '^(individuals|repeats|lost|failed|not drawable)' build/size_smoke/$$run/report.rst > build/size_smoke/$$run.tally; done
+	cmp build/size_smoke/straight.tally build/size_smoke/resumed.tally
 	$(MADLATCH) evaluate --batch tests/cases/batch/committed.csv --out build/size_smoke/batch.csv \
 	    --work build/size_smoke/batch_work --workers 2
 	test $$(grep -cE ',(yes|no),$$' build/size_smoke/batch.csv) -eq 2

@@ -14,6 +14,10 @@ use madlatch::wiring::Wiring;
 const WIRING: &str = "netlist/sa_latch.wiring.toml";
 const CORNERS: [&str; 3] = ["tt", "ss_hot", "ff_cold"];
 
+/// Both sides print ten digits of one simulation of the same deck text, so
+/// they must agree to the last of them.
+const SAME: f64 = 1e-9;
+
 // ----------------------------------------------------------------------------
 // Helpers
 // ----------------------------------------------------------------------------
@@ -93,7 +97,7 @@ fn compare(netlist: &str, case: &str) -> f64 {
 #[test]
 fn engine_matches_signoff_on_the_schematic_netlist() {
     let netlist = std::fs::read_to_string("netlist/sa_latch.spice").unwrap();
-    assert!(compare(&netlist, "schematic") < 0.01);
+    assert!(compare(&netlist, "schematic") < SAME);
 }
 
 #[test]
@@ -103,7 +107,7 @@ fn engine_matches_a_fresh_parse_of_three_sizing_netlists() {
         ("tests/cases/agreement/wide_input_latch.toml", "wide_input_latch"),
         ("tests/cases/size_corners/many_narrow.toml", "many_narrow"),
     ] {
-        assert!(compare(&sizing_netlist(design), case) < 1e-3, "{case}");
+        assert!(compare(&sizing_netlist(design), case) < SAME, "{case}");
     }
 }
 

@@ -33,7 +33,7 @@ fn tiny() -> RunSettings {
 }
 
 fn error(plan: &RunPlan) -> String {
-    format!("{:#}", run::size(plan).err().expect("the run must fail"))
+    format!("{:#}", run::size(plan).expect_err("the run must fail"))
 }
 
 // ----------------------------------------------------------------------------
@@ -92,7 +92,49 @@ fn a_run_resumes_only_with_its_own_settings() {
     assert!(error(&other).contains("other starting sizes"));
     assert_eq!(std::fs::read_to_string(&front).unwrap(), written);
 
+    // a refreshed wiring file makes another circuit
+    let wiring = folder.join("changed.wiring.toml");
+    let text = std::fs::read_to_string("netlist/sa_latch.wiring.toml").unwrap();
+    std::fs::write(&wiring, text.replacen(" = 0.", " = 1.", 1)).unwrap();
+    let mut changed = plan(&folder, tiny());
+    changed.wiring = wiring;
+    assert!(error(&changed).contains("another wiring"));
+    assert_eq!(std::fs::read_to_string(&front).unwrap(), written);
+
     // the same run again only writes its results again
     run::size(&plan(&folder, tiny())).unwrap();
     assert_eq!(std::fs::read_to_string(&front).unwrap(), written);
+}
+
+#[test]
+fn a_work_folder_in_use_is_refused_and_a_stale_lock_taken_over() {
+    let folder = runs("lock");
+    let work = folder.join("work");
+    std::fs::create_dir_all(&work).unwrap();
+    let batch = Path::new("tests/cases/batch/committed.csv");
+    let out = folder.join("out.csv");
+    let wiring = Path::new("netlist/sa_latch.wiring.toml");
+
+    // process 1 always runs
+    std::fs::write(work.join("lock"), "1\n").unwrap();
+    let error = format!("{:#}", run::evaluate_batch(batch, &out, &work, 1, "nokit-ngspice", wiring).unwrap_err());
+    assert!(error.contains("in use by process 1"), "{error}");
+
+    // no process can have a number above the kernel's limit of 2^22
+    std::fs::write(work.join("lock"), "4194305\n").unwrap();
+    let error = format!("{:#}", run::evaluate_batch(batch, &out, &work, 1, "nokit-ngspice", wiring).unwrap_err());
+    assert!(error.contains("nokit-ngspice"), "{error}");
+    assert!(!out.exists());
+}
+
+#[test]
+fn committed_sizes_outside_the_ranges_are_named_and_left_out() {
+    let folder = runs("outside");
+    let mut p = plan(&folder, tiny());
+    p.design = PathBuf::from("tests/cases/sizing/five_reset_fingers.toml");
+    run::size(&p).unwrap();
+    let report = std::fs::read_to_string(folder.join("run").join("report.rst")).unwrap();
+    assert!(report.contains("lie outside the sizer's ranges"), "{report}");
+    let checkpoint = std::fs::read_to_string(folder.join("run").join("checkpoint.toml")).unwrap();
+    assert!(checkpoint.contains("start = []"));
 }

@@ -99,9 +99,11 @@ impl Objective {
         Objective { name: name.into(), sense }
     }
 
-    /// The value in minimisation form; NaN counts as the worst value.
+    /// The value in minimisation form. A value that is not finite counts
+    /// as the worst, whatever its sign, so that an infinite gain or a
+    /// figure lost to a division by zero never leads the front.
     pub fn cost(&self, value: f64) -> f64 {
-        if value.is_nan() {
+        if !value.is_finite() {
             return f64::INFINITY;
         }
         match self.sense {

@@ -340,3 +340,15 @@ fn front_is_empty_when_nothing_is_feasible() {
     assert!(state.population.iter().all(|individual| !individual.is_feasible()));
     assert!(front(&state).is_empty());
 }
+
+#[test]
+fn infinite_objectives_count_as_worst_in_either_sense() {
+    for sense in [Sense::Minimise, Sense::Maximise] {
+        let objective = Objective::new("gain", sense);
+        for value in [f64::INFINITY, f64::NEG_INFINITY, f64::NAN] {
+            assert_eq!(objective.cost(value), f64::INFINITY);
+            assert!(objective.cost(value) > objective.cost(1e300));
+            assert!(objective.cost(value) > objective.cost(-1e300));
+        }
+    }
+}

@@ -161,6 +161,31 @@ pub struct SizingView {
 pub struct Engine {
     workers: Vec<Worker>,
     view:    SizingView,
+    lock:    PathBuf,
+}
+
+/// Take the folder of a pool for this process. A lock left by a process
+/// that no longer runs is taken over; one held by a running process is
+/// refused, because two pools in one folder would simulate each other's
+/// netlists without any error.
+fn take_folder(folder: &Path) -> Result<PathBuf> {
+    std::fs::create_dir_all(folder).with_context(|| format!("cannot create {}", folder.display()))?;
+    let lock = folder.join("lock");
+    let own = std::process::id();
+    if let Ok(text) = std::fs::read_to_string(&lock) {
+        let holder: u32 = text.trim().parse().with_context(|| format!("{} does not hold a process number", lock.display()))?;
+        if holder != own && Path::new(&format!("/proc/{holder}")).exists() {
+            bail!("{} is in use by process {holder}; give this run another folder or name, or remove {} if that process is not madlatch", folder.display(), lock.display());
+        }
+    }
+    std::fs::write(&lock, format!("{own}\n")).with_context(|| format!("cannot write {}", lock.display()))?;
+    Ok(lock)
+}
+
+impl Drop for Engine {
+    fn drop(&mut self) {
+        let _ = std::fs::remove_file(&self.lock);
+    }
 }
 
 impl Engine {
@@ -171,6 +196,7 @@ impl Engine {
         if count == 0 {
             bail!("the engine needs at least one worker");
         }
+        let lock = take_folder(folder)?;
         let mut models = BTreeMap::new();
         for corner in corners {
             let path = folder.join("models").join(format!("{}.lib", corner.name));
@@ -183,7 +209,7 @@ impl Engine {
         let workers = (0..count)
             .map(|k| Worker::start(program, folder.join(format!("worker_{k}")), corners, &models, bench))
             .collect::<Result<Vec<_>>>()?;
-        Ok(Engine { workers, view })
+        Ok(Engine { workers, view, lock })
     }
 
     pub fn workers(&self) -> usize {

@@ -189,7 +189,8 @@ impl Goals {
 // Problem
 // ----------------------------------------------------------------------------
 
-/// Counts of what the engine was asked and what it lost.
+/// Counts of what the engine was asked and what it lost. Individuals that
+/// cannot be drawn never reach ngspice and are not counted as simulated.
 #[derive(Clone, Debug, Default, PartialEq, serde::Serialize, serde::Deserialize)]
 pub struct Tally {
     pub requested:  usize,
@@ -201,15 +202,19 @@ pub struct Tally {
 }
 
 impl Tally {
-    /// Count one simulated individual by its outcome.
+    /// Count one new individual by its outcome.
     pub fn record(&mut self, outcome: &Outcome) {
-        self.simulated += 1;
-        if let Outcome::Failed { kind, .. } = outcome {
-            match kind {
-                FailureKind::Simulator => self.simulator += 1,
-                FailureKind::Measure => self.measure += 1,
-                FailureKind::Layout => self.layout += 1,
+        match outcome {
+            Outcome::Failed { kind: FailureKind::Layout, .. } => self.layout += 1,
+            Outcome::Failed { kind: FailureKind::Simulator, .. } => {
+                self.simulated += 1;
+                self.simulator += 1;
             }
+            Outcome::Failed { kind: FailureKind::Measure, .. } => {
+                self.simulated += 1;
+                self.measure += 1;
+            }
+            Outcome::Figures(_) => self.simulated += 1,
         }
     }
 
@@ -313,6 +318,43 @@ impl nsga::Problem for LatchProblem<'_> {
         let outcomes = self.outcomes(&sizes)?;
         Ok(outcomes.iter().map(|o| self.goals.evaluation(o)).collect())
     }
+}
+
+// ----------------------------------------------------------------------------
+// Archive
+// ----------------------------------------------------------------------------
+
+/// The feasible individuals that no other feasible individual of the run
+/// dominates, each once, sorted by their first objective. NSGA-II may drop
+/// such a point from its population when crowding truncates a front, so the
+/// front of a run is taken from every outcome it simulated.
+pub fn archive<'o>(goals: &Goals, outcomes: &'o BTreeMap<Vec<i64>, Outcome>) -> Vec<(&'o Vec<i64>, &'o Outcome)> {
+    let constraints: Vec<Constraint> = goals.constraints.iter().map(|c| c.0.clone()).collect();
+    let objectives: Vec<Objective> = goals.objectives.iter().map(|o| o.0.clone()).collect();
+    let feasible: Vec<(&Vec<i64>, &Outcome, Vec<f64>)> = outcomes
+        .iter()
+        .filter_map(|(k, o)| {
+            let e = goals.evaluation(o);
+            e.feasible_under(&constraints).then(|| (k, o, objectives.iter().zip(&e.objectives).map(|(ob, v)| ob.cost(*v)).collect()))
+        })
+        .collect();
+    let dominates = |a: &[f64], b: &[f64]| a.iter().zip(b).all(|(x, y)| x <= y) && a.iter().zip(b).any(|(x, y)| x < y);
+    let mut front: Vec<(&Vec<i64>, &Outcome, &Vec<f64>)> = feasible
+        .iter()
+        .filter(|(_, _, c)| !feasible.iter().any(|(_, _, other)| dominates(other, c)))
+        .map(|(k, o, c)| (*k, *o, c))
+        .collect();
+    front.sort_by(|a, b| a.2[0].total_cmp(&b.2[0]).then(a.0.cmp(b.0)));
+    front.into_iter().map(|(k, o, _)| (k, o)).collect()
+}
+
+/// Sizes from the key of an individual.
+pub fn sizes_of_key(key: &[i64]) -> Result<Sizes> {
+    if key.len() != 3 * GROUPS.len() {
+        bail!("a key of {} numbers where the latch has {} variables", key.len(), 3 * GROUPS.len());
+    }
+    let values: Vec<f64> = key.chunks(3).flat_map(|c| [c[0] as f64 / 1000.0, c[1] as f64, c[2] as f64 / 1000.0]).collect();
+    sizes_of(&values)
 }
 
 // ----------------------------------------------------------------------------
@@ -423,6 +465,38 @@ mod tests {
     }
 
     #[test]
+    fn archive_keeps_every_non_dominated_feasible_point_once() {
+        let goals = Goals::delay_energy(&Specification::builtin().unwrap()).unwrap();
+        let mut outcomes = BTreeMap::new();
+        let points = [
+            (80.0, 0.50, 120.0),  // front
+            (90.0, 0.40, 130.0),  // front
+            (85.0, 0.55, 120.0),  // dominated by the first
+            (70.0, 0.30, 260.0),  // infeasible energy at ff_cold
+            (95.0, 0.40, 130.0),  // dominated by the second, equal delay
+            (100.0, 0.35, 130.0), // front
+        ];
+        for (k, (energy, decision, energy_ff)) in points.iter().enumerate() {
+            outcomes.insert(vec![k as i64], figures(*decision, 0.3, *energy, *energy_ff));
+        }
+        outcomes.insert(vec![9], Outcome::Failed { kind: FailureKind::Simulator, reason: "lost".into() });
+        let front: Vec<i64> = archive(&goals, &outcomes).iter().map(|(k, _)| k[0]).collect();
+        assert_eq!(front, vec![0, 1, 5]);
+
+        // the same points in the other order give the same front
+        let reversed: BTreeMap<Vec<i64>, Outcome> = outcomes.into_iter().map(|(k, o)| (vec![20 - k[0]], o)).collect();
+        let front: Vec<i64> = archive(&goals, &reversed).iter().map(|(k, _)| 20 - k[0]).collect();
+        assert_eq!(front, vec![0, 1, 5]);
+    }
+
+    #[test]
+    fn keys_give_back_their_sizes() {
+        let sizes = committed();
+        assert_eq!(sizes_of_key(&key(&sizes)).unwrap(), sizes);
+        assert!(sizes_of_key(&key(&sizes)[..14]).is_err());
+    }
+
+    #[test]
     fn losses_just_past_five_percent_stop_the_run() {
         let lost = Outcome::Failed { kind: FailureKind::Simulator, reason: "timestep too small".into() };
         let mut tally = Tally::default();
@@ -446,7 +520,7 @@ mod tests {
         for kind in [FailureKind::Measure, FailureKind::Layout, FailureKind::Measure] {
             tally.record(&Outcome::Failed { kind, reason: "no crossing".into() });
         }
-        assert_eq!((tally.simulated, tally.simulator, tally.measure, tally.layout), (3, 0, 2, 1));
+        assert_eq!((tally.simulated, tally.simulator, tally.measure, tally.layout), (2, 0, 2, 1));
         assert!(tally.check().is_ok());
     }
 

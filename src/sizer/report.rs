@@ -8,7 +8,7 @@ use std::path::Path;
 use anyhow::{bail, Context, Result};
 use plotters::prelude::*;
 
-use super::engine::{Figures, Outcome};
+use super::engine::{FailureKind, Figures, Outcome};
 use super::variable_names;
 
 // ----------------------------------------------------------------------------
@@ -44,55 +44,117 @@ pub fn csv(entries: &[Entry], columns: &[(String, String)], feasible: &[bool]) -
     text.push_str(",feasible,failure\n");
     for (entry, ok) in entries.iter().zip(feasible) {
         let mut cells: Vec<String> = entry.values.iter().map(|v| number(*v)).collect();
-        let empty = Figures::new();
-        let (figures, failure) = match &entry.outcome {
-            Outcome::Figures(f) => (f, String::new()),
-            Outcome::Failed { kind, reason } => (&empty, format!("{}: {}", kind.label(), reason.replace([',', '\n'], ";"))),
-        };
-        for (corner, figure) in columns {
-            cells.push(figures.get(corner).and_then(|f| f.get(figure)).map(|v| number(*v)).unwrap_or_default());
-        }
-        cells.push(if *ok { "yes" } else { "no" }.to_string());
-        cells.push(failure);
+        cells.extend(outcome_cells(&entry.outcome, columns, *ok));
         text.push_str(&cells.join(","));
         text.push('\n');
     }
     text
 }
 
-/// Read the variables of a batch file: a header naming every variable of
-/// the latch, in any order and with any other columns, then one individual
-/// per line.
-pub fn read_batch(text: &str) -> Result<Vec<Vec<f64>>> {
+/// A batch file: its header, its rows as written and the variables of each
+/// row.
+#[derive(Debug)]
+pub struct Batch {
+    pub header: Vec<String>,
+    pub rows:   Vec<Vec<String>>,
+    pub values: Vec<Vec<f64>>,
+}
+
+/// Read a batch file: a header naming every variable of the latch, in any
+/// order and with any other columns, then one individual per line.
+pub fn read_batch(text: &str) -> Result<Batch> {
     let mut lines = text.lines().enumerate().filter(|(_, l)| !l.trim().is_empty() && !l.starts_with('#'));
     let (_, header) = lines.next().context("the batch file has no header line")?;
-    let header: Vec<&str> = header.split(',').map(str::trim).collect();
+    let header: Vec<String> = header.split(',').map(|h| h.trim().to_string()).collect();
     let mut columns = vec![];
     for name in variable_names() {
-        let found: Vec<usize> = header.iter().enumerate().filter(|(_, h)| **h == name).map(|(k, _)| k).collect();
-        match found.len() {
-            1 => columns.push(found[0]),
-            0 => bail!("the batch header has no column {name}"),
-            _ => bail!("the batch header names column {name} twice"),
-        }
+        columns.push(column(&header, &name)?);
     }
-    let mut batch = vec![];
+    let mut batch = Batch { header, rows: vec![], values: vec![] };
     for (k, line) in lines {
-        let cells: Vec<&str> = line.split(',').map(str::trim).collect();
-        if cells.len() != header.len() {
-            bail!("batch line {}: {} cells where the header has {}", k + 1, cells.len(), header.len());
+        let cells: Vec<String> = line.split(',').map(|c| c.trim().to_string()).collect();
+        if cells.len() != batch.header.len() {
+            bail!("batch line {}: {} cells where the header has {}", k + 1, cells.len(), batch.header.len());
         }
         let mut values = vec![];
         for (name, c) in variable_names().iter().zip(&columns) {
             let value: f64 = cells[*c].parse().map_err(|_| anyhow::anyhow!("batch line {}: {name} = '{}' is not a number", k + 1, cells[*c]))?;
             values.push(value);
         }
-        batch.push(values);
+        batch.rows.push(cells);
+        batch.values.push(values);
     }
-    if batch.is_empty() {
+    if batch.rows.is_empty() {
         bail!("the batch file holds no individual");
     }
     Ok(batch)
+}
+
+/// Index of the one column of a header with this name.
+fn column(header: &[String], name: &str) -> Result<usize> {
+    let found: Vec<usize> = header.iter().enumerate().filter(|(_, h)| *h == name).map(|(k, _)| k).collect();
+    match found.len() {
+        1 => Ok(found[0]),
+        0 => bail!("the header has no column {name}"),
+        _ => bail!("the header names column {name} twice"),
+    }
+}
+
+/// The rows of a batch as they came, followed by every figure, the
+/// feasibility and the reason of any failure.
+pub fn batch_csv(batch: &Batch, outcomes: &[Outcome], columns: &[(String, String)], feasible: &[bool]) -> String {
+    let mut text = batch.header.join(",");
+    for (corner, figure) in columns {
+        let _ = write!(text, ",{figure}_{corner}");
+    }
+    text.push_str(",feasible,failure\n");
+    for ((row, outcome), ok) in batch.rows.iter().zip(outcomes).zip(feasible) {
+        let mut cells = row.clone();
+        cells.extend(outcome_cells(outcome, columns, *ok));
+        text.push_str(&cells.join(","));
+        text.push('\n');
+    }
+    text
+}
+
+fn outcome_cells(outcome: &Outcome, columns: &[(String, String)], feasible: bool) -> Vec<String> {
+    let empty = Figures::new();
+    let (figures, failure) = match outcome {
+        Outcome::Figures(f) => (f, String::new()),
+        Outcome::Failed { kind, reason } => (&empty, format!("{}: {}", kind.label(), reason.replace([',', '\n'], ";"))),
+    };
+    let mut cells: Vec<String> = columns.iter().map(|(c, f)| figures.get(c).and_then(|v| v.get(f)).map(|v| number(*v)).unwrap_or_default()).collect();
+    cells.push(if feasible { "yes" } else { "no" }.to_string());
+    cells.push(failure);
+    cells
+}
+
+/// Read back the outcomes that `csv` wrote, with the variables of each.
+pub fn read_outcomes(text: &str, columns: &[(String, String)]) -> Result<Vec<(Vec<f64>, Outcome)>> {
+    let batch = read_batch(text)?;
+    let figure_columns: Vec<usize> = columns.iter().map(|(c, f)| column(&batch.header, &format!("{f}_{c}"))).collect::<Result<_>>()?;
+    let failure_column = column(&batch.header, "failure")?;
+    let mut list = vec![];
+    for (row, values) in batch.rows.iter().zip(batch.values) {
+        let failure = &row[failure_column];
+        let outcome = if failure.is_empty() {
+            let mut figures = Figures::new();
+            for ((corner, figure), c) in columns.iter().zip(&figure_columns) {
+                let value: f64 = row[*c].parse().map_err(|_| anyhow::anyhow!("{figure}_{corner} = '{}' is not a number", row[*c]))?;
+                figures.entry(corner.clone()).or_default().insert(figure.clone(), value);
+            }
+            Outcome::Figures(figures)
+        } else {
+            let (kind, reason) = failure.split_once(": ").with_context(|| format!("failure '{failure}' has no kind"))?;
+            let kind = [FailureKind::Simulator, FailureKind::Measure, FailureKind::Layout]
+                .into_iter()
+                .find(|k| k.label() == kind)
+                .with_context(|| format!("failure kind '{kind}' is not known"))?;
+            Outcome::Failed { kind, reason: reason.to_string() }
+        };
+        list.push((values, outcome));
+    }
+    Ok(list)
 }
 
 // ----------------------------------------------------------------------------
@@ -191,9 +253,10 @@ mod tests {
         let values: Vec<String> = (0..names.len()).map(|k| format!("{}", k + 1)).collect();
         let text = format!("{},note\n{},x\n", names.join(","), values.join(","));
         let batch = read_batch(&text).unwrap();
-        assert_eq!(batch.len(), 1);
-        assert_eq!(batch[0][0], names.len() as f64);
-        assert_eq!(batch[0][names.len() - 1], 1.0);
+        assert_eq!(batch.values.len(), 1);
+        assert_eq!(batch.values[0][0], names.len() as f64);
+        assert_eq!(batch.values[0][names.len() - 1], 1.0);
+        assert_eq!(batch.rows[0].last().unwrap(), "x");
     }
 
     #[test]
@@ -216,7 +279,7 @@ mod tests {
         f.entry("tt".to_string()).or_default().insert("energy_fj".to_string(), 80.5);
         let entries = vec![
             Entry { values: vec![1.0; 15], outcome: Outcome::Figures(f) },
-            Entry { values: vec![2.0; 15], outcome: Outcome::Failed { kind: super::super::engine::FailureKind::Measure, reason: "tt: no value, none".into() } },
+            Entry { values: vec![2.0; 15], outcome: Outcome::Failed { kind: FailureKind::Measure, reason: "tt: no value, none".into() } },
         ];
         let text = csv(&entries, &columns, &[true, false]);
         let lines: Vec<&str> = text.lines().collect();
@@ -224,5 +287,30 @@ mod tests {
         assert!(lines[1].ends_with(",80.5,yes,"));
         assert!(lines[2].ends_with(",,no,measure: tt: no value; none"));
         assert_eq!(lines[2].split(',').count(), lines[0].split(',').count());
+
+        // read back
+        let back = read_outcomes(&text, &columns).unwrap();
+        assert_eq!(back[0].0, vec![1.0; 15]);
+        assert_eq!(back[0].1, entries[0].outcome);
+        assert_eq!(back[1].1, Outcome::Failed { kind: FailureKind::Measure, reason: "tt: no value; none".into() });
+        assert!(read_outcomes(&text.replace(",80.5,", ",8x,"), &columns).is_err());
+        assert!(read_outcomes(&text.replace("measure:", "nokit:"), &columns).is_err());
+        assert!(read_outcomes(&text.replace("energy_fj_tt", "energy_tt"), &columns).is_err());
+    }
+
+    #[test]
+    fn batch_output_keeps_the_input_columns() {
+        let mut names = variable_names();
+        names.reverse();
+        names.insert(0, "job".to_string());
+        let row: Vec<String> = (0..names.len()).map(|k| if k == 0 { "a7".to_string() } else { "1".to_string() }).collect();
+        let batch = read_batch(&format!("{}\n{}\n", names.join(","), row.join(","))).unwrap();
+        let columns = figure_columns(&["tt".to_string()], &["energy_fj".to_string()]);
+        let outcome = Outcome::Failed { kind: FailureKind::Layout, reason: "too wide".into() };
+        let text = batch_csv(&batch, &[outcome], &columns, &[false]);
+        let lines: Vec<&str> = text.lines().collect();
+        assert!(lines[0].starts_with("job,reset_length_um,"));
+        assert!(lines[1].starts_with("a7,1,"));
+        assert!(lines[1].ends_with(",,no,layout: too wide"));
     }
 }

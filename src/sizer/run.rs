@@ -2,6 +2,7 @@
 // run.rs  Sizing runs and evaluation batches of sa_latch
 // ============================================================================
 
+use std::collections::BTreeMap;
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 use std::time::Instant;
@@ -15,8 +16,8 @@ use crate::wiring::Wiring;
 
 use super::engine::{Engine, Outcome, SizingView};
 use super::report::{self, Entry};
-use super::spec::{Bench, Specification};
-use super::{key, sizes_of, values_of, Goals, LatchProblem, Tally};
+use super::spec::{self, Bench, Specification};
+use super::{archive, key, sizes_of, sizes_of_key, values_of, Goals, LatchProblem, Tally};
 
 // ----------------------------------------------------------------------------
 // Settings
@@ -48,12 +49,15 @@ pub struct RunPlan {
     pub settings: RunSettings,
 }
 
-/// What a run keeps after every generation, so that it can resume.
+/// What a run keeps after every generation, so that it can resume. The
+/// outcome of every individual simulated so far is kept beside it in
+/// `evaluations.csv`.
 #[derive(Serialize, Deserialize)]
 pub struct Checkpoint {
     pub settings:     RunSettings,
     pub design:       String,
     pub start:        Vec<f64>,
+    pub inputs:       BTreeMap<String, String>,
     pub code_version: String,
     pub versions:     Vec<String>,
     pub tally:        Tally,
@@ -62,21 +66,13 @@ pub struct Checkpoint {
     pub state:        nsga::State,
 }
 
-const CHECKPOINT: &str = "checkpoint.toml";
+const CHECKPOINT:  &str = "checkpoint.toml";
+const EVALUATIONS: &str = "evaluations.csv";
 
-/// The code version as git describes the work tree, or the package version
-/// outside one.
+/// The code version of this binary, as git described its work tree when it
+/// was built.
 pub fn code_version() -> String {
-    let described = std::process::Command::new("git")
-        .args(["describe", "--always", "--dirty", "--abbrev=12"])
-        .output()
-        .ok()
-        .filter(|o| o.status.success())
-        .map(|o| String::from_utf8_lossy(&o.stdout).trim().to_string());
-    match described {
-        Some(v) if !v.is_empty() => format!("madlatch {} at {v}", env!("CARGO_PKG_VERSION")),
-        _ => format!("madlatch {} outside a git work tree", env!("CARGO_PKG_VERSION")),
-    }
+    format!("madlatch {}", env!("MADLATCH_CODE_VERSION"))
 }
 
 /// CPU seconds of this process so far, from /proc/self/stat.
@@ -95,9 +91,49 @@ fn write_atomic(path: &Path, text: &str) -> Result<()> {
     std::fs::rename(&temporary, path).with_context(|| format!("cannot replace {}", path.display()))
 }
 
+/// FNV-1a hash of a text, to tell whether an input changed under a run.
+pub fn fingerprint(text: &str) -> String {
+    let mut hash: u64 = 0xcbf2_9ce4_8422_2325;
+    for byte in text.bytes() {
+        hash ^= byte as u64;
+        hash = hash.wrapping_mul(0x0000_0100_0000_01b3);
+    }
+    format!("{hash:016x}")
+}
+
 // ----------------------------------------------------------------------------
 // Sizing run
 // ----------------------------------------------------------------------------
+
+/// The columns of every figure of the bench at every corner of the goals.
+fn columns(goals: &Goals) -> Result<Vec<(String, String)>> {
+    Ok(report::figure_columns(&goals.corners, &Bench::transient()?.figures))
+}
+
+/// Write the outcome of every individual simulated so far.
+fn save_evaluations(path: &Path, goals: &Goals, outcomes: &BTreeMap<Vec<i64>, Outcome>) -> Result<()> {
+    let constraints: Vec<nsga::Constraint> = goals.constraints.iter().map(|c| c.0.clone()).collect();
+    let mut entries = vec![];
+    let mut feasible = vec![];
+    for (k, outcome) in outcomes {
+        entries.push(Entry { values: values_of(&sizes_of_key(k)?), outcome: outcome.clone() });
+        feasible.push(goals.evaluation(outcome).feasible_under(&constraints));
+    }
+    write_atomic(path, &report::csv(&entries, &columns(goals)?, &feasible))
+}
+
+/// Read back the outcomes of an earlier part of the run.
+fn load_evaluations(path: &Path, goals: &Goals) -> Result<BTreeMap<Vec<i64>, Outcome>> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
+    let mut outcomes = BTreeMap::new();
+    if text.lines().filter(|l| !l.trim().is_empty()).count() <= 1 {
+        return Ok(outcomes);
+    }
+    for (values, outcome) in report::read_outcomes(&text, &columns(goals)?).with_context(|| format!("{} is garbled", path.display()))? {
+        outcomes.insert(key(&sizes_of(&values)?), outcome);
+    }
+    Ok(outcomes)
+}
 
 /// Run, or resume, a sizing of the latch on delay and energy.
 pub fn size(plan: &RunPlan) -> Result<PathBuf> {
@@ -105,16 +141,37 @@ pub fn size(plan: &RunPlan) -> Result<PathBuf> {
     let bench = Bench::transient()?;
     let goals = Goals::delay_energy(&spec)?;
     let committed = Sizes::load(&plan.design)?;
-    let wiring = Wiring::load(&plan.wiring)?;
+    let wiring_text = std::fs::read_to_string(&plan.wiring).with_context(|| format!("cannot read wiring file {}", plan.wiring.display()))?;
+    let wiring = Wiring::parse(&wiring_text).with_context(|| format!("wiring file {}", plan.wiring.display()))?;
     let folder = plan.runs.join(&plan.name);
     let checkpoint_path = folder.join(CHECKPOINT);
+    let evaluations_path = folder.join(EVALUATIONS);
     let version = code_version();
-    let start = values_of(&committed);
     if plan.settings.population < 4 || !plan.settings.population.is_multiple_of(2) {
         bail!("population = {} must be even and at least 4", plan.settings.population);
     }
     if !(0.0..=1.0).contains(&plan.settings.mutation_probability) {
         bail!("mutation probability {} lies outside 0 to 1", plan.settings.mutation_probability);
+    }
+
+    // the committed sizes join the first generation if the sizer can reach them
+    let (start, start_note) = match sizes_of(&values_of(&committed)) {
+        Ok(_) => (values_of(&committed), format!("The sizes of {} joined the first generation.", plan.design.display())),
+        Err(e) => {
+            let note = format!("The sizes of {} lie outside the sizer's ranges ({e:#}) and did not join the first generation.", plan.design.display());
+            println!("{note}");
+            (vec![], note)
+        }
+    };
+
+    // inputs that must not change under a run
+    let mut inputs = BTreeMap::new();
+    inputs.insert("wiring".to_string(), fingerprint(&wiring_text));
+    inputs.insert("bench".to_string(), fingerprint(spec::TRANSIENT_BENCH));
+    inputs.insert("limits".to_string(), fingerprint(spec::LIMITS));
+    for name in &goals.corners {
+        let text = crate::spice::models::models_text(&crate::spice::models::kit_root(std::env::var_os("PDK_ROOT"))?, spec.corner(name)?)?;
+        inputs.insert(format!("models {name}"), fingerprint(&text));
     }
 
     // resume only the same run
@@ -128,6 +185,11 @@ pub fn size(plan: &RunPlan) -> Result<PathBuf> {
         if saved.start != start {
             bail!("{} holds a run with other starting sizes than {}; choose another --name or remove the folder", folder.display(), plan.design.display());
         }
+        for (name, value) in &inputs {
+            if saved.inputs.get(name) != Some(value) {
+                bail!("{} holds a run made with another {name} than now; choose another --name or remove the folder", folder.display());
+            }
+        }
         if plan.settings.generations < saved.state.generation {
             bail!("{} has already run {} generations, more than the {} asked", folder.display(), saved.state.generation, plan.settings.generations);
         }
@@ -135,6 +197,10 @@ pub fn size(plan: &RunPlan) -> Result<PathBuf> {
         Some(saved)
     } else {
         None
+    };
+    let outcomes = match &checkpoint {
+        Some(_) => load_evaluations(&evaluations_path, &goals)?,
+        None => BTreeMap::new(),
     };
 
     // kernel benchmark
@@ -166,11 +232,15 @@ pub fn size(plan: &RunPlan) -> Result<PathBuf> {
             }
             (Nsga::resume(settings, saved.state)?, saved.tally, saved.cpu_seconds, saved.wall_seconds, versions)
         }
-        None => (Nsga::new(settings, vec![start.clone()]), Tally::default(), 0.0, 0.0, vec![version.clone()]),
+        None => {
+            let first = if start.is_empty() { vec![] } else { vec![start.clone()] };
+            (Nsga::new(settings, first), Tally::default(), 0.0, 0.0, vec![version.clone()])
+        }
     };
     versions.dedup();
 
     let mut problem = LatchProblem::new(goals, &mut engine, tally);
+    problem.outcomes = outcomes;
     let clock = Instant::now();
     let own_start = own_cpu_seconds()?;
     let engine_start = problem.engine.cpu_seconds()?;
@@ -183,6 +253,7 @@ pub fn size(plan: &RunPlan) -> Result<PathBuf> {
                 settings: plan.settings.clone(),
                 design: plan.design.display().to_string(),
                 start: start.clone(),
+                inputs: inputs.clone(),
                 code_version: version.clone(),
                 versions: versions.clone(),
                 tally: problem.tally.clone(),
@@ -190,6 +261,9 @@ pub fn size(plan: &RunPlan) -> Result<PathBuf> {
                 wall_seconds: wall,
                 state: state.clone(),
             };
+            // the evaluations go first, so a checkpoint never names more
+            // than they hold
+            save_evaluations(&evaluations_path, &problem.goals, &problem.outcomes)?;
             write_atomic(&checkpoint_path, &toml::to_string(&saved).context("cannot write the checkpoint")?)?;
             println!("{}", progress(state, &problem.tally, generations, cpu));
             Ok(())
@@ -197,7 +271,7 @@ pub fn size(plan: &RunPlan) -> Result<PathBuf> {
         kernel.run(&mut problem, &mut on_generation)?
     };
 
-    finish(plan, &folder, &state, &mut problem, &zdt_line)?;
+    finish(plan, &folder, &state, &mut problem, &zdt_line, &start_note)?;
     Ok(folder)
 }
 
@@ -213,13 +287,10 @@ fn progress(state: &nsga::State, tally: &Tally, generations: usize, cpu: f64) ->
     let feasible = state.population.iter().filter(|i| i.is_feasible()).count();
     let mut line = format!(
         "generation {}/{generations}: {} simulated, {} repeated, {} feasible in the population",
-        state.generation,
-        tally.simulated,
-        tally.repeated,
-        feasible
+        state.generation, tally.simulated, tally.repeated, feasible
     );
     if !front.is_empty() {
-        let _ = write!(line, "; front {} points, energy {} fJ at tt, decision {} ns at ss_hot", front.len(), span(0), span(1));
+        let _ = write!(line, "; population front {} points, energy {} fJ at tt, decision {} ns at ss_hot", front.len(), span(0), span(1));
     }
     let _ = write!(
         line,
@@ -232,49 +303,50 @@ fn progress(state: &nsga::State, tally: &Tally, generations: usize, cpu: f64) ->
     line
 }
 
-/// Write the front, its plot and the report.
-fn finish(plan: &RunPlan, folder: &Path, state: &nsga::State, problem: &mut LatchProblem, zdt_line: &str) -> Result<()> {
+/// Write the front of every outcome of the run, its plot and the report.
+fn finish(plan: &RunPlan, folder: &Path, state: &nsga::State, problem: &mut LatchProblem, zdt_line: &str, start_note: &str) -> Result<()> {
     let text = std::fs::read_to_string(folder.join(CHECKPOINT))?;
     let saved: Checkpoint = toml::from_str(&text)?;
-    let front: Vec<&nsga::Individual> = nsga::front(state);
-    let mut front_sizes: Vec<Sizes> = front.iter().map(|i| sizes_of(&i.variables)).collect::<Result<_>>()?;
-    front_sizes.sort_by_key(key);
+    // front of the archive, before the committed sizes are looked up, which
+    // may lie outside the sizer's ranges
+    let front: Vec<(Vec<i64>, Outcome)> = archive(&problem.goals, &problem.outcomes).into_iter().map(|(k, o)| (k.clone(), o.clone())).collect();
+    let entries: Vec<Entry> = front.iter().map(|(k, o)| Ok(Entry { values: values_of(&sizes_of_key(k)?), outcome: o.clone() })).collect::<Result<_>>()?;
     let committed = Sizes::load(&plan.design)?;
-    let mut wanted = front_sizes.clone();
-    wanted.push(committed);
-    let outcomes = problem.outcomes(&wanted)?;
-
-    // front sorted by energy at tt
+    let committed_outcome = problem.outcomes(&[committed])?.remove(0);
     let goals = &problem.goals;
-    let mut entries: Vec<Entry> = front_sizes.iter().zip(&outcomes).map(|(s, o)| Entry { values: values_of(s), outcome: o.clone() }).collect();
-    let energy = |e: &Entry| goals.evaluation(&e.outcome).objectives[0];
-    entries.sort_by(|a, b| energy(a).total_cmp(&energy(b)));
-    let bench = Bench::transient()?;
-    let columns = report::figure_columns(&goals.corners, &bench.figures);
-    let feasible: Vec<bool> = entries.iter().map(|e| goals.evaluation(&e.outcome).feasible_under(&goals.constraints.iter().map(|c| c.0.clone()).collect::<Vec<_>>())).collect();
     let csv_path = folder.join("front.csv");
-    write_atomic(&csv_path, &report::csv(&entries, &columns, &feasible))?;
+    write_atomic(&csv_path, &report::csv(&entries, &columns(goals)?, &vec![true; entries.len()]))?;
 
     // plot
+    let constraints: Vec<nsga::Constraint> = goals.constraints.iter().map(|c| c.0.clone()).collect();
     let point = |o: &Outcome| -> Option<report::Point> {
         let e = goals.evaluation(o);
-        e.failure.is_none().then(|| (e.objectives[0], e.objectives[1]))
+        e.feasible_under(&constraints).then(|| (e.objectives[0], e.objectives[1]))
     };
-    let population: Vec<report::Point> = state
-        .population
-        .iter()
-        .filter(|i| i.is_feasible())
-        .map(|i| (i.evaluation.objectives[0], i.evaluation.objectives[1]))
-        .collect();
+    let feasible: Vec<report::Point> = problem.outcomes.values().filter_map(point).collect();
     let front_points: Vec<report::Point> = entries.iter().filter_map(|e| point(&e.outcome)).collect();
-    let committed_outcome = outcomes.last().context("no outcome for the committed sizes")?;
     let title = format!("sa_latch, seed {}, population {}, {} generations", plan.settings.seed, plan.settings.population, state.generation);
     let delay_limit = goals.limit(0)?;
     let plot_path = folder.join("front.png");
-    let plot_note = match report::plot(&plot_path, &title, &population, &front_points, point(committed_outcome), delay_limit) {
+    let plot_note = match report::plot(&plot_path, &title, &feasible, &front_points, point(&committed_outcome), delay_limit) {
         Ok(()) => format!("The plot is {}.", plot_path.display()),
         Err(e) => format!("No plot was drawn: {e:#}."),
     };
+
+    // counts of the finger count values on the front
+    let mut counts: BTreeMap<&str, BTreeMap<i64, usize>> = BTreeMap::new();
+    for (k, _) in &front {
+        for (g, group) in crate::cells::sa_latch::GROUPS.iter().enumerate() {
+            *counts.entry(group).or_default().entry(k[3 * g + 1]).or_default() += 1;
+        }
+    }
+    let count_line: Vec<String> = crate::cells::sa_latch::GROUPS
+        .iter()
+        .map(|g| {
+            let seen: Vec<String> = counts.get(g).map(|m| m.iter().map(|(c, n)| format!("{c} ({n})")).collect()).unwrap_or_default();
+            format!("{g} {}", seen.join(", "))
+        })
+        .collect();
 
     // report
     let tally = &saved.tally;
@@ -282,7 +354,7 @@ fn finish(plan: &RunPlan, folder: &Path, state: &nsga::State, problem: &mut Latc
     let mut r = String::new();
     let _ = writeln!(r, "Sizing run {}", plan.name);
     let _ = writeln!(r, "{}\n", "=".repeat(11 + plan.name.len()));
-    let _ = writeln!(r, "This run sized sa_latch (StrongARM) on energy per decision at tt and decision delay at ss_hot by NSGA-II, with decision and reset delay below {} ns at ss_hot and energy at most {} fJ at ff_cold, each measured by the transient bench on the sizing netlist. Noise is not yet in the loop, so this front does not answer the noise row.\n", goals.limit(0)?, goals.limit(2)?);
+    let _ = writeln!(r, "This run sized sa_latch (StrongARM) on energy per decision at tt and decision delay at ss_hot by NSGA-II, with decision and reset delay below {} ns at ss_hot and energy at most {} fJ at ff_cold, each measured by the transient bench on the sizing netlist. Noise is not yet in the loop, so this front does not answer the noise row. {start_note}\n", goals.limit(0)?, goals.limit(2)?);
     let _ = writeln!(r, "Settings and cost of the run are given in the following table.\n");
     let rows: Vec<(String, String)> = vec![
         ("seed".into(), plan.settings.seed.to_string()),
@@ -291,8 +363,8 @@ fn finish(plan: &RunPlan, folder: &Path, state: &nsga::State, problem: &mut Latc
         ("mutation probability per variable".into(), plan.settings.mutation_probability.to_string()),
         ("crossover".into(), "SBX, probability 0.9, eta 20".into()),
         ("mutation".into(), "polynomial, eta 20".into()),
-        ("design file (first individual)".into(), plan.design.display().to_string()),
-        ("wiring file".into(), plan.wiring.display().to_string()),
+        ("design file".into(), plan.design.display().to_string()),
+        ("wiring file".into(), format!("{} ({})", plan.wiring.display(), saved.inputs.get("wiring").cloned().unwrap_or_default())),
         ("code version".into(), saved.versions.join(", then ")),
         ("workers".into(), problem.engine.workers().to_string()),
         ("cores of the machine".into(), std::thread::available_parallelism().map(|n| n.get().to_string()).unwrap_or_else(|_| "unknown".into())),
@@ -315,13 +387,19 @@ fn finish(plan: &RunPlan, folder: &Path, state: &nsga::State, problem: &mut Latc
     }
     let _ = writeln!(r, "{rule}\n");
     let _ = writeln!(r, "An evaluation simulates one compare and reset cycle at tt, ss_hot and ff_cold. The kernel benchmark of the same run: {zdt_line}.\n");
-    let _ = writeln!(r, "The Pareto front holds {} points and is written to {} with every figure at every corner. {plot_note}", entries.len(), csv_path.display());
-    match point(committed_outcome) {
+    let _ = writeln!(
+        r,
+        "The Pareto front holds the {} feasible individuals of the run that no other feasible individual dominates, each once, and is written to {} with every figure at every corner. {plot_note}\n",
+        entries.len(),
+        csv_path.display()
+    );
+    let _ = writeln!(r, "Finger counts on the front, with the number of points that use each: {}.\n", count_line.join("; "));
+    match point(&committed_outcome) {
         Some((e, d)) => {
             let _ = writeln!(r, "The committed sizes give {e:.1} fJ at tt and {d:.3} ns at ss_hot on the sizing netlist.");
         }
         None => {
-            let _ = writeln!(r, "The committed sizes have no figures on the sizing netlist.");
+            let _ = writeln!(r, "The committed sizes are not feasible on the sizing netlist.");
         }
     }
     write_atomic(&folder.join("report.rst"), &r)?;
@@ -333,33 +411,48 @@ fn finish(plan: &RunPlan, folder: &Path, state: &nsga::State, problem: &mut Latc
 // Evaluation batch
 // ----------------------------------------------------------------------------
 
-/// Simulate a file of individuals and write their figures. Every line is
-/// read and checked before anything is simulated, and the output is written
-/// only when every individual has an outcome.
-pub fn evaluate_batch(batch: &Path, out: &Path, work: &Path, workers: usize, program: &str, wiring_path: &Path) -> Result<()> {
-    let text = std::fs::read_to_string(batch).with_context(|| format!("cannot read batch file {}", batch.display()))?;
-    let values = report::read_batch(&text).with_context(|| format!("batch file {}", batch.display()))?;
-    let sizes: Vec<Sizes> = values
+/// Simulate a file of individuals and write their figures after the rows as
+/// they came. Every line is read and checked before anything is simulated,
+/// and the output is written only when every individual has an outcome.
+pub fn evaluate_batch(batch_path: &Path, out: &Path, work: &Path, workers: usize, program: &str, wiring_path: &Path) -> Result<()> {
+    let text = std::fs::read_to_string(batch_path).with_context(|| format!("cannot read batch file {}", batch_path.display()))?;
+    let batch = report::read_batch(&text).with_context(|| format!("batch file {}", batch_path.display()))?;
+    let sizes: Vec<Sizes> = batch
+        .values
         .iter()
         .enumerate()
-        .map(|(k, v)| sizes_of(v).with_context(|| format!("batch file {}, individual {}", batch.display(), k + 1)))
+        .map(|(k, v)| sizes_of(v).with_context(|| format!("batch file {}, individual {}", batch_path.display(), k + 1)))
         .collect::<Result<_>>()?;
     let spec = Specification::builtin()?;
     let bench = Bench::transient()?;
     let goals = Goals::delay_energy(&spec)?;
     let wiring = Wiring::load(wiring_path)?;
     let corners = goals.corners.iter().map(|c| spec.corner(c).cloned()).collect::<Result<Vec<_>>>()?;
-    let view = SizingView { wiring, wiring_path: wiring_path.display().to_string(), design: batch.display().to_string() };
+    let view = SizingView { wiring, wiring_path: wiring_path.display().to_string(), design: batch_path.display().to_string() };
     let mut engine = Engine::start(program, work, workers.min(sizes.len()), &corners, &bench, view)?;
     let outcomes = engine.evaluate(&sizes)?;
     let constraints: Vec<nsga::Constraint> = goals.constraints.iter().map(|c| c.0.clone()).collect();
     let feasible: Vec<bool> = outcomes.iter().map(|o| goals.evaluation(o).feasible_under(&constraints)).collect();
-    let entries: Vec<Entry> = sizes.iter().zip(outcomes).map(|(s, o)| Entry { values: values_of(s), outcome: o }).collect();
-    let columns = report::figure_columns(&goals.corners, &bench.figures);
     if let Some(folder) = out.parent().filter(|p| !p.as_os_str().is_empty()) {
         std::fs::create_dir_all(folder).with_context(|| format!("cannot create {}", folder.display()))?;
     }
-    write_atomic(out, &report::csv(&entries, &columns, &feasible))?;
-    println!("{} individuals, {} feasible -> {}", entries.len(), feasible.iter().filter(|f| **f).count(), out.display());
+    write_atomic(out, &report::batch_csv(&batch, &outcomes, &columns(&goals)?, &feasible))?;
+    println!("{} individuals, {} feasible -> {}", outcomes.len(), feasible.iter().filter(|f| **f).count(), out.display());
     Ok(())
+}
+
+// ----------------------------------------------------------------------------
+// Tests
+// ----------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn fingerprints_differ_for_one_changed_byte() {
+        assert_eq!(fingerprint(""), "cbf29ce484222325");
+        assert_eq!(fingerprint("a"), "af63dc4c8601ec8c");
+        assert_ne!(fingerprint("C1 a b 1f"), fingerprint("C1 a b 2f"));
+    }
 }
