@@ -29,8 +29,12 @@ concerns is built and its covering test runs.
        netlist carries one instance per drawn finger (Architecture,
        section 6).
      - in force
-     - Unit test ``finger_list_matches_netlist`` in the ``cells`` module.
-       LVS in ``signoff run``.
+     - Unit test ``finger_list_matches_netlist`` in the ``cells`` module and
+       ``sizing_netlist_of_an_individual_has_one_instance_per_drawn_finger``
+       in the ``sizer`` module, which draws individuals at both ends of
+       every variable. ``cargo test --release --test engine``, in which the
+       engine's figures on three sizing netlists equal those of
+       ``signoff sim``. LVS in ``signoff run``.
    * - R2
      - Reading "largest square in the butterfly" as the larger lobe lets the
        narrowed pull-down pass. At sf_hot over 40 samples the smaller lobe
@@ -76,8 +80,12 @@ concerns is built and its covering test runs.
        on about 16 kick times around the sensitivity peak, symmetric halves
        share kicks, and each worker keeps one ngspice process per corner
        (Architecture, section 5.1).
-     - open: impulse sensitivity noise not built
-     - Measured core-seconds per evaluation, recorded with every sizing run.
+     - open: impulse sensitivity noise not built. Without any kick an
+       evaluation already costs about 3.3 core-seconds (row W20), so the
+       budget is restated in the sizer description, section "Cost".
+     - Measured core-seconds per evaluation, recorded in the report of every
+       sizing run (``runs/NAME/report.rst``), and the kernel benchmark of
+       the same run.
    * - R6
      - The Pelgrom rule with the models' 3.356 mV·µm coefficient leaves out
        their size factor and predicts 12 mV at 1.05/0.15 µm, where the models
@@ -485,3 +493,58 @@ concerns is built and its covering test runs.
      - open: scaling by the side-by-side run of each pair of nets not built
      - Wiring study and agreement table of the Sense amplifier datasheet, section "Sizing netlist"
        (``python3 scripts/agreement.py wiring`` and ``figures``).
+   * - W18
+     - Changing a width or length by ``alterparam`` and ``reset`` instead of
+       writing it on the instance moves the figures under the kit's HSPICE
+       compatibility mode, which sign-off uses: on the committed schematic
+       at ss_hot the decision delay goes from 0.339073 to 0.339999 ns
+       (0.27%) and the energy from 109.6355 to 109.7689 fJ. A sizer that
+       changes sizes that way measures a slightly different circuit from
+       the one signed off.
+     - low
+     - The engine writes every size as a number and sources each
+       individual's deck afresh in its long-lived ngspice, on a model file
+       that holds only nfet_01v8 and pfet_01v8, which takes 88 ms instead of
+       about 5 s for the whole library.
+     - in force
+     - ``python3 probes/engine.py params``. ``cargo test --release --test
+       engine``, in which the engine gives sign-off's figures to the ten
+       printed digits at three corners on four netlists.
+   * - W19
+     - ngspice 45 in pipe mode keeps its "hit return for more" pager for
+       some commands and counts their lines across commands. After 22 such
+       lines it reads its answer from the next command, swallows the end
+       marker and waits for ever.
+     - medium
+     - The runner starts ngspice with a screen height of 10\ :sup:`9` lines
+       and asks for the scale vector with ``display``, which does not page.
+     - in force
+     - Integration test ``pager_never_waits_for_a_key`` in
+       ``tests/ngspice.rs``, which hangs rather than fails if the pager
+       returns, so CI stops at its own limit.
+   * - W20
+     - The transient bench takes 1 ps as its largest step, so every run
+       takes about 5,000 time points whatever the sizes. An evaluation at
+       three corners then costs about 3.3 core-seconds in a sizing run, above
+       the plan's 1.3 core-second bar before any noise kick, and a full run
+       of 10,000 evaluations takes about 70 minutes on 8 cores.
+     - medium
+     - None yet. The sizer measures exactly as the bench does. A 5 ps largest
+       step moves the four figures by less than 0.02% at tt on the committed
+       sizing netlist and cuts the transient from 660 to 177 ms, which a
+       later change of the bench can take.
+     - open: bench step not settled
+     - ``python3 probes/engine.py step`` and ``pipe``. Core-seconds per
+       evaluation in the report of every sizing run.
+   * - W21
+     - Polynomial mutation with ηm = 20 seldom moves a finger count: a step
+       of a few percent of the range snaps back to the same point of a
+       lattice of three to eight counts (about 14% of mutations change an
+       even count on 4 to 16 in steps of 2). Finger counts then come almost
+       only from the first generation and from crossover.
+     - low
+     - None. The operators are those of the plan. The first generation is
+       spread uniformly over every count.
+     - open: no study of count moves in a run
+     - Finger counts on the front of the committed run (sizer
+       description, section "Committed run").
