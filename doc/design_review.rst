@@ -539,12 +539,82 @@ concerns is built and its covering test runs.
    * - W21
      - Polynomial mutation with ηm = 20 seldom moves a finger count: a step
        of a few percent of the range snaps back to the same point of a
-       lattice of three to eight counts (about 14% of mutations change an
-       even count on 4 to 16 in steps of 2). Finger counts then come almost
-       only from the first generation and from crossover.
+       lattice of two to four counts. A mutation changes the input count
+       (4 to 8 in steps of 2) 0.17% of the time, the tail count 1.6% and
+       the counts from 1 to 4 1.65%, and simulated binary crossover of
+       parents with 4 and 8 input fingers gave no other count in 200,000
+       children. A count that leaves the population does not come back.
      - low
      - None. The operators are those of the plan. The first generation is
-       spread uniformly over every count.
-     - open: no study of count moves in a run
-     - Finger counts on the front of the committed run (sizer
-       description, section "Committed run").
+       spread uniformly over every count, and the report of every run lists
+       the counts on its front.
+     - open: no count-aware mutation
+     - ``cargo test --release --lib count_moves -- --nocapture`` prints the
+       rates. Finger counts on the front in the report of the committed run
+       (sizer description, section "Committed run").
+   * - W22
+     - The front of a run was its last population's first front. NSGA-II
+       drops points of a crowded front to keep its population size, so in a
+       64 × 156 run on a stand-in problem 29 of the 64 rows were dominated by
+       feasible points that the same run had simulated and dropped, and 4
+       of 64 rows repeated a sizing.
+     - medium
+     - The front is taken from every outcome of the run, each sizing once,
+       and the outcomes are kept in ``evaluations.csv`` beside the
+       checkpoint so that a resumed run has them too.
+     - in force
+     - Unit test ``archive_keeps_every_non_dominated_feasible_point_once``.
+       ``make size-smoke``, in which a resumed run gives the same front,
+       outcomes and counts as a straight one.
+   * - W23
+     - A resume took a different wiring file without notice, so one front
+       mixed two circuits. The bench, the specification and the kit's model
+       files could change under a run the same way.
+     - medium
+     - The checkpoint holds a fingerprint of the wiring file, the bench,
+       the specification and the model file of every corner, and a resume
+       with any of them changed is refused.
+     - in force
+     - Test ``a_run_resumes_only_with_its_own_settings`` in
+       ``tests/sizing.rs``, for the wiring file.
+   * - W24
+     - Committed sizes outside the sizer's finger ranges entered the first
+       generation snapped to the nearest counts, while the report named the
+       design file as the first individual.
+     - low
+     - Such sizes do not join the first generation, and the report says why.
+     - in force
+     - Test ``committed_sizes_outside_the_ranges_are_named_and_left_out``.
+   * - W25
+     - An infinite objective, for example a maximised gain that divides by
+       zero, ranked as the best value of its front.
+     - low
+     - A value that is not finite is the worst value in either sense.
+     - in force
+     - Unit test ``infinite_objectives_count_as_worst_in_either_sense``.
+   * - W26
+     - The code version came from the git tree of the working folder, so a
+       run started from another repository recorded that repository's
+       commit, and a stale binary recorded the tree's.
+     - low
+     - The version is described by git when the binary is built.
+     - in force
+     - None beyond the version line of every run report.
+   * - W27
+     - ``madlatch evaluate`` dropped input columns other than the variables
+       and wrote the variables in its own order, so a scheduler could match
+       rows only by position.
+     - low
+     - Every input column is written back as it came, in its order, before
+       the figures.
+     - in force
+     - Unit test ``batch_output_keeps_the_input_columns``.
+   * - W28
+     - Two ``madlatch evaluate`` batches with the default work folder would
+       write one worker's netlist over the other's and simulate each other's
+       sizes without an error.
+     - medium
+     - A lock file with the process number holds the work folder, and a
+       second process is refused while the first runs.
+     - in force
+     - Test ``a_work_folder_in_use_is_refused_and_a_stale_lock_taken_over``.

@@ -10,6 +10,7 @@ use clap::{Parser, Subcommand};
 use madlatch::cells::sa_latch::{self, Sizes};
 use madlatch::layout::{gds, lef};
 use madlatch::sizer::run::{self, RunPlan, RunSettings};
+use madlatch::spice::ngspice;
 use madlatch::wiring::{self, Wiring};
 
 #[derive(Parser)]
@@ -107,11 +108,6 @@ enum Command {
     },
 }
 
-/// ngspice as the environment names it, for tests that point it elsewhere.
-fn ngspice_program() -> String {
-    std::env::var("MADLATCH_NGSPICE").unwrap_or_else(|_| "ngspice".to_string())
-}
-
 fn cores() -> usize {
     std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1)
 }
@@ -203,11 +199,11 @@ fn main() -> Result<()> {
         Command::Size { design, wiring, population, generations, seed, mutation, workers, name, runs } => {
             let settings = RunSettings { population, generations, seed, mutation_probability: mutation };
             let name = name.unwrap_or_else(|| format!("sa_latch_s{seed}_p{population}_g{generations}"));
-            let plan = RunPlan { name, runs, design, wiring, workers: workers.unwrap_or_else(cores), program: ngspice_program(), settings };
+            let plan = RunPlan { name, runs, design, wiring, workers: workers.unwrap_or_else(cores), program: ngspice::program(), settings };
             run::size(&plan).map(|_| ())
         }
         Command::Evaluate { batch, out, work, wiring, workers } => {
-            run::evaluate_batch(&batch, &out, &work, workers.unwrap_or_else(cores), &ngspice_program(), &wiring)
+            run::evaluate_batch(&batch, &out, &work, workers.unwrap_or_else(cores), &ngspice::program(), &wiring)
         }
     }
 }

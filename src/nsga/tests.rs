@@ -352,3 +352,35 @@ fn infinite_objectives_count_as_worst_in_either_sense() {
         }
     }
 }
+
+/// Measures how often the operators move a count on the lattices of the
+/// latch sizer, for its description; prints the rates and checks only that
+/// every child stays on its lattice.
+#[test]
+fn count_moves_on_small_lattices() {
+    use super::operators::{mutate, sbx};
+    let mut rng = ChaCha8Rng::seed_from_u64(1);
+    for (low, high, step) in [(2.0, 8.0, 2.0), (4.0, 8.0, 2.0), (1.0, 4.0, 1.0)] {
+        let variable = Variable::lattice(low, high, step);
+        let draws = 100_000;
+        let mut moved = 0;
+        for k in 0..draws {
+            let start = variable.point(k % (variable.last_index() + 1));
+            let mut x = [start];
+            mutate(&mut x, &[variable], 1.0, 20.0, &mut rng);
+            assert_eq!(variable.snap(x[0]), x[0]);
+            moved += usize::from(x[0] != start);
+        }
+        let (a, b) = (low, high);
+        let mut other = 0;
+        for _ in 0..draws {
+            let (c1, c2) = sbx(&[a], &[b], &[variable], 1.0, 20.0, &mut rng);
+            other += usize::from(c1[0] != a && c1[0] != b) + usize::from(c2[0] != a && c2[0] != b);
+        }
+        println!(
+            "counts {low} to {high} in steps of {step}: mutation moved {:.2}%, crossing {low} with {high} gave another count in {other} of {} children",
+            moved as f64 / draws as f64 * 100.0,
+            2 * draws
+        );
+    }
+}

@@ -20,6 +20,11 @@ use super::models;
 /// Variable that names the ngspice program.
 pub const PROGRAM_VARIABLE: &str = "MADLATCH_NGSPICE";
 
+/// The ngspice program that the environment names, or `ngspice`.
+pub fn program() -> String {
+    std::env::var(PROGRAM_VARIABLE).ok().filter(|program| !program.is_empty()).unwrap_or_else(|| "ngspice".to_string())
+}
+
 /// Lines the sign-off tool adds to the kit's spinit.
 const SIGNOFF_SETTINGS: [&str; 3] = ["set num_threads=1", "set norefvalue", "set numdgt=10"];
 
@@ -103,9 +108,7 @@ pub struct Ngspice {
 impl Ngspice {
     /// Start the program named by `MADLATCH_NGSPICE`, or `ngspice`, in `folder`.
     pub fn start(folder: &Path) -> Result<Ngspice> {
-        let program = std::env::var(PROGRAM_VARIABLE).ok().filter(|program| !program.is_empty());
-        let program = program.unwrap_or_else(|| "ngspice".to_string());
-        Ngspice::start_with(&program, folder)
+        Ngspice::start_with(&program(), folder)
     }
 
     /// Start `program` in pipe mode in `folder`, next to a fresh `.spiceinit`.
