@@ -85,6 +85,14 @@ pub fn own_cpu_seconds() -> Result<f64> {
     Ok((ticks(11)? + ticks(12)?) / 100.0)
 }
 
+/// Processors that the machine has online, whatever this process may use.
+fn machine_cores() -> String {
+    match std::fs::read_to_string("/proc/cpuinfo") {
+        Ok(text) => text.lines().filter(|l| l.starts_with("processor")).count().to_string(),
+        Err(_) => "unknown".to_string(),
+    }
+}
+
 fn write_atomic(path: &Path, text: &str) -> Result<()> {
     let temporary = path.with_extension("partial");
     std::fs::write(&temporary, text).with_context(|| format!("cannot write {}", temporary.display()))?;
@@ -367,7 +375,8 @@ fn finish(plan: &RunPlan, folder: &Path, state: &nsga::State, problem: &mut Latc
         ("wiring file".into(), format!("{} ({})", plan.wiring.display(), saved.inputs.get("wiring").cloned().unwrap_or_default())),
         ("code version".into(), saved.versions.join(", then ")),
         ("workers".into(), problem.engine.workers().to_string()),
-        ("cores of the machine".into(), std::thread::available_parallelism().map(|n| n.get().to_string()).unwrap_or_else(|_| "unknown".into())),
+        ("cores of the machine".into(), machine_cores()),
+        ("cores available to the run".into(), std::thread::available_parallelism().map(|n| n.get().to_string()).unwrap_or_else(|_| "unknown".into())),
         ("individuals asked".into(), tally.requested.to_string()),
         ("individuals simulated".into(), tally.simulated.to_string()),
         ("repeats not simulated again".into(), tally.repeated.to_string()),
