@@ -167,10 +167,11 @@ const FONT: &str = "DejaVu Sans";
 /// A point of the plot: energy at tt in fJ and decision delay at ss_hot in ns.
 pub type Point = (f64, f64);
 
-/// Energy against decision delay: the feasible population in grey, the
-/// front in blue and the committed sizes in red, with the delay limit.
-pub fn plot(path: &Path, title: &str, population: &[Point], front: &[Point], committed: Option<Point>, delay_limit: f64) -> Result<()> {
-    let all: Vec<Point> = population.iter().chain(front).chain(committed.iter()).copied().filter(|p| p.0.is_finite() && p.1.is_finite()).collect();
+/// Energy against decision delay: every feasible individual of the run in
+/// grey, the front in blue and the committed sizes in red, with the delay
+/// limit.
+pub fn plot(path: &Path, title: &str, feasible: &[Point], front: &[Point], committed: Option<Point>, delay_limit: f64) -> Result<()> {
+    let all: Vec<Point> = feasible.iter().chain(front).chain(committed.iter()).copied().filter(|p| p.0.is_finite() && p.1.is_finite()).collect();
     if all.is_empty() {
         bail!("nothing feasible to plot");
     }
@@ -204,9 +205,9 @@ pub fn plot(path: &Path, title: &str, population: &[Point], front: &[Point], com
         .label("decision delay limit")
         .legend(|(x, y)| PathElement::new(vec![(x, y), (x + 16, y)], RED.mix(0.5)));
     chart
-        .draw_series(population.iter().map(|p| Circle::new(*p, 3, RGBColor(160, 160, 160).filled())))
+        .draw_series(feasible.iter().map(|p| Circle::new(*p, 3, RGBColor(160, 160, 160).filled())))
         .map_err(|e| failed(&e))?
-        .label("final population, feasible")
+        .label("feasible individuals of the run")
         .legend(|(x, y)| Circle::new((x + 8, y), 3, RGBColor(160, 160, 160).filled()));
     let mut sorted = front.to_vec();
     sorted.sort_by(|a, b| a.0.total_cmp(&b.0));
