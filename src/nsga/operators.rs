@@ -111,7 +111,10 @@ pub(crate) fn sbx(
 // ----------------------------------------------------------------------------
 
 /// Polynomial mutation in Deb's bounded form, applied to each variable
-/// with the mutation probability and snapped to the lattice.
+/// with the mutation probability and snapped to the lattice. On a coarse
+/// lattice such as a finger count the shift of ηm = 20 nearly always snaps
+/// back to the parent, so a mutation that snaps back moves one lattice
+/// point in the direction of its shift instead, or the other way at a bound.
 pub(crate) fn mutate(x: &mut [f64], variables: &[Variable], probability: f64, eta: f64, rng: &mut ChaCha8Rng) {
     for (value, variable) in x.iter_mut().zip(variables) {
         if rng.random::<f64>() > probability {
@@ -135,7 +138,20 @@ pub(crate) fn mutate(x: &mut [f64], variables: &[Variable], probability: f64, et
             let base = 2.0 * (1.0 - u) + 2.0 * (u - 0.5) * rest.powf(eta + 1.0);
             1.0 - base.powf(power)
         };
-        *value = variable.snap((y + shift * span).clamp(low, high));
+        let snapped = variable.snap((y + shift * span).clamp(low, high));
+        *value = if variable.is_continuous() || snapped != y || variable.last_index() == 0 {
+            snapped
+        } else {
+            let index = ((y - low) / variable.step).round() as u64;
+            let up = if index == 0 {
+                true
+            } else if index >= variable.last_index() {
+                false
+            } else {
+                shift > 0.0 || (shift == 0.0 && u > 0.5)
+            };
+            variable.point(if up { index + 1 } else { index - 1 })
+        };
     }
 }
 
@@ -259,6 +275,37 @@ mod tests {
             mutate(&mut x, &variables, 1.0, 2.0, &mut rng);
             assert_on_lattice(&x, &variables);
         }
+    }
+
+    #[test]
+    fn mutation_moves_a_count_every_time_it_fires() {
+        let mut rng = ChaCha8Rng::seed_from_u64(5);
+        for variable in [Variable::lattice(4.0, 8.0, 2.0), Variable::lattice(1.0, 4.0, 1.0)] {
+            let mut seen_up = false;
+            let mut seen_down = false;
+            for k in 0..DRAWS {
+                let start = variable.point(k as u64 % (variable.last_index() + 1));
+                let mut x = [start];
+                mutate(&mut x, &[variable], 1.0, 20.0, &mut rng);
+                assert_ne!(x[0], start, "a mutation of {start} left it in place");
+                assert_eq!(variable.snap(x[0]), x[0]);
+                if start == variable.low {
+                    assert_eq!(x[0], variable.point(1), "the lowest count can only move up");
+                }
+                if start == variable.high {
+                    assert_eq!(x[0], variable.point(variable.last_index() - 1), "the highest count can only move down");
+                }
+                seen_up |= x[0] > start && start > variable.low;
+                seen_down |= x[0] < start && start < variable.high;
+            }
+            assert!(seen_up && seen_down, "an inner count moves both ways");
+        }
+
+        // a lattice of one point and a continuous variable are left to the plain operator
+        let single = Variable::lattice(2.0, 2.0, 2.0);
+        let mut x = [2.0];
+        mutate(&mut x, &[single], 1.0, 20.0, &mut rng);
+        assert_eq!(x[0], 2.0);
     }
 
     #[test]

@@ -85,6 +85,17 @@ pub fn own_cpu_seconds() -> Result<f64> {
     Ok((ticks(11)? + ticks(12)?) / 100.0)
 }
 
+/// The versions that ran the generations, and the one that wrote the
+/// report if it ran none of them.
+fn versions_line(versions: &[String]) -> String {
+    let mut line = versions.join(", then ");
+    let own = code_version();
+    if !versions.contains(&own) {
+        let _ = write!(line, "; report written by {own}");
+    }
+    line
+}
+
 /// Processors that the machine has online, whatever this process may use.
 fn machine_cores() -> String {
     match std::fs::read_to_string("/proc/cpuinfo") {
@@ -373,10 +384,9 @@ fn finish(plan: &RunPlan, folder: &Path, state: &nsga::State, problem: &mut Latc
         ("mutation".into(), "polynomial, eta 20".into()),
         ("design file".into(), plan.design.display().to_string()),
         ("wiring file".into(), format!("{} ({})", plan.wiring.display(), saved.inputs.get("wiring").cloned().unwrap_or_default())),
-        ("code version".into(), saved.versions.join(", then ")),
+        ("code version".into(), versions_line(&saved.versions)),
         ("workers".into(), problem.engine.workers().to_string()),
         ("cores of the machine".into(), machine_cores()),
-        ("cores available to the run".into(), std::thread::available_parallelism().map(|n| n.get().to_string()).unwrap_or_else(|_| "unknown".into())),
         ("individuals asked".into(), tally.requested.to_string()),
         ("individuals simulated".into(), tally.simulated.to_string()),
         ("repeats not simulated again".into(), tally.repeated.to_string()),
