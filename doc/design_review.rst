@@ -81,8 +81,9 @@ concerns is built and its covering test runs.
        share kicks, and each worker keeps one ngspice process per corner
        (Architecture, section 5.1).
      - open: impulse sensitivity noise not built. Without any kick an
-       evaluation already costs about 3.3 core-seconds (row W20), so the
-       budget is restated in the sizer description, section "Cost".
+       evaluation already costs 1.79 core-seconds in the committed sizing
+       run (row W20), so the budget is restated in the sizer description,
+       section "Cost".
      - Measured core-seconds per evaluation, recorded in the report of every
        sizing run (``runs/NAME/report.rst``), and the kernel benchmark of
        the same run.
@@ -525,9 +526,10 @@ concerns is built and its covering test runs.
    * - W20
      - The transient bench takes 1 ps as its largest step, so every run
        takes about 5,000 time points whatever the sizes. An evaluation at
-       three corners then costs about 3.3 core-seconds in a sizing run, above
-       the plan's 1.3 core-second bar before any noise kick, and a full run
-       of 10,000 evaluations takes about 70 minutes on 8 cores.
+       three corners costs 1.8 core-seconds over a full sizing run and about
+       3.7 over its first, wide generations, above the plan's 1.3
+       core-second bar before any noise kick, and a full run of 10,000
+       evaluations took 48 minutes with 6 workers.
      - medium
      - None yet. The sizer measures exactly as the bench does. A 5 ps largest
        step moves the four figures by less than 0.02% at tt on the committed
@@ -535,23 +537,28 @@ concerns is built and its covering test runs.
        later change of the bench can take.
      - open: bench step not settled
      - ``python3 probes/engine.py step`` and ``pipe``. Core-seconds per
-       evaluation in the report of every sizing run.
+       evaluation in the report of every sizing run, 1.79 in the committed
+       run ``runs/sa_latch_s1_p64_g156``.
    * - W21
-     - Polynomial mutation with ηm = 20 seldom moves a finger count: a step
-       of a few percent of the range snaps back to the same point of a
-       lattice of two to four counts. A mutation changes the input count
-       (4 to 8 in steps of 2) 0.17% of the time, the tail count 1.6% and
-       the counts from 1 to 4 1.65%, and simulated binary crossover of
-       parents with 4 and 8 input fingers gave no other count in 200,000
-       children. A count that leaves the population does not come back.
-     - low
-     - None. The operators are those of the plan. The first generation is
-       spread uniformly over every count, and the report of every run lists
-       the counts on its front.
-     - open: no count-aware mutation
-     - ``cargo test --release --lib count_moves -- --nocapture`` prints the
-       rates. Finger counts on the front in the report of the committed run
-       (sizer description, section "Committed run").
+     - Polynomial mutation with ηm = 20 seldom moved a finger count: a shift
+       of a few percent of the range snapped back to the same point of a
+       lattice of two to four counts. A mutation changed the input count
+       (4 to 8 in steps of 2) 0.17% of the time, the tail count 1.6% and the
+       counts from 1 to 4 1.65%, and simulated binary crossover of parents
+       with 4 and 8 input fingers gave no other count in 200,000 children.
+       In the 64 × 156 run at seed 1 made by commit 356ccb8, in which only
+       the first cut was feasible in the first generation, all 429 points of
+       the front kept the first cut's counts.
+     - medium
+     - A mutation that snaps back to the parent moves one lattice point in
+       the direction of its shift, or the other way at a bound, so that
+       every mutation of a count changes it. Continuous variables and the
+       10 nm grid of widths and lengths are hardly touched by the rule.
+     - in force
+     - Unit test ``mutation_moves_a_count_every_time_it_fires``.
+       ``cargo test --release --lib count_moves -- --nocapture`` prints the
+       rates of both operators. Finger counts on the front in the report of
+       the committed run (sizer description, section "Committed run").
    * - W22
      - The front of a run was its last population's first front. NSGA-II
        drops points of a crowded front to keep its population size, so in a
