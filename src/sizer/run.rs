@@ -334,7 +334,8 @@ fn finish(plan: &RunPlan, folder: &Path, state: &nsga::State, problem: &mut Latc
     let committed_outcome = problem.outcomes(&[committed])?.remove(0);
     let goals = &problem.goals;
     let csv_path = folder.join("front.csv");
-    write_atomic(&csv_path, &report::csv(&entries, &columns(goals)?, &vec![true; entries.len()]))?;
+    let header = format!("# Pareto front of sizing run {}, written by madlatch size; do not edit it\n", plan.name);
+    write_atomic(&csv_path, &(header + &report::csv(&entries, &columns(goals)?, &vec![true; entries.len()])))?;
 
     // plot
     let constraints: Vec<nsga::Constraint> = goals.constraints.iter().map(|c| c.0.clone()).collect();
@@ -373,6 +374,7 @@ fn finish(plan: &RunPlan, folder: &Path, state: &nsga::State, problem: &mut Latc
     let mut r = String::new();
     let _ = writeln!(r, "Sizing run {}", plan.name);
     let _ = writeln!(r, "{}\n", "=".repeat(11 + plan.name.len()));
+    let _ = writeln!(r, "This report is written by madlatch size from the run's checkpoint; do not edit it.\n");
     let _ = writeln!(r, "This run sized sa_latch (StrongARM) on energy per decision at tt and decision delay at ss_hot by NSGA-II, with decision and reset delay below {} ns at ss_hot and energy at most {} fJ at ff_cold, each measured by the transient bench on the sizing netlist. Noise is not yet in the loop, so this front does not answer the noise row. {start_note}\n", goals.limit(0)?, goals.limit(2)?);
     let _ = writeln!(r, "Settings and cost of the run are given in the following table.\n");
     let rows: Vec<(String, String)> = vec![
