@@ -407,7 +407,7 @@ fn finish(plan: &RunPlan, folder: &Path, state: &nsga::State, problem: &mut Latc
         let _ = writeln!(r, "{a:width$} {b}");
     }
     let _ = writeln!(r, "{rule}\n");
-    let _ = writeln!(r, "An evaluation simulates one compare and reset cycle at tt, ss_hot and ff_cold. The kernel benchmark of the same run: {zdt_line}.\n");
+    let _ = writeln!(r, "An evaluation simulates one compare and reset cycle at tt, ss_hot and ff_cold. The kernel benchmark, run by the process that wrote this report: {zdt_line}.\n");
     let _ = writeln!(
         r,
         "The Pareto front holds the {} feasible individuals of the run that no other feasible individual dominates, each once, and is written to {} with every figure at every corner. {plot_note}\n",
