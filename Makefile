@@ -63,10 +63,11 @@ size-smoke: $(MADLATCH)
 	$(MADLATCH) size --runs build/size_smoke --name straight --population 4 --generations 2 --seed 7 --workers 2
 	$(MADLATCH) size --runs build/size_smoke --name resumed --population 4 --generations 1 --seed 7 --workers 2
 	$(MADLATCH) size --runs build/size_smoke --name resumed --population 4 --generations 2 --seed 7 --workers 2
-	cmp build/size_smoke/straight/front.csv build/size_smoke/resumed/front.csv
-	cmp build/size_smoke/straight/evaluations.csv build/size_smoke/resumed/evaluations.csv
 	for run in straight resumed; do \
+	    grep -v '^#' build/size_smoke/$$run/front.csv > build/size_smoke/$$run.front; \
 	    grep -E '^(individuals|repeats|lost|failed|not drawable)' build/size_smoke/$$run/report.rst > build/size_smoke/$$run.tally; done
+	cmp build/size_smoke/straight.front build/size_smoke/resumed.front
+	cmp build/size_smoke/straight/evaluations.csv build/size_smoke/resumed/evaluations.csv
 	cmp build/size_smoke/straight.tally build/size_smoke/resumed.tally
 	$(MADLATCH) evaluate --batch tests/cases/batch/committed.csv --out build/size_smoke/batch.csv \
 	    --work build/size_smoke/batch_work --workers 2
