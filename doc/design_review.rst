@@ -4,7 +4,8 @@ Design review
 The following table is the project's record of failure cases found in review
 of the plan. Rows R1 to R10 come from the first review of the architecture,
 rows S1 to S3 from a second review, rows R14 to R16 from probes of the first
-block, under the numbers that the architecture's own review gives them, and
+block and row R20 from the review of the changed plan, under the numbers that
+the architecture's own review gives them, and
 rows W1 onwards from failures met while the blocks were built. Each case is kept until the part it
 concerns is built and its covering test runs.
 
@@ -198,6 +199,22 @@ concerns is built and its covering test runs.
      - open: noise methods not built
      - Noise bench and agreement study. A row in the pending list holds the
        case until then.
+   * - R20
+     - One instance per finger means that a change of finger count adds or
+       removes instances, which ``alterparam`` cannot do. A fresh parse
+       loads the whole sky130 library in about 5 s, and nearly every
+       offspring changes some count, so three corners would cost at least
+       10 core-seconds per evaluation.
+     - high
+     - Each worker keeps one ngspice per corner and sources each
+       individual's deck afresh on a model file that holds only nfet_01v8
+       and pfet_01v8 (88 ms), checked against a fresh parse of the whole
+       library (Sizer description, section "Evaluation engine").
+     - in force
+     - ``cargo test --release --test engine`` on three sizing netlists with
+       other finger counts. Core-seconds per evaluation in the report of
+       every sizing run, 1.79 in ``runs/sa_latch_s1_p64_g156``, whose
+       counts changed between individuals.
    * - W1
      - The first layout ran every net on full-width met2 tracks at different
        heights, so stripes of the upper tracks crossed the lower ones. The
