@@ -36,6 +36,13 @@ fn cap_list(pairs: BTreeMap<(String, String), f64>) -> Vec<Cap> {
 // Extracted netlist reader
 // ----------------------------------------------------------------------------
 
+/// The net of an extracted node. Magic's resistance extraction splits a net
+/// into pieces named `NET__piece`, and writes inner nets in lower case.
+fn net_of<'a>(node: &str, spelling: &BTreeMap<String, &'a str>) -> Option<&'a str> {
+    let net = node.split_once("__").map_or(node, |(net, _)| net);
+    spelling.get(&net.to_ascii_uppercase()).copied()
+}
+
 /// Farads from a SPICE value such as `1.907e-17`, `0.01907f` or `19.07a`.
 fn farads(value: &str) -> Option<f64> {
     let lower = value.to_ascii_lowercase();
@@ -116,8 +123,8 @@ pub fn read_extracted(text: &str, cell: &str, known: &[&str]) -> Result<Vec<Cap>
                 if fields.len() < 6 {
                     bail!("device line has fewer than 6 fields");
                 }
-                for net in &fields[1..5] {
-                    if let Some(name) = spelling.get(&net.to_ascii_uppercase()) {
+                for node in &fields[1..5] {
+                    if let Some(name) = net_of(node, &spelling) {
                         touched.insert(name);
                     }
                 }
@@ -127,10 +134,10 @@ pub fn read_extracted(text: &str, cell: &str, known: &[&str]) -> Result<Vec<Cap>
                     bail!("capacitor line has {} fields, expected 4 (name, net, net, value)", fields.len());
                 }
                 let mut ends = Vec::with_capacity(2);
-                for net in &fields[1..3] {
-                    match spelling.get(&net.to_ascii_uppercase()) {
-                        Some(name) => ends.push(*name),
-                        None => bail!("capacitor to net {net}, which is not a net of {cell}"),
+                for node in &fields[1..3] {
+                    match net_of(node, &spelling) {
+                        Some(name) => ends.push(name),
+                        None => bail!("capacitor to net {node}, which is not a net of {cell}"),
                     }
                 }
                 if ends[0] == ends[1] {
@@ -198,9 +205,9 @@ pub fn read_junctions(text: &str, cell: &str, known: &[&str]) -> Result<(Junctio
             }
             values.insert(key.to_ascii_lowercase(), number);
         }
-        for (net, area, perimeter) in [(fields[1], "ad", "pd"), (fields[3], "as", "ps")] {
-            let Some(name) = spelling.get(&net.to_ascii_uppercase()) else {
-                bail!("device terminal on net {net}, which is not a net of {cell}");
+        for (node, area, perimeter) in [(fields[1], "ad", "pd"), (fields[3], "as", "ps")] {
+            let Some(name) = net_of(node, &spelling) else {
+                bail!("device terminal on net {node}, which is not a net of {cell}");
             };
             let (Some(a), Some(p)) = (values.get(area), values.get(perimeter)) else {
                 bail!("device line gives no {area} and {perimeter}");
