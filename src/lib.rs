@@ -5,6 +5,7 @@
 pub mod cells;
 pub mod layout;
 pub mod nsga;
+pub mod resistance;
 pub mod sizer;
 pub mod spice;
 pub mod wiring;

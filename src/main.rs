@@ -175,6 +175,7 @@ fn write_wiring(design: &Path, extracted: &Path, out: &Path) -> Result<()> {
     let (sizes, drawing, text) = extraction(design, extracted)?;
     let caps = wiring::read_extracted(&text, sa_latch::CELL, &sa_latch::nets())
         .with_context(|| format!("extracted netlist {}", extracted.display()))?;
+    let routes = sa_latch::routes(&sizes, &drawing, &text).with_context(|| format!("resistance of extracted netlist {}", extracted.display()))?;
     let wiring = Wiring {
         cell: sa_latch::CELL.to_string(),
         design: design.display().to_string(),
@@ -182,12 +183,20 @@ fn write_wiring(design: &Path, extracted: &Path, out: &Path) -> Result<()> {
         sizes: sa_latch::summary(&sizes),
         wire_um: drawing.wire_um(),
         caps,
+        routes,
     };
     let text = wiring.to_toml("madlatch wiring");
     Wiring::parse(&text).context("the wiring file just written does not read back")?;
     write(out, &text)?;
     let total: f64 = wiring.caps.iter().map(|c| c.ff).sum();
-    println!("{}: {} capacitances, {:.2} fF in all -> {}", sa_latch::CELL, wiring.caps.len(), total, out.display());
+    println!(
+        "{}: {} capacitances, {:.2} fF in all, {} route resistances -> {}",
+        sa_latch::CELL,
+        wiring.caps.len(),
+        total,
+        wiring.routes.len(),
+        out.display()
+    );
     Ok(())
 }
 

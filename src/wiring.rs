@@ -38,16 +38,18 @@ fn cap_list(pairs: BTreeMap<(String, String), f64>) -> Vec<Cap> {
 
 /// The net of an extracted node. Magic's resistance extraction splits a net
 /// into pieces named `NET__piece`, and writes inner nets in lower case.
-fn net_of<'a>(node: &str, spelling: &BTreeMap<String, &'a str>) -> Option<&'a str> {
+pub(crate) fn net_of<'a>(node: &str, spelling: &BTreeMap<String, &'a str>) -> Option<&'a str> {
     let net = node.split_once("__").map_or(node, |(net, _)| net);
     spelling.get(&net.to_ascii_uppercase()).copied()
 }
 
-/// Farads from a SPICE value such as `1.907e-17`, `0.01907f` or `19.07a`.
-fn farads(value: &str) -> Option<f64> {
+/// A SPICE value such as `1.907e-17`, `0.01907f`, `19.07a` or `1.5k`.
+pub(crate) fn spice_number(value: &str) -> Option<f64> {
     let lower = value.to_ascii_lowercase();
-    let suffixes: [(&str, f64); 7] = [
+    let suffixes: [(&str, f64); 9] = [
         ("meg", 1e6),
+        ("g",   1e9),
+        ("k",   1e3),
         ("m",   1e-3),
         ("u",   1e-6),
         ("n",   1e-9),
@@ -66,7 +68,7 @@ fn farads(value: &str) -> Option<f64> {
 /// `.subckt` line and up to its `.ends`, with `$` comments cut and `*`
 /// comments and blank lines left out. `visit` takes the fields of each
 /// line, and its error is given the line's number and text.
-fn walk_subckt(text: &str, cell: &str, mut visit: impl FnMut(&[&str]) -> Result<()>) -> Result<()> {
+pub(crate) fn walk_subckt(text: &str, cell: &str, mut visit: impl FnMut(&[&str]) -> Result<()>) -> Result<()> {
     let mut start: Option<usize> = None;
     for (index, raw) in text.lines().enumerate() {
         let number = index + 1;
@@ -143,7 +145,7 @@ pub fn read_extracted(text: &str, cell: &str, known: &[&str]) -> Result<Vec<Cap>
                 if ends[0] == ends[1] {
                     bail!("capacitor with both ends on net {}", ends[0]);
                 }
-                let value = farads(fields[3]).ok_or_else(|| anyhow!("capacitor value {} does not parse", fields[3]))?;
+                let value = spice_number(fields[3]).ok_or_else(|| anyhow!("capacitor value {} does not parse", fields[3]))?;
                 if !value.is_finite() || value < 0.0 {
                     bail!("capacitor value {} is not a finite value of at least 0", fields[3]);
                 }
@@ -151,7 +153,8 @@ pub fn read_extracted(text: &str, cell: &str, known: &[&str]) -> Result<Vec<Cap>
                 touched.insert(ends[1]);
                 *pairs.entry(ordered(ends[0], ends[1])).or_insert(0.0) += value * 1e15;
             }
-            Some('r') => bail!("resistance extraction is not read, extract capacitance only"),
+            // resistors are read by resistance::read_network
+            Some('r') => {}
             _ => bail!("neither a device, a capacitor nor a comment"),
         }
         Ok(())
@@ -259,8 +262,17 @@ pub fn compare_junctions(extracted: &JunctionTotals, booked: &JunctionTotals, to
 // Wiring file
 // ----------------------------------------------------------------------------
 
-/// The committed wiring of one layout: capacitances and the drawn wire
-/// length of each net at the sizes the layout was drawn with.
+/// The wiring resistance of one group of terminals of a net (a port, or the
+/// diffusion or gates of one row), beyond the contacts of its fingers.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Route {
+    pub net:   String,
+    pub place: String,
+    pub ohm:   f64,
+}
+
+/// The committed wiring of one layout: capacitances, route resistances and
+/// the drawn wire length of each net at the sizes the layout was drawn with.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Wiring {
     pub cell:      String,
@@ -269,6 +281,7 @@ pub struct Wiring {
     pub sizes:     String,
     pub wire_um:   BTreeMap<String, f64>,
     pub caps:      Vec<Cap>,
+    pub routes:    Vec<Route>,
 }
 
 #[derive(Deserialize)]
@@ -280,6 +293,14 @@ struct CapEntry {
 
 #[derive(Deserialize)]
 #[serde(deny_unknown_fields)]
+struct RouteEntry {
+    net:   String,
+    place: String,
+    ohm:   f64,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
 struct WiringFile {
     cell:      String,
     design:    String,
@@ -287,6 +308,7 @@ struct WiringFile {
     sizes:     String,
     wire_um:   BTreeMap<String, f64>,
     cap:       Vec<CapEntry>,
+    route:     Vec<RouteEntry>,
 }
 
 const RULE_DOUBLE: &str = "# ============================================================================";
@@ -334,11 +356,11 @@ impl Wiring {
 
         // Banner and provenance
         let _ = writeln!(text, "{RULE_DOUBLE}");
-        let _ = writeln!(text, "# {}.wiring.toml  Wiring capacitance of {} per pair of nets", one_line(&self.cell), one_line(&self.cell));
+        let _ = writeln!(text, "# {}.wiring.toml  Wiring capacitance and resistance of {}", one_line(&self.cell), one_line(&self.cell));
         let _ = writeln!(text, "{RULE_DOUBLE}");
         let _ = writeln!(text, "# Generated by {} from the extracted netlist", one_line(generator));
-        let _ = writeln!(text, "# {}, the Magic extraction of the layout that", one_line(&self.extracted));
-        let _ = writeln!(text, "# `madlatch build` draws from {}.", one_line(&self.design));
+        let _ = writeln!(text, "# {}, the Magic extraction with resistance of the", one_line(&self.extracted));
+        let _ = writeln!(text, "# layout that `madlatch build` draws from {}.", one_line(&self.design));
         let _ = writeln!(text, "# Do not edit this file. Refresh it with `make wiring`.");
         let _ = writeln!(text);
         let _ = writeln!(text, "cell      = {}", quoted(&self.cell));
@@ -369,6 +391,20 @@ impl Wiring {
             let _ = writeln!(text, "[[cap]]");
             let _ = writeln!(text, "nets = [{}, {}]", quoted(&cap.a), quoted(&cap.b));
             let _ = writeln!(text, "ff   = {:.5}", cap.ff);
+        }
+
+        // Route resistances
+        let _ = writeln!(text);
+        let _ = writeln!(text, "{RULE_SINGLE}");
+        let _ = writeln!(text, "# Route resistance per net and group of terminals, ohm, beyond the");
+        let _ = writeln!(text, "# contacts of the fingers");
+        let _ = writeln!(text, "{RULE_SINGLE}");
+        for route in &self.routes {
+            let _ = writeln!(text);
+            let _ = writeln!(text, "[[route]]");
+            let _ = writeln!(text, "net   = {}", quoted(&route.net));
+            let _ = writeln!(text, "place = {}", quoted(&route.place));
+            let _ = writeln!(text, "ohm   = {:.3}", route.ohm);
         }
         text
     }
@@ -412,6 +448,24 @@ impl Wiring {
             }
         }
 
+        // Route resistances
+        let mut routes: BTreeMap<(String, String), f64> = BTreeMap::new();
+        for (index, entry) in file.route.iter().enumerate() {
+            let place = format!("[[route]] {} (net = {:?}, place = {:?})", index + 1, entry.net, entry.place);
+            if !file.wire_um.contains_key(&entry.net) {
+                bail!("{place}: net {} has no entry in [wire_um]", entry.net);
+            }
+            if entry.place.trim().is_empty() {
+                bail!("{place}: the place is empty");
+            }
+            if !entry.ohm.is_finite() || entry.ohm < 0.0 {
+                bail!("{place}: ohm = {} is not a finite value of at least 0", entry.ohm);
+            }
+            if routes.insert((entry.net.clone(), entry.place.clone()), entry.ohm).is_some() {
+                bail!("{place}: this net and place appear twice");
+            }
+        }
+
         Ok(Wiring {
             cell:      file.cell,
             design:    file.design,
@@ -419,6 +473,7 @@ impl Wiring {
             sizes:     file.sizes,
             wire_um:   file.wire_um,
             caps:      cap_list(pairs),
+            routes:    routes.into_iter().map(|((net, place), ohm)| Route { net, place, ohm }).collect(),
         })
     }
 
@@ -432,20 +487,7 @@ impl Wiring {
     /// mean of their ratios. Each cap is then replaced by the mean of itself
     /// and its mirrored pair, a missing pair counting as 0 fF.
     pub fn scaled(&self, wire_um: &BTreeMap<String, f64>, supplies: &[&str], mirror: &dyn Fn(&str) -> String) -> Result<Vec<Cap>> {
-        let ratio = |net: &str| -> Result<f64> {
-            if supplies.contains(&net) {
-                return Ok(1.0);
-            }
-            let now = *wire_um.get(net).ok_or_else(|| anyhow!("net {net} has no wire length at the new sizes"))?;
-            let reference = *self.wire_um.get(net).ok_or_else(|| anyhow!("net {net} has no reference wire length in the wiring of {}", self.cell))?;
-            if !now.is_finite() || now <= 0.0 {
-                bail!("net {net} has wire length {now} um at the new sizes, which is not a positive length");
-            }
-            if !reference.is_finite() || reference <= 0.0 {
-                bail!("net {net} has reference wire length {reference} um, which is not a positive length");
-            }
-            Ok(now / reference)
-        };
+        let ratio = |net: &str| self.ratio(net, wire_um, supplies);
 
         // Scaling
         let mut pairs: BTreeMap<(String, String), f64> = BTreeMap::new();
@@ -487,17 +529,55 @@ impl Wiring {
         }
         Ok(cap_list(symmetric))
     }
+
+    /// Ratio of a net's wire length at the new sizes to the reference's; 1
+    /// for a supply.
+    fn ratio(&self, net: &str, wire_um: &BTreeMap<String, f64>, supplies: &[&str]) -> Result<f64> {
+        if supplies.contains(&net) {
+            return Ok(1.0);
+        }
+        let now = *wire_um.get(net).ok_or_else(|| anyhow!("net {net} has no wire length at the new sizes"))?;
+        let reference = *self.wire_um.get(net).ok_or_else(|| anyhow!("net {net} has no reference wire length in the wiring of {}", self.cell))?;
+        if !now.is_finite() || now <= 0.0 {
+            bail!("net {net} has wire length {now} um at the new sizes, which is not a positive length");
+        }
+        if !reference.is_finite() || reference <= 0.0 {
+            bail!("net {net} has reference wire length {reference} um, which is not a positive length");
+        }
+        Ok(now / reference)
+    }
+
+    /// Route resistances at the wire lengths `wire_um`, as (net, place) to
+    /// ohms. A signal net's routes scale by its ratio of wire lengths to the
+    /// reference and a supply's by 1. Each route is then replaced by the
+    /// mean of itself and its mirror image, which must exist.
+    pub fn scaled_routes(&self, wire_um: &BTreeMap<String, f64>, supplies: &[&str], mirror: &dyn Fn(&str) -> String) -> Result<BTreeMap<(String, String), f64>> {
+        let mut scaled = BTreeMap::new();
+        for route in &self.routes {
+            scaled.insert((route.net.clone(), route.place.clone()), route.ohm * self.ratio(&route.net, wire_um, supplies)?);
+        }
+        let mut symmetric = BTreeMap::new();
+        for ((net, place), ohm) in &scaled {
+            let image = (mirror(net), place.clone());
+            let Some(other) = scaled.get(&image) else {
+                bail!("the route of net {net} at {place} has no mirror image on net {}", image.0);
+            };
+            symmetric.insert((net.clone(), place.clone()), 0.5 * (ohm + other));
+        }
+        Ok(symmetric)
+    }
 }
 
 // ----------------------------------------------------------------------------
 // SPICE lines
 // ----------------------------------------------------------------------------
 
-/// One capacitor line per cap, named `Cw_A_B`.
-pub fn spice(caps: &[Cap]) -> String {
+/// One capacitor line per cap, named `Cw_A_B`, between the nodes that
+/// `node` gives for its nets.
+pub fn spice(caps: &[Cap], node: &dyn Fn(&str) -> String) -> String {
     let mut text = String::new();
     for cap in caps {
-        let _ = writeln!(text, "Cw_{}_{} {} {} {:.5}f", cap.a, cap.b, cap.a, cap.b, cap.ff);
+        let _ = writeln!(text, "Cw_{}_{} {} {} {:.5}f", cap.a, cap.b, node(&cap.a), node(&cap.b), cap.ff);
     }
     text
 }
@@ -625,6 +705,7 @@ Cw41 dp tail 1.72288e-15
             sizes:     "tail 4x1.0, input 4x1.5".to_string(),
             wire_um:   lengths(wire_um),
             caps,
+            routes:    vec![Route { net: "CLK".into(), place: "port".into(), ohm: 228.875 }, Route { net: "TAIL".into(), place: "input.diff".into(), ohm: 0.0 }],
         }
     }
 
@@ -697,7 +778,7 @@ Cw41 dp tail 1.72288e-15
         assert_read_fails(&body("Cw0 CLK INN -1e-17"), &known, "not a finite value");
         assert_read_fails(&body("Cw0 CLK nokit_net 1e-17"), &known, "net nokit_net");
         assert_read_fails(&body("Cw0 CLK clk 1e-17"), &known, "both ends on net CLK");
-        assert_read_fails(&body("Cw0 CLK INN 1e-17\nR0 CLK INN 12.5"), &known, "resistance extraction is not read");
+        assert_read_fails(&body("Cw0 CLK INN 1e-17\nQ0 CLK INN VSS npn"), &known, "neither a device");
         assert_read_fails(&body("Cw0 CLK INN\n+ 1e-17"), &known, "continuation lines are not read");
         assert_read_fails(&body("Cw0 CLK INN 1e-17"), &["CLK", "INN", "OUTP"], "net OUTP is missing from the extracted netlist");
         assert_read_fails(".subckt sa_latch CLK INN\nCw0 CLK INN 1e-17\n", &known, "truncated");
@@ -717,8 +798,11 @@ Cw41 dp tail 1.72288e-15
         assert!(text.starts_with(&format!("# {}\n# sa_latch.wiring.toml  Wiring capacitance", "=".repeat(76))));
         assert!(text.contains("ff   = 0.01907\n") && text.contains("ff   = 5.85874\n"));
 
+        assert!(text.contains("[[route]]\nnet   = \"CLK\"\nplace = \"port\"\nohm   = 228.875\n"), "{text}");
+
         let read = Wiring::parse(&text).unwrap();
         assert_eq!((&read.cell, &read.design, &read.extracted, &read.sizes), (&original.cell, &original.design, &original.extracted, &original.sizes));
+        assert_eq!(read.routes, original.routes);
         assert_eq!(read.caps.len(), original.caps.len());
         for (x, y) in read.caps.iter().zip(&original.caps) {
             assert_eq!((&x.a, &x.b), (&y.a, &y.b));
@@ -733,7 +817,9 @@ Cw41 dp tail 1.72288e-15
     #[test]
     fn wiring_file_refuses_bad_entries() {
         let head = "cell = \"sa_latch\"\ndesign = \"d.toml\"\nextracted = \"x.spice\"\nsizes = \"s\"\n[wire_um]\nDP = 10.0\nDN = 10.0\n";
-        let with = |caps: &str| format!("{head}{caps}");
+        let route = "[[route]]\nnet = \"DP\"\nplace = \"input.diff\"\nohm = 10.0\n";
+        let with = |caps: &str| format!("{head}{caps}{route}");
+        let with_route = |route: &str| format!("{head}[[cap]]\nnets = [\"DN\", \"DP\"]\nff = 0.1\n{route}");
         assert!(Wiring::parse(&with("[[cap]]\nnets = [\"DN\", \"DP\"]\nff = 0.1\n")).is_ok());
         assert_parse_fails(&with("[[cap]]\nnets = [\"DP\"]\nff = 0.1\n"), "exactly two nets");
         assert_parse_fails(&with("[[cap]]\nnets = [\"DP\", \"DP\"]\nff = 0.1\n"), "same net twice");
@@ -742,6 +828,40 @@ Cw41 dp tail 1.72288e-15
         assert_parse_fails(&with("[[cap]]\nnets = [\"DN\", \"DP\"]\nff = 0.1\n[[cap]]\nnets = [\"DP\", \"DN\"]\nff = 0.2\n"), "appears twice");
         assert_parse_fails(&with("[[cap]]\nnets = [\"DN\", \"DP\"]\nff = 0.1\nnokit = 1\n"), "unknown field `nokit`");
         assert_parse_fails(&with("[[cap]]\nnets = [\"DN\", \"DP\"]\nff = 0.1\n").replace("DN = 10.0", "DN = 0.0"), "not a positive length");
+
+        // route resistances
+        assert!(Wiring::parse(&with_route("[[route]]\nnet = \"DN\"\nplace = \"port\"\nohm = 0.0\n")).is_ok());
+        assert_parse_fails(&with_route(""), "missing field `route`");
+        assert_parse_fails(&with_route("[[route]]\nnet = \"VSS\"\nplace = \"port\"\nohm = 1.0\n"), "net VSS has no entry in [wire_um]");
+        assert_parse_fails(&with_route("[[route]]\nnet = \"DN\"\nplace = \" \"\nohm = 1.0\n"), "the place is empty");
+        assert_parse_fails(&with_route("[[route]]\nnet = \"DN\"\nplace = \"port\"\nohm = -0.001\n"), "not a finite value of at least 0");
+        assert_parse_fails(&with_route("[[route]]\nnet = \"DN\"\nplace = \"port\"\nohm = nan\n"), "not a finite value of at least 0");
+        assert_parse_fails(&with_route("[[route]]\nnet = \"DN\"\nplace = \"port\"\nohm = inf\n"), "not a finite value of at least 0");
+        assert_parse_fails(&with_route("[[route]]\nnet = \"DN\"\nplace = \"port\"\nohm = 1.0\n[[route]]\nnet = \"DN\"\nplace = \"port\"\nohm = 2.0\n"), "appear twice");
+        assert_parse_fails(&with_route("[[route]]\nnet = \"DN\"\nplace = \"port\"\nohm = \"12\"\n"), "not a valid wiring file");
+    }
+
+    #[test]
+    fn routes_scale_with_their_net_and_mirror() {
+        let reference = [("DP", 10.0), ("DN", 10.0), ("CLK", 40.0)];
+        let mut original = wiring(&reference, vec![]);
+        original.routes = vec![
+            Route { net: "DP".into(), place: "input.diff".into(), ohm: 30.0 },
+            Route { net: "DN".into(), place: "input.diff".into(), ohm: 50.0 },
+            Route { net: "CLK".into(), place: "port".into(), ohm: 100.0 },
+            Route { net: "VSS".into(), place: "port".into(), ohm: 2.0 },
+        ];
+        let now = lengths(&[("DP", 20.0), ("DN", 20.0), ("CLK", 10.0)]);
+        let scaled = original.scaled_routes(&now, &SUPPLIES, &mirror).unwrap();
+        let at = |net: &str, place: &str| scaled[&(net.to_string(), place.to_string())];
+        assert!((at("DP", "input.diff") - 80.0).abs() < 1e-12);
+        assert!((at("DN", "input.diff") - 80.0).abs() < 1e-12);
+        assert!((at("CLK", "port") - 25.0).abs() < 1e-12);
+        assert!((at("VSS", "port") - 2.0).abs() < 1e-12);
+
+        original.routes.remove(1);
+        let message = format!("{:#}", original.scaled_routes(&now, &SUPPLIES, &mirror).unwrap_err());
+        assert!(message.contains("route of net DP at input.diff has no mirror image on net DN"), "{message}");
     }
 
     // ------------------------------------------------------------------------
@@ -768,7 +888,8 @@ Cw41 dp tail 1.72288e-15
         assert!((find(&scaled, "DN", "OUTN") - 2f64.sqrt()).abs() < 1e-12);
         assert!((find(&scaled, "CLK", "VDD") - 0.25).abs() < 1e-12);
         assert!((find(&scaled, "VDD", "VSS") - 3.0).abs() < 1e-12);
-        assert!(spice(&scaled).contains("Cw_CLK_VDD CLK VDD 0.25000f\n"));
+        assert!(spice(&scaled, &|net| net.to_string()).contains("Cw_CLK_VDD CLK VDD 0.25000f\n"));
+        assert!(spice(&scaled, &|net| format!("{net}__hub")).contains("Cw_CLK_VDD CLK__hub VDD__hub 0.25000f\n"));
     }
 
     #[test]

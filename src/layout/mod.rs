@@ -6,5 +6,6 @@ pub mod gds;
 pub mod geom;
 pub mod lef;
 pub mod mos;
+pub mod resist;
 pub mod rules;
 pub mod wire;

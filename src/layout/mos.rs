@@ -5,6 +5,7 @@
 use anyhow::{bail, Result};
 
 use super::geom::{Cell, Layer, Rect};
+use super::resist;
 use super::rules::*;
 use super::wire::{self, PAD_MET1, STRIPE_WIDTH};
 use crate::spice::{Junction, Model};
@@ -180,8 +181,8 @@ pub fn mirror_row(left: &HalfRow, swap: &dyn Fn(&str) -> String, flip_straps: bo
 // Placed rows
 // ----------------------------------------------------------------------------
 
-/// A gate after placement, with the nets of the regions on either side and
-/// the diffusion that it owns of each.
+/// A gate after placement, with the nets and columns of the regions on
+/// either side and the diffusion that it owns of each.
 #[derive(Clone, Debug)]
 pub struct PlacedGate {
     pub spec:           GateSpec,
@@ -189,6 +190,8 @@ pub struct PlacedGate {
     pub x1:             i64,
     pub left:           String,
     pub right:          String,
+    pub left_column:    usize,
+    pub right_column:   usize,
     pub left_junction:  Junction,
     pub right_junction: Junction,
 }
@@ -247,6 +250,8 @@ impl Row {
                             x1,
                             left,
                             right: net.clone(),
+                            left_column: row.columns.len() - 1,
+                            right_column: row.columns.len(),
                             left_junction: Junction::default(),
                             right_junction: Junction::default(),
                         });
@@ -382,17 +387,32 @@ impl Row {
                 y + LICON_DIFF_ENC,
                 y + c.height - LICON_DIFF_ENC,
             );
-            let mut li = wire::span(&licons).grow_xy(LI_LICON_ENC, LI_LICON_ENC_END);
-            if li.area() < LI_AREA {
-                let extra = wire::snap_down((LI_AREA / li.width() - li.height() + 2 * GRID) / 2);
-                li = li.grow_xy(0, extra);
-            }
+            let li = column_li(wire::span(&licons));
             cell.add(Layer::Li1, li);
             let mcons = wire::cut_column(cell, Layer::Mcon, MCON_SIZE, MCON_SPACE, c.x, li.y0 + LI_MCON_ENC, li.y1 - LI_MCON_ENC);
             cell.name_since(start, &c.net);
             mcon_spans.push(wire::span(&mcons));
         }
         mcon_spans
+    }
+
+    /// Gates beside column `k`: one at a segment end, two where the column
+    /// is shared.
+    pub fn column_gates(&self, k: usize) -> usize {
+        self.gates.iter().filter(|g| g.left_column == k || g.right_column == k).count()
+    }
+
+    /// Resistance in ohms from column `k` to the gate edges beside it: its
+    /// licon cuts on the diffusion and its mcon cuts in parallel, and the
+    /// diffusion between the licons and each gate edge, those of a shared
+    /// column in parallel. Current enters li1 and met1 along the whole
+    /// column, so li1 and the stripe above are left to the wiring.
+    pub fn column_ohm(&self, k: usize) -> f64 {
+        let column = &self.columns[k];
+        let (licons, mcons) = contact_cuts(column.height);
+        let edges = self.column_gates(k).max(1) as f64;
+        let diffusion = resist::diff_sheet_ohm(self.model) * LICON_DIFF_GATE_SPACE as f64 / column.height as f64 / edges;
+        resist::diff_contact_ohm(self.model) / licons as f64 + resist::mcon_ohm() / mcons as f64 + diffusion
     }
 
     /// Centre height of the strap on one side, for a row drawn at `y`.
@@ -402,6 +422,28 @@ impl Row {
             Side::Bottom => y - STRAP_OFFSET,
         }
     }
+}
+
+/// The li1 of a contact column over the span of its licons, grown to the
+/// least li1 area.
+fn column_li(licons: Rect) -> Rect {
+    let li = licons.grow_xy(LI_LICON_ENC, LI_LICON_ENC_END);
+    if li.area() >= LI_AREA {
+        return li;
+    }
+    let extra = wire::snap_down((LI_AREA / li.width() - li.height() + 2 * GRID) / 2);
+    li.grow_xy(0, extra)
+}
+
+/// Licon and mcon cuts that `Row::draw` places in a contact column of a
+/// finger `height` nm wide.
+pub fn contact_cuts(height: i64) -> (i64, i64) {
+    let length = height - 2 * LICON_DIFF_ENC;
+    let licons = wire::cut_count(length, LICON_SIZE, LICON_SPACE).max(1);
+    let span = licons * LICON_SIZE + (licons - 1) * LICON_SPACE;
+    let li = column_li(Rect::new(0, 0, LICON_SIZE, span));
+    let mcons = wire::cut_count(li.height() - 2 * LI_MCON_ENC, MCON_SIZE, MCON_SPACE).max(1);
+    (licons, mcons)
 }
 
 /// The share of a region `length` nm long across a finger `width` nm wide
@@ -581,5 +623,58 @@ mod tests {
         assert!(Row::place(Model::Nfet, &[Item::Sd("S".into()), gate.clone()]).is_err());
         assert!(Row::place(Model::Nfet, &[Item::Sd("S".into()), Item::Sd("A".into())]).is_err());
         assert!(Row::place(Model::Nfet, &[Item::Sd("S".into())]).is_err());
+    }
+
+    #[test]
+    fn contact_cuts_are_the_drawn_ones() {
+        for width in (420..=5000).step_by(10) {
+            let mut half = HalfRow::new();
+            half.group(&spec("MA", "G", width), 2, "S", "A");
+            let row = Row::place(Model::Nfet, &half.items).unwrap();
+            let mut cell = Cell::new("t");
+            row.draw(&mut cell, 0);
+            let (licons, mcons) = contact_cuts(width);
+            for c in &row.columns {
+                let count = |layer| cell.shapes.iter().filter(|s| s.layer == layer && s.rect.x0 < c.x && c.x < s.rect.x1).count() as i64;
+                assert_eq!((count(Layer::Licon), count(Layer::Mcon)), (licons, mcons), "{width} nm");
+            }
+        }
+    }
+
+    #[test]
+    fn column_resistance_by_hand() {
+        // A 1 um nfet column holds 3 licons (920 nm between the enclosures)
+        // and 3 mcons on its 1010 nm li1: 185 / 3 + 9.3 / 3 ohm, with 120
+        // ohm/sq over 55 nm of 1 um diffusion to each gate edge.
+        assert_eq!(contact_cuts(1000), (3, 3));
+        let mut half = HalfRow::new();
+        half.group(&spec("MA", "G", 1000), 2, "S", "A");
+        let row = Row::place(Model::Nfet, &half.items).unwrap();
+        assert_eq!((row.column_gates(0), row.column_gates(1)), (1, 2));
+        let contacts = 185.0 / 3.0 + 9.3 / 3.0;
+        assert!((row.column_ohm(0) - (contacts + 120.0 * 0.055)).abs() < 1e-9);
+        assert!((row.column_ohm(1) - (contacts + 120.0 * 0.055 / 2.0)).abs() < 1e-9);
+
+        // a 0.42 um pfet finger has one licon and one mcon
+        let mut half = HalfRow::new();
+        half.group(&spec("MA", "G", 420), 1, "S", "A");
+        let row = Row::place(Model::Pfet, &half.items).unwrap();
+        assert_eq!(contact_cuts(420), (1, 1));
+        assert!((row.column_ohm(0) - (585.0 + 9.3 + 197.0 * 0.055 / 0.42)).abs() < 1e-9);
+    }
+
+    #[test]
+    fn gates_name_the_columns_beside_them() {
+        let mut half = HalfRow::new();
+        half.group(&spec("MA", "G", 1000), 2, "S", "A");
+        half.group(&spec("MB", "G", 500), 1, "S", "A");
+        let row = Row::place(Model::Nfet, &half.items).unwrap();
+        for g in &row.gates {
+            assert_eq!(row.columns[g.left_column].net, g.left);
+            assert_eq!(row.columns[g.right_column].net, g.right);
+            assert!(row.columns[g.left_column].x < g.x0 && g.x1 < row.columns[g.right_column].x);
+        }
+        assert_eq!(row.columns.len(), 5);
+        assert_eq!((row.gates[2].left_column, row.gates[2].right_column), (3, 4));
     }
 }
