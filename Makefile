@@ -92,12 +92,16 @@ signoff: build extract-wiring
 	@echo "signoff/pending:"
 	@grep -vE '^\s*(#|$$)' signoff/pending
 
-# The sizing netlist must give the transient figures of the extraction within
-# 5% at the committed sizes and at wider input and latch fingers, whose wiring
-# is scaled from the committed layout.
+# The sizing netlist must give the transient figures of the extraction with
+# resistance within 5% at the committed sizes, at wider input and latch
+# fingers and at three size corners, whose wiring is scaled from the
+# committed layout and whose contacts are those of their own fingers.
+AGREEMENT := $(DESIGN) tests/cases/agreement/wide_input_latch.toml \
+             $(addprefix tests/cases/size_corners/,smallest.toml many_narrow.toml largest.toml)
+
 agreement: build
 	python3 scripts/agreement.py figures --gate --jobs $(JOBS) --out build/agreement \
-	    --design $(DESIGN) --design tests/cases/agreement/wide_input_latch.toml
+	    $(addprefix --design ,$(AGREEMENT))
 
 # ----------------------------------------------------------------------------
 # Size corners

@@ -87,6 +87,12 @@ def spice_value(text):
     return float(match[1]) * SCALE[(match[2] or "").lower()]
 
 
+def net_of(node):
+    """The net of a node, in upper case. A resistance extraction names the
+    pieces of a net NET__piece, and the sizing netlist follows it."""
+    return node.split("__")[0].upper()
+
+
 def capacitors(text):
     """Every capacitor of a netlist, as (net, net, fF) with upper-case net names."""
     caps = []
@@ -96,7 +102,10 @@ def capacitors(text):
             continue
         if len(fields) < 4:
             raise ValueError(f"capacitor line without a value: {line}")
-        caps.append((fields[1].upper(), fields[2].upper(), spice_value(fields[3]) * 1e15))
+        a, b = net_of(fields[1]), net_of(fields[2])
+        if a == b:
+            raise ValueError(f"capacitor with both ends on net {a}: {line}")
+        caps.append((a, b, spice_value(fields[3]) * 1e15))
     if not caps:
         raise ValueError("no capacitors in the netlist")
     return caps

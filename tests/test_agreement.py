@@ -83,9 +83,13 @@ class Totals(unittest.TestCase):
         totals = agreement.net_totals([("DP", "TAIL", 1.0), ("DP", "VSS", 0.5), ("TAIL", "VSS", 2.0)])
         self.assertEqual(totals, {"DP": 1.5, "TAIL": 3.0, "VSS": 2.5})
 
+    def test_pieces_count_for_their_net(self):
+        caps = agreement.capacitors("Cw0 dp__a_375_2435n4 TAIL__input_1 1e-15\nCw1 DP VSS__hub 0.5f\n")
+        self.assertEqual(caps, [("DP", "TAIL", 1.0), ("DP", "VSS", 0.5)])
 
-if __name__ == "__main__":
-    unittest.main()
+    def test_capacitor_within_one_net_raises(self):
+        with self.assertRaises(ValueError):
+            agreement.capacitors("Cw0 dp__n1 DP__n2 1e-15\n")
 
 
 # ----------------------------------------------------------------------------
@@ -128,3 +132,7 @@ class Runs(unittest.TestCase):
             self.deck(folder, "* title\n.include cells.spice\n", "* The cells of bench alternating\n")
             with self.assertRaises(agreement.RunFailure):
                 agreement.sizing_run("case", folder, "tt")
+
+
+if __name__ == "__main__":
+    unittest.main()
