@@ -183,7 +183,7 @@ fn devices(s: &Sizes) -> Vec<(&'static str, Model, &'static str, &'static str, &
         ("MTAIL", Model::Nfet, "TAIL", "CLK", "VSS", s.tail, s.tail.fingers),
         ("MINP", Model::Nfet, "DP", "INP", "TAIL", s.input, s.input.fingers),
         ("MINN", Model::Nfet, "DN", "INN", "TAIL", s.input, s.input.fingers),
-        ("MDUM", Model::Nfet, "TAIL", "VSS", "TAIL", s.input, 2),
+        ("MDUM", Model::Nfet, "TAIL", "VSS", "VSS", s.input, 2),
         ("MNLN", Model::Nfet, "OUTN", "OUTP", "DP", s.latch_n, s.latch_n.fingers),
         ("MNLP", Model::Nfet, "OUTP", "OUTN", "DN", s.latch_n, s.latch_n.fingers),
         ("MPLN", Model::Pfet, "OUTN", "OUTP", "VDD", s.latch_p, s.latch_p.fingers),
@@ -263,40 +263,10 @@ pub fn nets() -> Vec<&'static str> {
 /// The supplies, which also stand for the substrate and well in the wiring.
 pub const SUPPLIES: [&str; 2] = ["VDD", "VSS"];
 
-/// Junctions as Magic's extraction books them, fault included. Magic gives
-/// a finger whose drain and source are one net (a dummy) the diffusion of
-/// one side only, and the other terminal of the first such finger on a net
-/// the whole diffusion of that net and flavour once more, so that net's
-/// junctions count about twice. The sign-off figures are simulated on that
-/// extraction, so the sizing netlist books the diffusion the same way, and
-/// `check_junctions` fails once the extraction books it otherwise. Here a
-/// dummy keeps the side on its right.
-pub fn extraction_junctions(list: &mut [Finger]) {
-    let mut whole: BTreeMap<(String, Model), spice::Junction> = BTreeMap::new();
-    for f in list.iter() {
-        let Some(j) = f.junctions else { continue };
-        for (net, side) in [(&f.drain, j.drain), (&f.source, j.source)] {
-            let total = whole.entry((net.clone(), f.model)).or_default();
-            total.area_nm2 += side.area_nm2;
-            total.perimeter_nm += side.perimeter_nm;
-        }
-    }
-    let mut booked: BTreeSet<(String, Model)> = BTreeSet::new();
-    for f in list.iter_mut() {
-        let Some(j) = f.junctions.as_mut() else { continue };
-        if f.drain != f.source {
-            continue;
-        }
-        let key = (f.drain.clone(), f.model);
-        j.source = if booked.insert(key.clone()) { whole[&key] } else { spice::Junction::default() };
-    }
-}
-
 /// Junction totals by net and flavour in µm² and µm that the sizing netlist
 /// books for the drawing, and its count of fingers.
 pub fn booked_junctions(sizes: &Sizes, drawing: &Drawing) -> Result<(wiring::JunctionTotals, usize)> {
-    let mut list = fingers_with_junctions(sizes, &drawing.fingers)?;
-    extraction_junctions(&mut list);
+    let list = fingers_with_junctions(sizes, &drawing.fingers)?;
     let mut totals = wiring::JunctionTotals::new();
     for f in &list {
         let Some(j) = f.junctions else { bail!("finger {} has no junctions", f.name) };
@@ -326,14 +296,13 @@ pub fn check_junctions(sizes: &Sizes, drawing: &Drawing, extracted: &str) -> Res
 /// the extraction, which prints four significant digits
 const JUNCTION_TOLERANCE: f64 = 0.005;
 
-/// The netlist that the sizer simulates: the schematic's fingers with their
-/// junctions booked as the extraction books them, and the wiring scaled to
-/// these sizes from the extraction of a reference layout. Each finger's
-/// source and drain sit on the node of their contact column, which reaches
-/// its row's group node through the column's contact resistance. Gates sit
-/// on one node per net and row. Each group node and each port reaches its
-/// net's hub through its route resistance, and the wiring capacitances join
-/// the hubs.
+/// The netlist that the sizer simulates: the schematic's fingers with the
+/// junctions of their drawn diffusion, and the wiring scaled to these sizes
+/// from the extraction of a reference layout. Each finger's source and drain
+/// sit on the node of their contact column, which reaches its row's group
+/// node through the column's contact resistance. Gates sit on one node per
+/// net and row. Each group node and each port reaches its net's hub through
+/// its route resistance, and the wiring capacitances join the hubs.
 pub fn sizing_netlist(sizes: &Sizes, drawing: &Drawing, wiring: &Wiring, design: &str, wiring_path: &str) -> Result<String> {
     if !wiring.cell.eq_ignore_ascii_case(CELL) {
         bail!("the wiring file is for cell {}, not {CELL}", wiring.cell);
@@ -347,7 +316,6 @@ pub fn sizing_netlist(sizes: &Sizes, drawing: &Drawing, wiring: &Wiring, design:
             bail!("net {net} has no drawn wire");
         }
     }
-    extraction_junctions(&mut list);
     let caps = wiring.scaled(&drawing.wire_um(), &SUPPLIES, &swap)?;
     let routes = wiring.scaled_routes(&drawing.wire_um(), &SUPPLIES, &swap)?;
 
@@ -404,12 +372,11 @@ pub fn sizing_netlist(sizes: &Sizes, drawing: &Drawing, wiring: &Wiring, design:
         format!("{CELL}.spice  Sizing view of the StrongARM latch, with junctions and wiring"),
         format!("Generated by madlatch build from {design}"),
         format!("and {wiring_path}; do not edit it."),
-        "Junctions are booked as Magic's extraction books them, the whole TAIL".to_string(),
-        "diffusion counted again on one dummy. Contact resistance is that of the".to_string(),
-        "drawn cuts of each column. Route resistance of each group of terminals".to_string(),
-        "and wiring of each pair of nets are the reference extraction's, scaled".to_string(),
-        "by the drawn wire length of their nets and averaged with their mirror".to_string(),
-        "image.".to_string(),
+        "Drain and source areas and perimeters are those of the drawn diffusion.".to_string(),
+        "Contact resistance is that of the drawn cuts of each column. Route".to_string(),
+        "resistance of each group of terminals and wiring of each pair of nets".to_string(),
+        "are the reference extraction's, scaled by the drawn wire length of".to_string(),
+        "their nets and averaged with their mirror image.".to_string(),
         "=".repeat(76),
     ];
     Ok(spice::subckt(CELL, &PORTS, &list, &elements, &header))
@@ -550,7 +517,9 @@ fn spec(device: &str, gate: &str, side: Side, size: DeviceSize) -> GateSpec {
 /// Where the source and drain stripes of a net run from their row. A bar
 /// joins the stripes just above their row and climbs to the channel above
 /// only where the row above lands the same net over it, so two rows of
-/// different finger pitch never land one lane at nearby points.
+/// different finger pitch never land one lane at nearby points. A pad stripe
+/// runs from an end column of the row to the strap that carries the gate
+/// contact pad of its own net beyond that end, and joins the pad.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 enum Reach {
     Up,
@@ -558,6 +527,7 @@ enum Reach {
     Both,
     Rail,
     Bar,
+    Pad,
 }
 
 /// A met2 lane of a channel: one net across the cell, one net on each half,
@@ -623,7 +593,10 @@ fn centre_gap(model: Model) -> i64 {
 
 /// Rows from bottom to top: tail, input pair, nfet latch, pfet latch with
 /// reset. The input row is point-symmetric, so DP runs up and DN down and each
-/// crosses the strap of its own input. The latch rows mirror, and their
+/// crosses the strap of its own input. Its end dummies share their inner
+/// diffusion with the input fingers on TAIL and tie their outer diffusion to
+/// their own VSS gate pad beyond the row end, below the row on the left and
+/// above it on the right. The latch rows mirror, and their
 /// cross-coupled gates meet at the centre. The nfet latch crosses below its
 /// row, over a VSS shield lane, and the pfet latch crosses above its row, so
 /// that the clock trunk, which ends at the reset strap below the pfet row,
@@ -637,9 +610,12 @@ fn floorplan(s: &Sizes) -> Result<Vec<RowPlan>> {
     let mut tail = HalfRow::new();
     tail.group_ending(&spec("MTAIL", "CLK", Side::Bottom, s.tail), s.tail.fingers / 2, "VSS", "TAIL", "TAIL");
 
-    // the left half holds the first n gates of AABB...
+    // The left half holds its dummy, then the first n gates of AABB... The
+    // dummy's outer diffusion is on VSS, not TAIL, because Magic's extraction
+    // does not book the diffusion of a finger whose drain and source are one
+    // net as drawn.
     let mut input = HalfRow::new();
-    input.gate(spec("MDUM", "VSS", Side::Bottom, s.input), "TAIL", "TAIL");
+    input.gate(spec("MDUM", "VSS", Side::Bottom, s.input), "VSS", "TAIL");
     for k in 0..s.input.fingers {
         let (device, gate, drain) = if (k / 2) % 2 == 0 { ("MINP", "INP", "DP") } else { ("MINN", "INN", "DN") };
         let side = if device == "MINP" { Side::Top } else { Side::Bottom };
@@ -670,7 +646,7 @@ fn floorplan(s: &Sizes) -> Result<Vec<RowPlan>> {
         },
         RowPlan {
             row:       Row::place(Model::Nfet, &mos::mirror_row(&input, &swap, true, None)?)?,
-            reach:     vec![("DP", Reach::Up), ("DN", Reach::Down), ("TAIL", Reach::Both)],
+            reach:     vec![("DP", Reach::Up), ("DN", Reach::Down), ("TAIL", Reach::Both), ("VSS", Reach::Pad)],
             lanes:     vec![Lane::Full("DP"), Lane::Full("TAIL"), Lane::Shield("VSS")],
             cross:     Cross::No,
             tap:       false,
@@ -799,6 +775,9 @@ struct Level {
 
 /// Points where stripes and risers land, by channel, lane and net.
 type Landings = BTreeMap<(usize, usize, String), Vec<i64>>;
+
+/// A gate contact pad beyond a row end: net, x and y.
+type EndPad = (String, i64, i64);
 
 /// The limits of the floorplan at these sizes, for the sizer to check before
 /// it simulates them. Returns the largest distance in nm from any diffusion
@@ -973,7 +952,7 @@ pub fn draw(sizes: &Sizes) -> Result<Drawing> {
         let first_column = columns.len();
         columns.extend((0..row.columns.len()).map(|k| DrawnColumn { row: r, net: row.columns[k].net.clone(), ohm: row.column_ohm(k) }));
         let mcons = row.draw(&mut cell, level.diff_y);
-        draw_straps(&mut cell, r, plan, level, &mut trunks, &mut landings)?;
+        let end_pads = draw_straps(&mut cell, r, plan, level, &mut trunks, &mut landings)?;
 
         // a bar runs a met1 spacing above the highest stripe end of its row
         let bar_y = mcons.iter().map(|m| m.y1).max().unwrap_or(level.diff_y) + MET1_MCON_ENC_END + MET1_SPACE;
@@ -996,6 +975,11 @@ pub fn draw(sizes: &Sizes) -> Result<Drawing> {
             } else if reach == Reach::Rail {
                 let rect = if column.net == "VSS" { stripe(vss_rail.y0, top) } else { stripe(bottom, vdd_y) };
                 cell.add(Layer::Met1, rect);
+            } else if reach == Reach::Pad {
+                let (pad_x, pad_y) = end_pad(r, row, &end_pads, &column.net, x)?;
+                let (y0, y1) = if pad_y < bottom { (pad_y - PAD_MET1 / 2, top) } else { (bottom, pad_y + PAD_MET1 / 2) };
+                cell.add(Layer::Met1, stripe(y0, y1));
+                cell.add(Layer::Met1, Rect::new(x.min(pad_x), pad_y - PAD_MET1 / 2, x.max(pad_x), pad_y + PAD_MET1 / 2));
             }
             if matches!(reach, Reach::Up | Reach::Both) {
                 let (k, y) = find_lane(&plan.lanes, &level.lanes, &column.net, x)?;
@@ -1195,6 +1179,19 @@ fn find_lane(lanes: &[Lane], heights: &[i64], net: &str, x: i64) -> Result<(usiz
     bail!("no lane takes {net} at x = {x} nm")
 }
 
+/// The gate contact pad of `net` beyond the row end next to the column at x,
+/// which must be the outermost column on its side, so that a met1 run from
+/// the column to the pad passes no other column.
+fn end_pad(r: usize, row: &Row, pads: &[EndPad], net: &str, x: i64) -> Result<(i64, i64)> {
+    let left = x < 0;
+    let outermost = row.columns.iter().all(|c| if left { c.x >= x } else { c.x <= x });
+    let pad = pads.iter().find(|(n, px, _)| n == net && if left { *px < row.x0() } else { *px > row.x1() });
+    match pad {
+        Some(&(_, px, py)) if outermost => Ok((px, py)),
+        _ => bail!("row {r}: the {net} column at x = {x} nm is not the outermost beside a {net} gate pad"),
+    }
+}
+
 /// Centre of the top rail above the last channel.
 fn top_rail_y(last_lane: i64) -> i64 {
     last_lane + STRIPE_END + MET1_SPACE + RAIL_HEIGHT / 2
@@ -1204,7 +1201,7 @@ fn top_rail_y(last_lane: i64) -> i64 {
 /// net has a trunk on its side is taken to a pad beyond the row end and on
 /// to the trunk. The cross-coupled straps of a latch row end in pads at the
 /// centre instead, and risers take each to its net's half of the lowest lane
-/// above the row.
+/// above the row. Returns the pads beyond the row ends.
 fn draw_straps(
     cell: &mut Cell,
     r: usize,
@@ -1212,7 +1209,7 @@ fn draw_straps(
     level: &Level,
     trunks: &mut Trunks,
     landings: &mut Landings,
-) -> Result<()> {
+) -> Result<Vec<EndPad>> {
     let row = &plan.row;
     let mut groups: BTreeMap<(String, bool), (i64, i64)> = BTreeMap::new();
     for g in &row.gates {
@@ -1224,6 +1221,7 @@ fn draw_straps(
     let offset = mos::pad_offset(row.model);
     let mut drawn: Vec<(bool, i64, i64)> = vec![];
     let mut inner: Vec<(String, bool, i64)> = vec![];
+    let mut end_pads: Vec<EndPad> = vec![];
     for ((net, top), (gx0, gx1)) in groups {
         let side = if top { Side::Top } else { Side::Bottom };
         let strap_y = row.strap_y(level.diff_y, side);
@@ -1284,17 +1282,19 @@ fn draw_straps(
         if left {
             wire::via1(cell, pads[0], strap_y);
             trunks.land(cell, &net, false, pads[0], strap_y)?;
+            end_pads.push((net.clone(), pads[0], strap_y));
         }
         if right {
             let x = *pads.last().unwrap();
             wire::via1(cell, x, strap_y);
             trunks.land(cell, &net, true, x, strap_y)?;
+            end_pads.push((net.clone(), x, strap_y));
         }
         cell.name_since(start, &net);
     }
 
     match (inner.as_slice(), plan.cross) {
-        ([], Cross::No) => Ok(()),
+        ([], Cross::No) => Ok(end_pads),
         ([(a, false, ya), (b, true, yb)] | [(b, true, yb), (a, false, ya)], Cross::Below(tab_left) | Cross::Above(tab_left)) if ya == yb => {
             let expected = match plan.cross {
                 Cross::Above(_) => row.strap_y(level.diff_y, Side::Top),
@@ -1303,7 +1303,8 @@ fn draw_straps(
             if *ya != expected {
                 bail!("row {r}: the centre gate pads are not on the strap that the plan crosses");
             }
-            cross_inner_pads(cell, r, (&plan.lanes, &level.lanes), (a, b), *ya, tab_left, landings)
+            cross_inner_pads(cell, r, (&plan.lanes, &level.lanes), (a, b), *ya, tab_left, landings)?;
+            Ok(end_pads)
         }
         _ => bail!("row {r}: centre gate pads must come as one pair on one strap, in a row planned to cross"),
     }
@@ -1473,21 +1474,55 @@ length_um = 0.15
         }
     }
 
+    /// Instances of a netlist whose drain and source are one net.
+    fn one_net_devices(text: &str) -> Vec<String> {
+        text.lines()
+            .filter(|l| l.starts_with('X'))
+            .map(|l| l.split_whitespace().collect::<Vec<_>>())
+            .filter(|fields| fields[1] == fields[3])
+            .map(|fields| fields[0].to_string())
+            .collect()
+    }
+
     #[test]
-    fn extraction_books_the_whole_tail_diffusion_on_one_dummy() {
-        // tail row, 1000 nm: two 285 nm ends and one shared 280 nm centre;
-        // input row, 1500 nm: two 285 nm ends and five shared 280 nm regions
-        let whole = Junction { area_nm2: 850_000 + 2_955_000, perimeter_nm: 7700 + 7140 + 17_800 };
+    fn no_device_has_drain_and_source_on_one_net() {
+        let mut designs = vec![std::path::PathBuf::from("designs/sense_amp.toml")];
+        let corners = std::fs::read_dir("tests/cases/size_corners").unwrap();
+        designs.extend(corners.map(|entry| entry.unwrap().path()).filter(|p| p.extension().is_some_and(|e| e == "toml")));
+        assert!(designs.len() > 10, "{designs:?}");
+        for path in designs {
+            let s = Sizes::load(&path).unwrap();
+            let text = netlist(&s, &draw(&s).unwrap().fingers, "d").unwrap();
+            assert!(text.contains("XMDUM_1 TAIL VSS VSS VSS "), "{}", path.display());
+            assert_eq!(one_net_devices(&text), Vec::<String>::new(), "{}", path.display());
+        }
+
+        // a dummy with its outer diffusion on TAIL again is found
         let s = sizes();
-        let mut list = fingers_with_junctions(&s, &draw(&s).unwrap().fingers).unwrap();
-        extraction_junctions(&mut list);
-        let dummy = |name: &str| list.iter().find(|f| f.name == name).unwrap().junctions.unwrap();
-        let shared = Junction { area_nm2: 210_000, perimeter_nm: 1780 };
-        let end = Junction { area_nm2: 427_500, perimeter_nm: 3570 };
-        assert_eq!((dummy("MDUM_0").drain, dummy("MDUM_0").source), (shared, whole));
-        assert_eq!((dummy("MDUM_1").drain, dummy("MDUM_1").source), (end, Junction::default()));
-        let input = list.iter().find(|f| f.name == "MINP_0").unwrap().junctions.unwrap();
-        assert_eq!((input.drain, input.source), (shared, shared));
+        let text = netlist(&s, &draw(&s).unwrap().fingers, "d").unwrap().replace("XMDUM_1 TAIL VSS VSS VSS ", "XMDUM_1 TAIL VSS TAIL VSS ");
+        assert_eq!(one_net_devices(&text), ["XMDUM_1"]);
+    }
+
+    #[test]
+    fn dummies_tie_their_outer_diffusion_to_their_gate_pads() {
+        // the outer VSS column's met1 reaches the VSS gate pad beyond each end
+        for s in [sizes(), uniform(420, 1, 150), uniform(5000, 8, 500)] {
+            let cell = draw(&s).unwrap().cell;
+            let met1: Vec<Rect> = cell.shapes.iter().filter(|s| s.layer == Layer::Met1 && s.net.as_deref() == Some("VSS")).map(|s| s.rect).collect();
+            let diff: Vec<Rect> = cell.shapes.iter().filter(|s| s.layer == Layer::Diff).map(|s| s.rect).collect();
+            let bottoms: BTreeSet<i64> = diff.iter().map(|r| r.y0).collect();
+            let y0 = *bottoms.iter().nth(1).unwrap();
+            let row: Vec<&Rect> = diff.iter().filter(|r| r.y0 == y0).collect();
+            let (x0, x1, y1) = (row.iter().map(|r| r.x0).min().unwrap(), row.iter().map(|r| r.x1).max().unwrap(), row[0].y1);
+            let (bottom, top) = (y0 - mos::STRAP_OFFSET, y1 + mos::STRAP_OFFSET);
+            let reaches = |x: i64, y: i64| met1.iter().any(|r| r.x0 <= x && x <= r.x1 && r.y0 <= y && y <= r.y1);
+            let column = mos::SD_END + LICON_SIZE / 2;
+            let pad = mos::pad_offset(Model::Nfet);
+            assert!(reaches(x0 + column, y0) && reaches(x0 - pad, bottom), "left dummy");
+            assert!((x0 - pad..=x0 + column).all(|x| reaches(x, bottom)), "left dummy");
+            assert!(reaches(x1 - column, y1) && reaches(x1 + pad, top), "right dummy");
+            assert!((x1 - column..=x1 + pad).all(|x| reaches(x, top)), "right dummy");
+        }
     }
 
     fn reference_wiring(s: &Sizes, cell: &str) -> Wiring {
@@ -1518,15 +1553,15 @@ length_um = 0.15
         let s = sizes();
         let drawing = draw(&s).unwrap();
         let text = sizing_netlist(&s, &drawing, &reference_wiring(&s, CELL), "designs/sense_amp.toml", "wiring.toml").unwrap();
-        assert!(text.contains("XMINP_0 DP__input_0 INP__input_gate TAIL__input_1 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.21 as=0.21 pd=1.78 ps=1.78\n"), "{text}");
+        assert!(text.contains("XMINP_0 DP__input_0 INP__input_gate TAIL__input_0 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.21 as=0.21 pd=1.78 ps=1.78\n"), "{text}");
         assert!(text.contains("\nCw_DN_VSS DN VSS__hub 1.10000f\nCw_DP_VSS DP VSS__hub 1.10000f\n"), "{text}");
         assert!(text.contains("\nCw_CLK_TAIL CLK__hub TAIL 0.25000f\n"), "{text}");
 
         // A shared 1.5 um nfet column holds 4 licons and 4 mcons, 185 / 4 +
         // 9.3 / 4 ohm, with 120 ohm/sq over 55 nm to each of two gate edges;
         // an end column has one edge.
-        assert!(text.contains("\nRc_TAIL__input_1 TAIL__input_1 TAIL__input_diff 50.775\n"), "{text}");
-        assert!(text.contains("\nRc_TAIL__input_0 TAIL__input_0 TAIL__input_diff 52.975\n"), "{text}");
+        assert!(text.contains("\nRc_TAIL__input_0 TAIL__input_0 TAIL__input_diff 50.775\n"), "{text}");
+        assert!(text.contains("\nRc_VSS__input_0 VSS__input_0 VSS__input_diff 52.975\n"), "{text}");
 
         // routes of 30 and 50 ohm on DP and DN are mirrored to 40
         assert!(text.contains("\nRw_DP__input_diff DP__input_diff DP 40.000\n"), "{text}");
@@ -1577,12 +1612,12 @@ length_um = 0.15
     }
 
     #[test]
-    fn sizing_netlist_books_the_dummies_as_the_extraction_does() {
-        // the whole TAIL diffusion of the first cut is 3.805 µm² and 32.64 µm
+    fn sizing_netlist_books_the_drawn_dummy_diffusion() {
+        // half a shared 280 nm region on TAIL, a 285 nm end on VSS
         let s = sizes();
         let text = sizing_netlist(&s, &draw(&s).unwrap(), &reference_wiring(&s, CELL), "d", "w").unwrap();
-        assert!(text.contains("XMDUM_0 TAIL__input_1 VSS__input_gate TAIL__input_0 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.21 as=3.805 pd=1.78 ps=32.64\n"), "{text}");
-        assert!(text.contains("XMDUM_1 TAIL__input_6 VSS__input_gate TAIL__input_5 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.4275 as=0 pd=3.57 ps=0\n"), "{text}");
+        assert!(text.contains("XMDUM_0 TAIL__input_0 VSS__input_gate VSS__input_0 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.21 as=0.4275 pd=1.78 ps=3.57\n"), "{text}");
+        assert!(text.contains("XMDUM_1 TAIL__input_4 VSS__input_gate VSS__input_1 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.21 as=0.4275 pd=1.78 ps=3.57\n"), "{text}");
     }
 
     #[test]
