@@ -134,5 +134,96 @@ class Runs(unittest.TestCase):
                 agreement.sizing_run("case", folder, "tt")
 
 
+# ----------------------------------------------------------------------------
+# Elmore check
+# ----------------------------------------------------------------------------
+
+class Elmore(unittest.TestCase):
+
+    # 100 ohm from the port to a node n, then 300 and 600 ohm from n to two
+    # pieces that a 900 ohm resistor also joins
+    NETWORK = "Rw0 OUTN OUTN__n 100\nRw1 OUTN__n OUTN__t0 300\nRw2 OUTN__n OUTN__t1 600\nRw3 OUTN__t0 OUTN__t1 900\n"
+
+    def test_effective_resistance_by_hand(self):
+        # t0 sees 300 in parallel with 600 + 900: 1 / (1/300 + 1/1500) = 250 ohm, plus 100
+        network = agreement.resistors(self.NETWORK)
+        self.assertAlmostEqual(agreement.effective_resistance(network, "OUTN", "outn__t0"), 350.0)
+        self.assertAlmostEqual(agreement.effective_resistance(network, "outn__t0", "OUTN"), 350.0)
+        self.assertAlmostEqual(agreement.effective_resistance(network, "outn__n", "outn__n"), 0.0)
+
+    def test_no_path_raises(self):
+        network = agreement.resistors(self.NETWORK + "Rw4 VDD VDD__t0 5\n")
+        with self.assertRaises(ValueError):
+            agreement.effective_resistance(network, "vdd", "outn")
+        with self.assertRaises(ValueError):
+            agreement.effective_resistance(network, "nokit", "outn")
+
+    def test_garbled_resistors_raise(self):
+        for text in ("Rw0 OUTN OUTN__n abc\n", "Rw0 OUTN OUTN__n\n", "Rw0 OUTN OUTN__n -5\n", "Cw0 OUTN VSS 1f\n"):
+            with self.assertRaises(ValueError):
+                agreement.resistors(text)
+        with self.assertRaises(ValueError):
+            agreement.shorted("Rw0 OUTN OUTN__n 5 tc=1\n")
+
+    def test_shorted_sets_every_resistor(self):
+        text = agreement.shorted("* title\n" + self.NETWORK + "Cw0 OUTN VSS 1f\n")
+        self.assertEqual([r[2] for r in agreement.resistors(text)], [0.001] * 4)
+        self.assertIn("Cw0 OUTN VSS 1f", text)
+
+    def test_reset_switch_is_found_by_its_nets(self):
+        line = "X14 OUTN__label3xt0 CLK__label0xt4 VDD__label5xt7 VDD__label5xt6 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15\n"
+        other = "X19 VDD__label5xt9 CLK__label0xt3 OUTP__label4xt3 VDD__label5xt8 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15\n"
+        self.assertEqual(agreement.reset_switch_nodes(line + other), ("vdd__label5xt7", "outn__label3xt0"))
+        with self.assertRaises(ValueError):
+            agreement.reset_switch_nodes(other)
+        with self.assertRaises(ValueError):
+            agreement.reset_switch_nodes(line + line)
+
+    def test_estimate_by_hand(self):
+        # ln(10) x 1 kohm x 20 fF = 46.05 ps
+        self.assertAlmostEqual(agreement.elmore_reset_ps(1000.0, 20.0), 46.0517, places=3)
+        with self.assertRaises(ValueError):
+            agreement.elmore_reset_ps(1000.0, 0.0)
+
+    def test_ratio_just_past_each_bound_fails(self):
+        low, high = agreement.ELMORE_RATIO
+        self.assertTrue(agreement.elmore_ratio_within(100.0 * low * 1.001, 100.0))
+        self.assertFalse(agreement.elmore_ratio_within(100.0 * low * 0.999, 100.0))
+        self.assertTrue(agreement.elmore_ratio_within(100.0 * high * 0.999, 100.0))
+        self.assertFalse(agreement.elmore_ratio_within(100.0 * high * 1.001, 100.0))
+        # a doubled or halved resistance of a netlist that meets the estimate
+        self.assertFalse(agreement.elmore_ratio_within(200.0, 100.0))
+        self.assertFalse(agreement.elmore_ratio_within(50.0, 100.0))
+        with self.assertRaises(ValueError):
+            agreement.elmore_ratio_within(float("nan"), 100.0)
+
+
+# ----------------------------------------------------------------------------
+# Listed misses
+# ----------------------------------------------------------------------------
+
+class Misses(unittest.TestCase):
+
+    TEXT = "# listed\nmany_narrow tt clock_fj  clock wiring scaled 20% high\nlargest ss_hot none  the bench finds no decision\n"
+
+    def test_list_reads(self):
+        misses = agreement.read_misses(self.TEXT)
+        self.assertEqual(sorted(misses), [("largest", "ss_hot", "none"), ("many_narrow", "tt", "clock_fj")])
+        self.assertEqual(misses[("largest", "ss_hot", "none")], "the bench finds no decision")
+
+    def test_garbled_lists_raise(self):
+        for text in ("many_narrow tt clock_fj\n", "many_narrow nokit clock_fj why\n", "many_narrow tt gain_db why\n",
+                     self.TEXT + "many_narrow tt clock_fj again\n"):
+            with self.assertRaises(ValueError):
+                agreement.read_misses(text)
+
+    def test_unlisted_and_unmet_both_ways(self):
+        listed = {("a", "tt", "clock_fj"): "why"}
+        self.assertEqual(agreement.unlisted({("a", "tt", "clock_fj"): 1}, listed), ([], []))
+        self.assertEqual(agreement.unlisted({("b", "tt", "reset_ns"): 1}, listed), ([("b", "tt", "reset_ns")], [("a", "tt", "clock_fj")]))
+        self.assertEqual(agreement.unlisted({}, listed), ([], [("a", "tt", "clock_fj")]))
+        self.assertEqual(agreement.unlisted({("a", "tt", "clock_fj"): 1, ("a", "tt", "none"): 1}, listed), ([("a", "tt", "none")], []))
+
+
 if __name__ == "__main__":
     unittest.main()
