@@ -159,6 +159,20 @@ pub fn group_resistance(resistors: &[Resistor], known: &BTreeMap<Group, f64>, gr
     Ok(legs)
 }
 
+/// Effective resistance between two sets of nodes of a resistor network,
+/// each set joined into one node.
+pub fn merged_resistance(resistors: &[Resistor], a: &BTreeSet<String>, b: &BTreeSet<String>) -> Result<f64> {
+    let groups: BTreeMap<Group, BTreeSet<String>> = [((String::new(), "a".to_string()), a.clone()), ((String::new(), "b".to_string()), b.clone())].into();
+    for nodes in groups.values() {
+        if nodes.is_empty() {
+            bail!("a set of nodes is empty");
+        }
+    }
+    let members: Vec<&Group> = groups.keys().collect();
+    let own: Vec<&Resistor> = resistors.iter().collect();
+    Ok(effective_resistance("", &members, &groups, &own)?[0][1])
+}
+
 /// The legs of the least-squares star of a symmetric matrix of effective
 /// resistances.
 pub fn star_legs(effective: &[Vec<f64>]) -> Vec<f64> {
@@ -429,5 +443,22 @@ mod tests {
 
         let stray = [(("TAIL".to_string(), "c".to_string()), 1.0)].into();
         assert!(group_resistance(&resistors, &stray, &groups(&[("TAIL", "a", &["a"]), ("TAIL", "b", &["b"])])).is_err());
+    }
+
+    #[test]
+    fn merged_sets_by_hand() {
+        // a ladder g -100- s0 -50- s1, with taps t0 on s0 and t1 on s1 through
+        // 200 ohm each: with t0 and t1 joined, 100 + 200 || 250 = 211.1 ohm
+        let resistors = vec![
+            resistor("CLK", "g", "s0", 100.0),
+            resistor("CLK", "s0", "s1", 50.0),
+            resistor("CLK", "s0", "t0", 200.0),
+            resistor("CLK", "s1", "t1", 200.0),
+        ];
+        let set = |nodes: &[&str]| nodes.iter().map(|n| n.to_string()).collect::<BTreeSet<String>>();
+        let found = merged_resistance(&resistors, &set(&["g"]), &set(&["t0", "t1"])).unwrap();
+        assert!((found - (100.0 + 1.0 / (1.0 / 200.0 + 1.0 / 250.0))).abs() < 1e-9, "{found}");
+        assert!(merged_resistance(&resistors, &set(&["g"]), &set(&[])).is_err());
+        assert!(merged_resistance(&resistors, &set(&["g"]), &set(&["nokit"])).is_err());
     }
 }

@@ -547,15 +547,16 @@ impl Wiring {
         Ok(now / reference)
     }
 
-    /// Route resistances at the wire lengths `wire_um`, as (net, place) to
-    /// ohms. A signal net's routes scale by its ratio of wire lengths to the
-    /// reference and a supply's by 1. Each route is then replaced by the
-    /// mean of itself and its mirror image, which must exist.
-    pub fn scaled_routes(&self, wire_um: &BTreeMap<String, f64>, supplies: &[&str], mirror: &dyn Fn(&str) -> String) -> Result<BTreeMap<(String, String), f64>> {
-        let mut scaled = BTreeMap::new();
-        for route in &self.routes {
-            scaled.insert((route.net.clone(), route.place.clone()), route.ohm * self.ratio(&route.net, wire_um, supplies)?);
-        }
+    /// Route resistances for other sizes, as (net, place) to ohms: each
+    /// route as the reference extraction gives it, replaced by the mean of
+    /// itself and its mirror image, which must exist. Routes are not scaled
+    /// with the drawn wire length. What grows with the drawing, the contacts
+    /// and the poly gate straps, is drawn into the sizing netlist, and the
+    /// metal that remains changed little over the size corners, whereas
+    /// scaling it with the wire length of its net made it up to eight times
+    /// too large.
+    pub fn routes(&self, mirror: &dyn Fn(&str) -> String) -> Result<BTreeMap<(String, String), f64>> {
+        let scaled: BTreeMap<(String, String), f64> = self.routes.iter().map(|r| ((r.net.clone(), r.place.clone()), r.ohm)).collect();
         let mut symmetric = BTreeMap::new();
         for ((net, place), ohm) in &scaled {
             let image = (mirror(net), place.clone());
@@ -842,7 +843,7 @@ Cw41 dp tail 1.72288e-15
     }
 
     #[test]
-    fn routes_scale_with_their_net_and_mirror() {
+    fn routes_mirror_and_keep_their_value() {
         let reference = [("DP", 10.0), ("DN", 10.0), ("CLK", 40.0)];
         let mut original = wiring(&reference, vec![]);
         original.routes = vec![
@@ -851,16 +852,15 @@ Cw41 dp tail 1.72288e-15
             Route { net: "CLK".into(), place: "port".into(), ohm: 100.0 },
             Route { net: "VSS".into(), place: "port".into(), ohm: 2.0 },
         ];
-        let now = lengths(&[("DP", 20.0), ("DN", 20.0), ("CLK", 10.0)]);
-        let scaled = original.scaled_routes(&now, &SUPPLIES, &mirror).unwrap();
-        let at = |net: &str, place: &str| scaled[&(net.to_string(), place.to_string())];
-        assert!((at("DP", "input.diff") - 80.0).abs() < 1e-12);
-        assert!((at("DN", "input.diff") - 80.0).abs() < 1e-12);
-        assert!((at("CLK", "port") - 25.0).abs() < 1e-12);
+        let routes = original.routes(&mirror).unwrap();
+        let at = |net: &str, place: &str| routes[&(net.to_string(), place.to_string())];
+        assert!((at("DP", "input.diff") - 40.0).abs() < 1e-12);
+        assert!((at("DN", "input.diff") - 40.0).abs() < 1e-12);
+        assert!((at("CLK", "port") - 100.0).abs() < 1e-12);
         assert!((at("VSS", "port") - 2.0).abs() < 1e-12);
 
         original.routes.remove(1);
-        let message = format!("{:#}", original.scaled_routes(&now, &SUPPLIES, &mirror).unwrap_err());
+        let message = format!("{:#}", original.routes(&mirror).unwrap_err());
         assert!(message.contains("route of net DP at input.diff has no mirror image on net DN"), "{message}");
     }
 

@@ -12,7 +12,8 @@ use crate::layout::geom::{Cell, Layer, Pin, PinDirection, PinUse, Rect};
 use crate::layout::mos::{self, GateSpec, HalfRow, Row, Side};
 use crate::layout::rules::*;
 use crate::layout::wire::{self, PAD_MET1, RAIL_HEIGHT, STRIPE_WIDTH, TAP_HEIGHT, TRACK_HEIGHT, TRACK_PITCH, TRUNK_PITCH, TRUNK_WIDTH};
-use crate::resistance::{self, Group, Network};
+use crate::layout::resist;
+use crate::resistance::{self, Group, Network, Resistor};
 use crate::spice::{self, Finger, Junctions, Model};
 use crate::wiring::{self, Route, Wiring};
 
@@ -317,7 +318,7 @@ pub fn sizing_netlist(sizes: &Sizes, drawing: &Drawing, wiring: &Wiring, design:
         }
     }
     let caps = wiring.scaled(&drawing.wire_um(), &SUPPLIES, &swap)?;
-    let routes = wiring.scaled_routes(&drawing.wire_um(), &SUPPLIES, &swap)?;
+    let routes = wiring.routes(&swap)?;
 
     // column nodes, numbered within their net and row
     let mut column_nodes = vec![];
@@ -351,7 +352,7 @@ pub fn sizing_netlist(sizes: &Sizes, drawing: &Drawing, wiring: &Wiring, design:
                 bail!("finger {} meets column {} of net {} where the netlist has {net}", f.name, column_nodes[column], drawing.columns[column].net);
             }
         }
-        f.gate = group_node(&f.gate, place.row, true);
+        f.gate = gate_node(&f.gate, &f.name);
         f.drain = column_nodes[drain].clone();
         f.source = column_nodes[source].clone();
     }
@@ -360,6 +361,11 @@ pub fn sizing_netlist(sizes: &Sizes, drawing: &Drawing, wiring: &Wiring, design:
     let mut elements = String::new();
     for (c, node) in drawing.columns.iter().zip(&column_nodes) {
         elements.push_str(&format!("Rc_{node} {node} {} {}\n", group_node(&c.net, c.row, false), ohms(c.ohm)?));
+    }
+    for strap in &drawing.straps {
+        for (name, r) in strap_network(drawing, strap)? {
+            elements.push_str(&format!("{name} {} {} {}\n", r.a, r.b, ohms(r.ohm)?));
+        }
     }
     for ((net, place), ohm) in &routes {
         let from = if place == PORT_PLACE { net.clone() } else { format!("{net}__{}", place.replace('.', "_")) };
@@ -427,6 +433,59 @@ fn ohms(ohm: f64) -> Result<String> {
     Ok(format!("{:.3}", ohm.max(0.001)))
 }
 
+/// Node of the gate of one finger.
+fn gate_node(net: &str, finger: &str) -> String {
+    format!("{net}__{finger}")
+}
+
+/// The fingers whose gates a strap joins, with the x of each gate.
+fn strap_gates<'a>(drawing: &'a Drawing, strap: &DrawnStrap) -> Vec<(i64, &'a Finger)> {
+    drawing
+        .fingers
+        .iter()
+        .zip(&drawing.places)
+        .filter(|(f, p)| p.row == strap.row && p.top == strap.top && f.gate == strap.net)
+        .map(|(f, p)| (p.gate_x, f))
+        .collect()
+}
+
+/// The drawn poly of one gate strap as named resistors: from its group node
+/// through each pad's poly contact and mcon onto the strap, along the strap
+/// between its pads and gates, and down each gate finger from the strap to
+/// the diffusion edge.
+pub fn strap_network(drawing: &Drawing, strap: &DrawnStrap) -> Result<Vec<(String, Resistor)>> {
+    let row = ROWS[strap.row];
+    let side = if strap.top { "top" } else { "bottom" };
+    let sheet = resist::poly_sheet_ohm();
+    let taps = strap_gates(drawing, strap);
+    if taps.is_empty() || strap.pads.is_empty() {
+        bail!("the {side} strap of {} in row {row} joins {} gates through {} pads", strap.net, taps.len(), strap.pads.len());
+    }
+
+    // points of the strap, from left to right
+    let mut points: Vec<i64> = taps.iter().map(|t| t.0).chain(strap.pads.iter().copied()).collect();
+    points.sort_unstable();
+    points.dedup();
+    let name = |k: usize| format!("{}__{row}_{side}_{k}", strap.net);
+    let point = |x: i64| name(points.iter().position(|&p| p == x).unwrap_or(0));
+    let resistor = |a: String, b: String, ohm: f64| Resistor { net: strap.net.clone(), a, b, ohm };
+
+    let mut network = vec![];
+    for &x in &strap.pads {
+        let at = point(x);
+        network.push((format!("Rp_{at}"), resistor(group_node(&strap.net, strap.row, true), at, resist::poly_contact_ohm() + resist::mcon_ohm())));
+    }
+    for (k, pair) in points.windows(2).enumerate() {
+        let ohm = sheet * (pair[1] - pair[0]) as f64 / mos::STRAP_HEIGHT as f64;
+        network.push((format!("Rs_{}", name(k)), resistor(name(k), name(k + 1), ohm)));
+    }
+    for (x, finger) in &taps {
+        let ohm = sheet * (POLY_ENDCAP + POLY_SPACE) as f64 / finger.length_nm as f64;
+        network.push((format!("Rg_{}", finger.name), resistor(point(*x), gate_node(&strap.net, &finger.name), ohm)));
+    }
+    Ok(network)
+}
+
 /// Groups of the terminals of an extracted netlist of these sizes, with the
 /// pieces of their nets: each port, and the diffusion and the gates of each
 /// row. An extracted device is placed by its flavour and the nets of its
@@ -453,23 +512,38 @@ pub fn extracted_groups(sizes: &Sizes, drawing: &Drawing, network: &Network) -> 
     Ok(groups)
 }
 
-/// Contact resistance of each diffusion group of the drawing: its columns
-/// in parallel.
-pub fn group_contacts(drawing: &Drawing) -> BTreeMap<Group, f64> {
+/// The part of each group's resistance that the drawing gives: for a
+/// diffusion group its contact columns in parallel, and for a gate group its
+/// straps from the group node to its gates, the gates joined.
+pub fn drawn_resistance(drawing: &Drawing) -> Result<BTreeMap<Group, f64>> {
     let mut conductance: BTreeMap<Group, f64> = BTreeMap::new();
     for c in &drawing.columns {
         *conductance.entry((c.net.clone(), group_place(c.row, false))).or_default() += 1.0 / c.ohm;
     }
-    conductance.into_iter().map(|(group, g)| (group, 1.0 / g)).collect()
+    let mut known: BTreeMap<Group, f64> = conductance.into_iter().map(|(group, g)| (group, 1.0 / g)).collect();
+
+    let mut gates: BTreeMap<Group, (Vec<Resistor>, BTreeSet<String>)> = BTreeMap::new();
+    for strap in &drawing.straps {
+        let entry = gates.entry((strap.net.clone(), group_place(strap.row, true))).or_default();
+        entry.0.extend(strap_network(drawing, strap)?.into_iter().map(|(_, r)| r));
+        entry.1.extend(strap_gates(drawing, strap).into_iter().map(|(_, f)| gate_node(&strap.net, &f.name)));
+    }
+    let rows_of: BTreeMap<Group, usize> = drawing.straps.iter().map(|t| ((t.net.clone(), group_place(t.row, true)), t.row)).collect();
+    for ((net, place), (network, gate_nodes)) in gates {
+        let group: BTreeSet<String> = [group_node(&net, rows_of[&(net.clone(), place.clone())], true)].into();
+        let ohm = resistance::merged_resistance(&network, &group, &gate_nodes).with_context(|| format!("gate straps of net {net} at {place}"))?;
+        known.insert((net, place), ohm);
+    }
+    Ok(known)
 }
 
 /// Route resistance of every group of terminals, from the resistance
 /// extraction of the drawing of these sizes: each group's share of the
-/// extracted network beyond the contact resistance of its drawn columns.
+/// extracted network beyond the drawn contacts and gate straps.
 pub fn routes(sizes: &Sizes, drawing: &Drawing, extracted: &str) -> Result<Vec<Route>> {
     let network = resistance::read_network(extracted, CELL, &nets())?;
     let groups = extracted_groups(sizes, drawing, &network)?;
-    let legs = resistance::group_resistance(&network.resistors, &group_contacts(drawing), &groups)?;
+    let legs = resistance::group_resistance(&network.resistors, &drawn_resistance(drawing)?, &groups)?;
     Ok(legs.into_iter().map(|((net, place), ohm)| Route { net, place, ohm }).collect())
 }
 
@@ -799,13 +873,26 @@ pub struct DrawnColumn {
     pub ohm: f64,
 }
 
-/// Where a drawn finger stands: its row and the columns of its drain and
-/// source in `Drawing::columns`.
+/// Where a drawn finger stands: its row, the columns of its drain and
+/// source in `Drawing::columns`, the x of its gate and whether its gate
+/// strap runs above the row.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub struct Place {
     pub row:    usize,
     pub drain:  usize,
     pub source: usize,
+    pub gate_x: i64,
+    pub top:    bool,
+}
+
+/// A drawn poly gate strap: its row, net, side and the x of its contact
+/// pads. The gates that it joins are the fingers of its row, net and side.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct DrawnStrap {
+    pub row:  usize,
+    pub net:  String,
+    pub top:  bool,
+    pub pads: Vec<i64>,
 }
 
 /// Names of the rows of the floorplan, from the bottom.
@@ -820,6 +907,7 @@ pub struct Drawing {
     pub fingers:   Vec<Finger>,
     pub places:    Vec<Place>,
     pub columns:   Vec<DrawnColumn>,
+    pub straps:    Vec<DrawnStrap>,
     pub tap_reach: i64,
     pub wire_nm:   BTreeMap<String, i64>,
     #[cfg_attr(not(test), allow(dead_code))]
@@ -945,6 +1033,7 @@ pub fn draw(sizes: &Sizes) -> Result<Drawing> {
     let mut drawn = vec![];
     let mut places = vec![];
     let mut columns = vec![];
+    let mut straps = vec![];
     let mut counters: BTreeMap<String, usize> = BTreeMap::new();
     for (r, plan) in rows.iter().enumerate() {
         let row = &plan.row;
@@ -952,7 +1041,7 @@ pub fn draw(sizes: &Sizes) -> Result<Drawing> {
         let first_column = columns.len();
         columns.extend((0..row.columns.len()).map(|k| DrawnColumn { row: r, net: row.columns[k].net.clone(), ohm: row.column_ohm(k) }));
         let mcons = row.draw(&mut cell, level.diff_y);
-        let end_pads = draw_straps(&mut cell, r, plan, level, &mut trunks, &mut landings)?;
+        let end_pads = draw_straps(&mut cell, r, plan, level, &mut trunks, &mut landings, &mut straps)?;
 
         // a bar runs a met1 spacing above the highest stripe end of its row
         let bar_y = mcons.iter().map(|m| m.y1).max().unwrap_or(level.diff_y) + MET1_MCON_ENC_END + MET1_SPACE;
@@ -1013,7 +1102,13 @@ pub fn draw(sizes: &Sizes) -> Result<Drawing> {
                 length_nm: g.spec.length_nm,
                 junctions: Some(Junctions { drain: g.right_junction, source: g.left_junction }),
             });
-            places.push(Place { row: r, drain: first_column + g.right_column, source: first_column + g.left_column });
+            places.push(Place {
+                row:    r,
+                drain:  first_column + g.right_column,
+                source: first_column + g.left_column,
+                gate_x: (g.x0 + g.x1) / 2,
+                top:    g.spec.side == Side::Top,
+            });
             *k += 1;
         }
     }
@@ -1161,7 +1256,7 @@ pub fn draw(sizes: &Sizes) -> Result<Drawing> {
     cell.check_grid(GRID)?;
     let rows = rows.iter().zip(&levels).map(|(plan, level)| (level.diff_y, level.diff_y + plan.row.height())).collect();
     let wire_nm = cell.wire_lengths();
-    Ok(Drawing { cell, fingers: drawn, places, columns, tap_reach: worst_reach, wire_nm, lanes: drawn_lanes, rows })
+    Ok(Drawing { cell, fingers: drawn, places, columns, straps, tap_reach: worst_reach, wire_nm, lanes: drawn_lanes, rows })
 }
 
 /// The lane of a channel that a stripe of `net` at x lands on.
@@ -1201,7 +1296,8 @@ fn top_rail_y(last_lane: i64) -> i64 {
 /// net has a trunk on its side is taken to a pad beyond the row end and on
 /// to the trunk. The cross-coupled straps of a latch row end in pads at the
 /// centre instead, and risers take each to its net's half of the lowest lane
-/// above the row. Returns the pads beyond the row ends.
+/// above the row. Returns the pads beyond the row ends, and adds each strap
+/// to `straps`.
 fn draw_straps(
     cell: &mut Cell,
     r: usize,
@@ -1209,6 +1305,7 @@ fn draw_straps(
     level: &Level,
     trunks: &mut Trunks,
     landings: &mut Landings,
+    straps: &mut Vec<DrawnStrap>,
 ) -> Result<Vec<EndPad>> {
     let row = &plan.row;
     let mut groups: BTreeMap<(String, bool), (i64, i64)> = BTreeMap::new();
@@ -1273,6 +1370,7 @@ fn draw_straps(
 
         let start = cell.shapes.len();
         mos::strap(cell, x0, x1, strap_y, &pads);
+        straps.push(DrawnStrap { row: r, net: net.clone(), top, pads: pads.clone() });
         if centre {
             wire::via1(cell, 0, strap_y);
             wire::track(cell, 0, 0, strap_y);
@@ -1553,7 +1651,7 @@ length_um = 0.15
         let s = sizes();
         let drawing = draw(&s).unwrap();
         let text = sizing_netlist(&s, &drawing, &reference_wiring(&s, CELL), "designs/sense_amp.toml", "wiring.toml").unwrap();
-        assert!(text.contains("XMINP_0 DP__input_0 INP__input_gate TAIL__input_0 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.21 as=0.21 pd=1.78 ps=1.78\n"), "{text}");
+        assert!(text.contains("XMINP_0 DP__input_0 INP__MINP_0 TAIL__input_0 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.21 as=0.21 pd=1.78 ps=1.78\n"), "{text}");
         assert!(text.contains("\nCw_DN_VSS DN VSS__hub 1.10000f\nCw_DP_VSS DP VSS__hub 1.10000f\n"), "{text}");
         assert!(text.contains("\nCw_CLK_TAIL CLK__hub TAIL 0.25000f\n"), "{text}");
 
@@ -1567,12 +1665,19 @@ length_um = 0.15
         assert!(text.contains("\nRw_DP__input_diff DP__input_diff DP 40.000\n"), "{text}");
         assert!(text.contains("\nRw_DN__input_diff DN__input_diff DN 40.000\n"), "{text}");
         assert!(text.contains("\nRw_CLK CLK CLK__hub 10.000\n"), "{text}");
+
+        // Gates hang off their poly strap: 48.2 ohm/sq over 340 nm of a 150 nm
+        // finger, and 430 nm of 170 nm strap between two INP gates that
+        // share a DP column; the pad adds a poly contact and an mcon.
+        assert!(text.contains("\nRg_MINP_0 INP__input_top_1 INP__MINP_0 109.253\n"), "{text}");
+        assert!(text.contains("\nRs_INP__input_top_1 INP__input_top_1 INP__input_top_2 121.918\n"), "{text}");
+        assert!(text.contains("\nRp_INP__input_top_0 INP__input_gate INP__input_top_0 161.300\n"), "{text}");
         assert!(text.ends_with("f\n.ends sa_latch\n"));
         assert_eq!(text.lines().filter(|l| l.starts_with('X')).count(), drawing.fingers.len());
     }
 
     #[test]
-    fn sizing_netlist_scales_wiring_with_the_drawn_wire() {
+    fn sizing_netlist_scales_wiring_capacitance_and_not_routes() {
         // wider tail fingers lengthen the TAIL stripe of the tail row
         let s = sizes();
         let reference = reference_wiring(&s, CELL);
@@ -1585,10 +1690,27 @@ length_um = 0.15
         let clk_ratio = drawing.wire_um()["CLK"] / reference.wire_um["CLK"];
         let expected = format!("Cw_CLK_TAIL CLK__hub TAIL {:.5}f", 0.25 * (ratio * clk_ratio).sqrt());
         assert!(text.contains(&expected), "{expected} not in {text}");
-        let expected = format!("Rw_TAIL__tail_diff TAIL__tail_diff TAIL {:.3}\n", 10.0 * ratio);
+        let expected = format!("Rw_TAIL__tail_diff TAIL__tail_diff TAIL {:.3}\n", 10.0);
         assert!(text.contains(&expected), "{expected} not in {text}");
         let expected = format!("Rw_VSS__tail_diff VSS__tail_diff VSS__hub {:.3}\n", 10.0);
         assert!(text.contains(&expected), "{expected} not in {text}");
+    }
+
+    #[test]
+    fn drawn_resistance_by_hand() {
+        // The committed tail row has two 0.5 um fingers on one CLK strap with
+        // its pad at the centre, 215 nm from each gate: the gates joined sit
+        // 152 + 9.3 ohm of pad and half of 48.2 ohm/sq x (215 / 170 + 340 /
+        // 150) from the group node. Its TAIL column is shared by both
+        // fingers: one licon and one mcon, with 120 ohm/sq over 55 nm of
+        // 0.5 um diffusion to each of two gate edges.
+        let s = Sizes::load(Path::new("designs/sense_amp.toml")).unwrap();
+        let known = drawn_resistance(&draw(&s).unwrap()).unwrap();
+        let at = |net: &str, place: &str| known[&(net.to_string(), place.to_string())];
+        let strap = 161.3 + 0.5 * 48.2 * (215.0 / 170.0 + 340.0 / 150.0);
+        assert!((at("CLK", "tail.gate") - strap).abs() < 1e-6, "{}", at("CLK", "tail.gate"));
+        assert!((at("TAIL", "tail.diff") - (185.0 + 9.3 + 120.0 * 0.055 / 0.5 / 2.0)).abs() < 1e-6, "{}", at("TAIL", "tail.diff"));
+        assert_eq!(known.len(), drawn_groups(&draw(&s).unwrap()).len() - PORTS.len());
     }
 
     #[test]
@@ -1616,8 +1738,8 @@ length_um = 0.15
         // half a shared 280 nm region on TAIL, a 285 nm end on VSS
         let s = sizes();
         let text = sizing_netlist(&s, &draw(&s).unwrap(), &reference_wiring(&s, CELL), "d", "w").unwrap();
-        assert!(text.contains("XMDUM_0 TAIL__input_0 VSS__input_gate VSS__input_0 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.21 as=0.4275 pd=1.78 ps=3.57\n"), "{text}");
-        assert!(text.contains("XMDUM_1 TAIL__input_4 VSS__input_gate VSS__input_1 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.21 as=0.4275 pd=1.78 ps=3.57\n"), "{text}");
+        assert!(text.contains("XMDUM_0 TAIL__input_0 VSS__MDUM_0 VSS__input_0 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.21 as=0.4275 pd=1.78 ps=3.57\n"), "{text}");
+        assert!(text.contains("XMDUM_1 TAIL__input_4 VSS__MDUM_1 VSS__input_1 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.21 as=0.4275 pd=1.78 ps=3.57\n"), "{text}");
     }
 
     #[test]

@@ -14,6 +14,7 @@ use crate::spice::Model;
 
 pub const NDIFF_CONTACT_MOHM: i64 = 185_000; // contact ndc,nsc
 pub const PDIFF_CONTACT_MOHM: i64 = 585_000; // contact pdc,psc
+pub const POLY_CONTACT_MOHM:  i64 = 152_000; // contact pc,xpc
 pub const MCON_MOHM:          i64 = 9_300;   // contact mcon
 
 // ----------------------------------------------------------------------------
@@ -22,6 +23,7 @@ pub const MCON_MOHM:          i64 = 9_300;   // contact mcon
 
 pub const NDIFF_SHEET_MOHM: i64 = 120_000; // resist (*ndiff,nsd)/active
 pub const PDIFF_SHEET_MOHM: i64 = 197_000; // resist (*pdiff,*psd)/active
+pub const POLY_SHEET_MOHM:  i64 = 48_200;  // resist (allpolynonres)/active
 
 /// Ohms per licon cut on the diffusion of a finger of `model`.
 pub fn diff_contact_ohm(model: Model) -> f64 {
@@ -42,6 +44,16 @@ pub fn diff_sheet_ohm(model: Model) -> f64 {
 /// Ohms per mcon cut.
 pub fn mcon_ohm() -> f64 {
     MCON_MOHM as f64 / 1000.0
+}
+
+/// Ohms per licon cut on poly.
+pub fn poly_contact_ohm() -> f64 {
+    POLY_CONTACT_MOHM as f64 / 1000.0
+}
+
+/// Ohms per square of poly outside the resistors.
+pub fn poly_sheet_ohm() -> f64 {
+    POLY_SHEET_MOHM as f64 / 1000.0
 }
 
 // ----------------------------------------------------------------------------
@@ -96,6 +108,8 @@ mod tests {
         assert_eq!(value(&lines, "contact", "ndc,nsc"), NDIFF_CONTACT_MOHM);
         assert_eq!(value(&lines, "contact", "pdc,psc"), PDIFF_CONTACT_MOHM);
         assert_eq!(value(&lines, "contact", "mcon"), MCON_MOHM);
+        assert_eq!(value(&lines, "contact", "pc,xpc"), POLY_CONTACT_MOHM);
+        assert_eq!(value(&lines, "resist", "(allpolynonres)/active"), POLY_SHEET_MOHM);
         assert_eq!(value(&lines, "resist", "(*ndiff,nsd)/active"), NDIFF_SHEET_MOHM);
         assert_eq!(value(&lines, "resist", "(*pdiff,*psd)/active"), PDIFF_SHEET_MOHM);
     }
@@ -114,5 +128,6 @@ mod tests {
         assert_eq!(diff_contact_ohm(Model::Pfet), 585.0);
         assert_eq!(diff_sheet_ohm(Model::Pfet), 197.0);
         assert_eq!(mcon_ohm(), 9.3);
+        assert_eq!((poly_contact_ohm(), poly_sheet_ohm()), (152.0, 48.2));
     }
 }
