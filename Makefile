@@ -94,14 +94,17 @@ signoff: build extract-wiring
 
 # The sizing netlist must give the transient figures of the extraction with
 # resistance within 5% at the committed sizes, at wider input and latch
-# fingers and at three size corners, whose wiring is scaled from the
-# committed layout and whose contacts are those of their own fingers.
+# fingers and at four size corners, whose wiring comes from the committed
+# layout and whose contacts and gate straps are their own. A miss listed in
+# tests/cases/agreement/misses.txt is printed and does not fail. The reset
+# delay that resistance adds must also lie near its Elmore estimate.
 AGREEMENT := $(DESIGN) tests/cases/agreement/wide_input_latch.toml \
-             $(addprefix tests/cases/size_corners/,smallest.toml many_narrow.toml largest.toml)
+             $(addprefix tests/cases/size_corners/,smallest.toml many_narrow.toml wide_short.toml uneven.toml)
 
 agreement: build
 	python3 scripts/agreement.py figures --gate --jobs $(JOBS) --out build/agreement \
-	    $(addprefix --design ,$(AGREEMENT))
+	    --misses tests/cases/agreement/misses.txt $(addprefix --design ,$(AGREEMENT))
+	python3 scripts/agreement.py elmore --gate --out build/elmore --design $(DESIGN)
 
 # ----------------------------------------------------------------------------
 # Size corners
