@@ -319,97 +319,138 @@ now differ by less than 5 aF. The clock pair differs by less than
 ==================
 
 The estimates below serve as the second method for the delay and energy
-figures. They and the bench figures that sections 4 to 6 compare them with
-were made on the extracted netlist of the drawing before the substrate tap
-strip (section 3), which held 30.2 fF of wiring, so each comparison is made
-on one netlist. On today's drawing the transient bench at tt gives 0.289 ns,
-0.299 ns, 198.8 fJ and a clock share of 32.3 fJ (section 7), between 0.9% and
-2.0% above the bench column of sections 5 and 6. The values used are listed
-in the following table.
-They come from ngspice operating point, DC and AC (1 GHz) runs at tt, 27 °C
-and 1.80 V on the extracted netlist, with DP, DN and TAIL brought out and the
-nodes named in the bias column forced by sources. Each capacitance includes
-the extracted wiring. Repeating the AC runs with the wiring capacitors removed
-gives the device share.
+figures. They are made on the committed drawing and its extraction with
+resistance, and they are compared with
+``signoff sim signoff/sense_amp.toml transient --corner tt`` on the same
+extraction, which gives a decision delay of 0.312 ns, a reset delay of
+0.327 ns, an energy of 190.7 fJ and a clock share of 32.3 fJ. Every other
+figure in sections 4 to 6 is printed by ``python3 probes/hand.py`` (after
+``cargo build --release --locked``), unless another command is named. The
+probe draws the committed sizes, runs that ``signoff sim`` command, and runs
+its own decks (``probes/hand_*.sp``) under the models, corner, supply and
+extracted cells of the deck that signoff writes. It stops with an error when
+a run fails or a value is missing. Its transient probe runs the transient
+bench with DP, DN and TAIL brought out and the phases of the decision
+measured, and it must give the decision, reset, energy and clock figures of
+signoff sim within 0.2%.
 
-=====================================  =======  ========================================================
-quantity                               value    bias
-=====================================  =======  ========================================================
-tail current I\ :sub:`T`               379 µA   CLK, DP, DN, outputs at VDD, INN 20 mV below INP
-input g\ :sub:`m`, one side            1.35 mS  same bias, mean of the two sides
-input threshold                        0.875 V  same bias
-TAIL before CLK rises                  1.425 V  operating point of the transient bench
-C\ :sub:`TAIL`                         16.5 fF  TAIL from 1.40 to 0.95 V, CLK, DP, DN, outputs at VDD
-C\ :sub:`DP` during integration        7.43 fF  DP and DN together from VDD to 1.0 V
-clock coupling into DP                 0.61 fF  CLK from VSS to VDD, DP held at VDD
-nfet latch threshold V\ :sub:`TN`      0.89 V   source at 0.91 V, where VDD − V\ :sub:`S` = V\ :sub:`TN`
-pfet latch threshold ∣V\ :sub:`TP`\ ∣  0.66 V   source at VDD, outputs at 1.2 V
-I\ :sub:`T` in the common-mode phase   321 µA   DP and DN at 0.5 V, outputs at 1.5 V
-C\ :sub:`out`, outputs together        16.5 fF  outputs at 1.47 V, DP and DN at 0.5 V
-C\ :sub:`DP`, common-mode phase        17.2 fF  DP and DN together at 0.5 V, TAIL free
-C\ :sub:`out`, outputs in antiphase    20.9 fF  outputs at 1.2 V, DP and DN at 0.2 V
-nfet latch g\ :sub:`m`, one side       0.40 mS  same bias
-C\ :sub:`out` in reset                 17.3 fF  average over 0 to 1.62 V, CLK low, DP, DN, TAIL with OUTN
-=====================================  =======  ========================================================
+The extraction splits each net into pieces joined by resistors. The probe
+brings DP, DN and TAIL out of the cell at the pieces that carry the net's
+name (dp, dn and tail), and it forces or probes those pieces and the ports.
+The pieces dp and dn lie at a terminal of the DP and DN reset switches, and
+tail at the source of an input finger. Each quantity is measured twice, on
+the extraction as it is and with every resistor of the extraction set to
+1 mΩ. The quantities are listed in the following table. They come from
+ngspice operating point, DC and AC (1 GHz) runs at tt, 27 °C and 1.80 V, with
+the nodes named in the bias column forced by sources. Each capacitance
+includes the extracted wiring, and where a range is given it is the mean of
+the AC values at the middles of 18 steps over that range.
 
-Every output capacitance includes the 10 fF load. The tail current during
-the clock edge comes from a DC sweep of CLK at the bias of the first row. The
-reset switch current comes from a DC sweep of the drain of one 0.84 µm switch
-with the junction areas of the extraction.
+=====================================  ========  ========  ====================================================================
+quantity                               rc        shorted   bias
+=====================================  ========  ========  ====================================================================
+tail current I\ :sub:`T`               347.3 µA  378.6 µA  CLK, DP, DN, outputs at VDD, INN 20 mV below INP
+input g\ :sub:`m`, one side            1.194 mS  1.306 mS  same bias, difference of the DP and DN currents over 20 mV
+input threshold                        0.876 V   0.874 V   same bias, mean of the input devices
+TAIL before CLK rises                  1.429 V   1.422 V   transient probe at 1 ns
+C\ :sub:`TAIL`                         12.06 fF  12.56 fF  TAIL from that voltage down to VDD less the input threshold
+C\ :sub:`DP` during integration        7.76 fF   7.69 fF   DP and DN together from VDD to 0.910 V, CLK at VDD, TAIL free
+clock coupling into DP                 0.594 fF  0.609 fF  CLK from VSS to VDD, DP at VDD, TAIL at its voltage before CLK rises
+nfet latch threshold V\ :sub:`TN`      0.890 V   0.890 V   CLK low, source at 0.910 V, where VDD − V\ :sub:`S` = V\ :sub:`TN`
+pfet latch threshold ∣V\ :sub:`TP`\ ∣  0.661 V   0.661 V   source at VDD, outputs at 1.2 V, DP and DN at 0.2 V
+I\ :sub:`T` in the common-mode phase   259.0 µA  320.6 µA  DP and DN at 0.5 V, outputs at 1.469 V (VDD − ∣V\ :sub:`TP`\ ∣/2)
+C\ :sub:`out`, outputs together        16.34 fF  16.68 fF  outputs together from VDD to 1.139 V, DP and DN at 0.5 V
+C\ :sub:`DP`, common-mode phase        10.64 fF  15.82 fF  DP and DN together at 0.5 V, outputs at 1.469 V, TAIL free
+C\ :sub:`out`, outputs in antiphase    21.26 fF  21.06 fF  outputs at 1.2 V, DP and DN at 0.2 V
+nfet latch g\ :sub:`m`, one side       0.390 mS  0.397 mS  same bias
+C\ :sub:`out` in reset                 18.14 fF  17.41 fF  OUTN from 0 to 1.62 V, CLK low, DP, DN and TAIL with OUTN
+=====================================  ========  ========  ====================================================================
+
+The rc column is the extraction as it is, and the shorted column has every
+resistor at 1 mΩ. Nodes not named in the bias column are held at VDD, except
+TAIL, which is free unless named. Every output capacitance includes the
+10 fF load. The tail current during the clock edge comes from a DC sweep of
+CLK at the bias of the first row. The reset switch current comes from
+operating points of one 0.84 µm switch with the junction areas of the
+extraction, its drain forced at the middles of 18 steps from 0 to 1.62 V.
+
+A forced piece holds only its own end of a net. Where current flows through
+the wiring, the pieces at the devices lie below it, so with resistance the
+tail current falls from 378.6 to 347.3 µA at the integration bias and from
+320.6 to 259.0 µA in the common-mode phase. Where a conducting channel joins
+two nets, the pieces behind the wiring follow the forced piece only in part.
+In the common-mode phase TAIL takes 0.703 of the drive on DP and DN with
+resistance and 0.839 without, and C\ :sub:`DP` falls from 15.82 to 10.64 fF,
+although the bench must still remove the charge of those pieces. The
+estimates therefore take every capacitance from the shorted column, where
+each net moves as one node, and every current, threshold and g\ :sub:`m`
+from the rc column.
 
 4.1 Integration
 ---------------
 
-Before the input pair conducts, the tail must pull TAIL from 1.425 V to
-VDD less the input threshold (0.925 V). The rising clock also couples
-0.61 fF × 1.8 V = 1.10 fC into each of DP and DN through the reset switches
+Before the input pair conducts, the tail must pull TAIL from 1.429 V to
+VDD less the input threshold (0.924 V). The rising clock also couples
+0.609 fF × 1.8 V = 1.10 fC into each of DP and DN through the reset switches
 and the wiring, which the tail must remove as well. DP and DN must then fall
 by V\ :sub:`TN` before the nfet latch conducts. The tail therefore delivers
 
-  Q = 16.5 fF · 0.50 V + 2 · (7.43 fF · 0.89 V + 1.10 fC) = 23.7 fC.
+  Q = 12.56 fF · 0.504 V + 2 · (7.69 fF · 0.890 V + 1.10 fC) = 22.2 fC.
 
-During the 100 ps clock edge the tail delivers 10.0 fC, found by integrating
+During the 100 ps clock edge the tail delivers 9.31 fC, found by integrating
 the DC sweep of I\ :sub:`T` against CLK over the linear edge. The remaining
-13.7 fC takes 36 ps at 379 µA, so integration ends 86 ps after CLK passes
-VDD/2.
+12.9 fC takes 37 ps at 347.3 µA, so integration ends 87.2 ps after CLK
+passes VDD/2.
 
 Over the integration the 20 mV input difference builds a split between DP and
-DN of g\ :sub:`m`/(I\ :sub:`T`/2) · 20 mV · V\ :sub:`TN` = 7.1/V · 20 mV ·
-0.89 V = 127 mV. The input gain of the integration is therefore about 6.3.
+DN of g\ :sub:`m`/(I\ :sub:`T`/2) · 20 mV · V\ :sub:`TN` = 6.87/V · 20 mV ·
+0.890 V = 122 mV. The input gain of the integration is therefore about 6.1.
+The g\ :sub:`m` of the input devices of one side add up to 1.288 mS, which
+would give 132 mV, but the difference of the currents drawn from DP and DN
+is what discharges them.
 
 4.2 Common-mode phase
 ---------------------
 
 The outputs then discharge together until they are ∣V\ :sub:`TP`\ ∣ below VDD
 and the pfet latch begins to conduct. The input pair is in triode by then, so
-TAIL moves with DP and DN, and half of its capacitance loads each side. The
-phase takes
+TAIL moves with DP and DN and loads them. The phase takes
 
-  t\ :sub:`cm` = (C\ :sub:`out` + C\ :sub:`DP`) · ∣V\ :sub:`TP`\ ∣ / (I\ :sub:`T`/2) = (16.5 fF + 17.2 fF) · 0.66 V / 160 µA = 139 ps.
+  t\ :sub:`cm` = (C\ :sub:`out` + C\ :sub:`DP`) · ∣V\ :sub:`TP`\ ∣ / (I\ :sub:`T`/2) = (16.68 fF + 15.82 fF) · 0.661 V / 129.5 µA = 166 ps.
 
-In a waveform probe of the transient bench at tt the losing output falls no
-lower than 1.11 V.
+In the transient probe the losing output falls no lower than 1.120 V.
 
 4.3 Regeneration
 ----------------
 
 The nfet latch sets the regeneration time constant, because the pfet latch is
-still nearly off with the outputs at 1.2 V (its g\ :sub:`m` there is 2.6 µS).
+still nearly off with the outputs at 1.2 V (its g\ :sub:`m` there is
+2.62 µS).
 
-  τ = C\ :sub:`out` / g\ :sub:`m,n` = 20.9 fF / 0.40 mS = 52 ps
+  τ = C\ :sub:`out` / g\ :sub:`m,n` = 21.06 fF / 0.390 mS = 54 ps
 
-The falling output must go from VDD − ∣V\ :sub:`TP`\ ∣ = 1.14 V to VDD/2 while
-the other holds, so the split must grow from 127 mV to 239 mV. This takes
-τ · ln(239 mV / 127 mV) = 33 ps.
+The falling output must go from VDD − ∣V\ :sub:`TP`\ ∣ = 1.139 V to VDD/2
+while the other holds, so the split must grow from 122 mV to 239 mV. This
+takes τ · ln(239 mV / 122 mV) = 36 ps.
 
 4.4 Reset
 ---------
 
-A reset switch with its gate at VSS delivers 157 µA into an output at 0 V,
-122 µA at 0.9 V and 38 µA at 1.62 V. The integral of dV/I from 0 to 1.62 V is
-15.4 kΩ. With the reset capacitance taken at each voltage, the time to bring
-the discharged output to 90% of VDD is 0.264 ns at tt, close to
-17.3 fF × 15.4 kΩ.
+A reset switch with its gate at VSS delivers 157.0 µA into an output at 0 V,
+122.5 µA at 0.9 V and 37.9 µA at 1.62 V. The integral of dV/I from 0 to
+1.62 V is 15.34 kΩ. With the reset capacitance of the shorted column taken at
+each voltage, the switch brings the discharged output to 90% of VDD in
+265.5 ps at tt, close to 17.41 fF × 15.34 kΩ = 267.0 ps.
+
+The wiring puts a resistance in series with the switch. The extraction has
+358.1 Ω from VDD to the source of the OUTN reset switch and 365.4 Ω from its
+drain to OUTN, 723.5 Ω in all. In series with the reset capacitance it adds
+ln(10) · 723.5 Ω · 17.41 fF = 29.0 ps to the 90% point, so the reset
+estimate is 294.5 ps. With every resistor at 1 mΩ the transient bench resets
+in 292.3 ps, so the resistance adds 34.5 ps there. The series term takes the
+reset capacitance with DP, DN and TAIL rising together with OUTN.
+``python3 scripts/agreement.py elmore --design designs/sense_amp.toml`` takes
+the 22.45 fF of OUTN alone, with the same resistances, and gives 37.4 ps.
 
 5 Energy
 ========
@@ -417,39 +458,44 @@ the discharged output to 90% of VDD is 0.264 ns at tt, close to
 The supply delivers, once per cycle, the charge that the reset switches put
 back on the discharged nodes, and the charge that the pfet latch returns to
 the losing output. The contributions at tt are listed in the following table.
-Each capacitance is the average of the AC values over the swing of its node.
-OUTN, DP, DN and TAIL rise together in the reset phase, so they are driven
-together in the AC run (TAIL at 0.632 of their amplitude, its share of the
-swing), with CLK low and OUTP at VDD. The capacitance between nodes that rise
-together then draws no charge and is left out. The losing output is taken with
-CLK high, OUTN at 0.4 V and DP and DN near VSS. The wiring column is the
-difference between the runs with and without the extracted wiring
-capacitors. TAIL recharges through the input pair only to 1.14 V by the end
-of the transient bench, which sets its swing. Each node takes
+Each capacitance is the average of the AC values over the swing of its node,
+with every resistor of the extraction at 1 mΩ, so that each net moves as one
+node. Resistance changes where the energy is dissipated but not the charge,
+and the transient bench gives 191.0 fJ with the resistors shorted against
+190.7 fJ with them. OUTN, DP, DN and TAIL rise together in the reset phase,
+so they are driven together in the AC run (TAIL at 0.650 of their amplitude,
+its share of the swing), with CLK low and OUTP at VDD. The capacitance
+between nodes that rise together then draws no charge and is left out. The
+losing output is taken with CLK high, OUTN at 0.4 V and DP and DN at VSS.
+The wiring column is the difference between the runs with and without the
+extracted wiring capacitors. Each swing runs from the lowest voltage of its
+node in the transient probe to its voltage at the end of the bench (5 ns).
+The discharged nodes dip about 27 mV below VSS, so their swings exceed VDD,
+and TAIL recharges through the input pair only to 1.159 V. Each node takes
 C · VDD · swing from the supply.
 
-==========================================  ========  ========  ========  ======  ========
-node                                        device    wiring    total     swing   energy
-==========================================  ========  ========  ========  ======  ========
-falling output (OUTN, with the 10 fF load)  13.45 fF  3.79 fF   17.25 fF  1.80 V  55.9 fJ
-losing output (OUTP, dips to 1.11 V)        13.97 fF  4.99 fF   18.97 fF  0.69 V  23.5 fJ
-DP                                          5.07 fF   3.06 fF   8.14 fF   1.80 V  26.4 fJ
-DN                                          4.36 fF   4.21 fF   8.57 fF   1.80 V  27.8 fJ
-TAIL                                        14.27 fF  1.05 fF   15.32 fF  1.14 V  31.4 fJ
-supply share                                                                      164.9 fJ
-==========================================  ========  ========  ========  ======  ========
+==========================================  ========  ========  ========  =======  ========
+node                                        device    wiring    total     swing    energy
+==========================================  ========  ========  ========  =======  ========
+falling output (OUTN, with the 10 fF load)  13.46 fF  3.93 fF   17.39 fF  1.827 V  57.2 fJ
+losing output (OUTP, dips to 1.120 V)       13.97 fF  5.17 fF   19.14 fF  0.680 V  23.4 fJ
+DP                                          5.11 fF   3.27 fF   8.38 fF   1.826 V  27.6 fJ
+DN                                          4.39 fF   4.47 fF   8.86 fF   1.826 V  29.1 fJ
+TAIL                                        10.27 fF  1.05 fF   11.32 fF  1.188 V  24.2 fJ
+supply share                                                                       161.5 fJ
+==========================================  ========  ========  ========  =======  ========
 
-DN carries more wiring than DP in this count because its 1.18 fF to OUTP acts
-in full while OUTP stays high, whereas DP and OUTN, which share 1.18 fF, rise
-together. The wiring of TAIL goes to VSS (2.42 fF) and to DP and DN (1.71 and
-1.72 fF). DP and DN rise further than TAIL, so their share counts against it,
-and the net wiring of TAIL in this count is 1.05 fF.
+DN carries more wiring than DP in this count because its 1.224 fF to OUTP
+acts in full while OUTP stays high, whereas DP and OUTN, which share
+1.229 fF, rise together. The wiring of TAIL goes to VSS (2.261 fF) and to DP
+and DN (1.608 fF each). DP and DN rise further than TAIL, so their share
+counts against it, and the net wiring of TAIL in this count is 1.05 fF.
 
 The clock drives the gates of the tail switch and the four reset switches.
-An AC run at CLK, swept from VSS to VDD with the other nodes at their reset
-voltages and the wiring capacitors removed, gives an average gate
-capacitance of 4.83 fF. The extracted CLK wiring adds 3.49 fF, so the clock
-share is 8.32 fF × VDD\ :sup:`2` = 26.9 fJ.
+An AC run at CLK, swept from VSS to VDD with the other nodes held at their
+reset voltages and the wiring capacitors removed, gives an average gate
+capacitance of 4.83 fF. The extracted CLK wiring adds 3.69 fF, so the clock
+share is 8.51 fF × VDD\ :sup:`2` = 27.6 fJ.
 
 The estimate is compared in the following table with
 ``signoff sim signoff/sense_amp.toml transient --corner tt``, whose supply
@@ -458,42 +504,64 @@ share is energy_fj less clock_fj.
 =======  ========  ========  =====
 share    estimate  bench     ratio
 =======  ========  ========  =====
-supply   164.9 fJ  164.4 fJ  1.00
-clock    26.9 fJ   31.7 fJ   0.85
-total    191.8 fJ  196.1 fJ  0.98
+supply   161.5 fJ  158.4 fJ  1.02
+clock    27.6 fJ   32.3 fJ   0.85
+total    189.1 fJ  190.7 fJ  0.99
 =======  ========  ========  =====
 
 The clock estimate is low because the bench also counts the charge that CLK
-delivers through the gate-drain capacitance of the tail and reset switches
-while TAIL, DP, DN and the falling output come down with CLK high. The
-supply estimate leaves out the current that flows from VDD through both latch
-pairs while the decision settles.
+delivers through the switches and the wiring while TAIL, DP, DN and the
+falling output come down with CLK high. An AC run with CLK held at VDD and
+those nodes driven over their fall gives 2.67 fC for it, or 4.8 fJ, which
+brings the clock estimate to 32.4 fJ. The supply estimate is 3.1 fJ above the
+bench. While CLK rises, the supply takes back 5.65 fC (10.2 fJ), which the
+estimate leaves out, as it leaves out any current that flows from VDD through
+both latch pairs while the decision settles. The two were not separated
+further.
 
 6 Delay estimate
 ================
 
 The decision delay is measured from CLK rising through VDD/2. The estimate
 at tt is compared in the following table with
-``signoff sim signoff/sense_amp.toml transient --corner tt``.
+``signoff sim signoff/sense_amp.toml transient --corner tt``. The bench
+column of the phase rows comes from the transient probe (section 4), where
+the integration ends when the piece dp reaches VDD − V\ :sub:`TN`, and the
+common-mode phase when the mean of the outputs reaches
+VDD − ∣V\ :sub:`TP`\ ∣.
 
 ==================================  ========  ========  =====
 phase                               estimate  bench     ratio
 ==================================  ========  ========  =====
-clock edge and integration          86 ps
-common-mode discharge               139 ps
-regeneration to VDD/2               33 ps
-decision delay                      258 ps    286 ps    0.90
-reset delay                         0.264 ns  0.296 ns  0.89
+clock edge and integration          87.2 ps   89.9 ps   0.97
+common-mode discharge               166.0 ps  165.6 ps  1.00
+regeneration to VDD/2               36.1 ps   57.0 ps   0.63
+decision delay                      289.3 ps  312.4 ps  0.93
+reset by the switch                 265.5 ps
+series resistance                   29.0 ps
+reset delay                         294.5 ps  326.8 ps  0.90
 ==================================  ========  ========  =====
 
-A probe run of the same deck that writes the waveforms shows the first two
-phases close to their estimates. DP reaches VDD − V\ :sub:`TN` 89 ps after
-the clock crossing, and the mean of the outputs reaches VDD − ∣V\ :sub:`TP`\ ∣
-147 ps later. At that moment the outputs differ by 115 mV rather than 127 mV.
-Regeneration to VDD/2 then takes 50 ps, where τ · ln(239 mV / 115 mV) gives
-38 ps, so most of the shortfall of the estimate lies in the regeneration. The
-reset estimate leaves out the clock edge and the charge that the falling
-clock couples into the outputs.
+The first two phases lie close to their estimates, and the shortfall of the
+decision estimate lies in the regeneration. When the common-mode phase ends
+the outputs differ by 119 mV, close to the 122 mV estimated, and the split
+grows to 229 mV by the time OUTN crosses VDD/2. That growth has a time
+constant of 87 ps, against the 54 ps of C\ :sub:`out` / g\ :sub:`m,n`. OUTP
+does not hold, as the estimate assumes, but falls from 1.198 to 1.129 V in
+that time. The cause of the slower growth was not isolated further.
+
+With every resistor of the extraction at 1 mΩ, the transient probe decides
+in 277.2 ps and resets in 292.3 ps, so the wiring resistance adds 35.2 ps to
+the decision and 34.5 ps to the reset. It adds 6.4 ps to the integration,
+22.7 ps to the common-mode phase and 6.2 ps to the regeneration. The estimate
+carries the resistance of the decision through the tail currents of the rc
+column, 38.0 ps in all, of which 31.9 ps fall in the common-mode phase and
+0.8 ps in the regeneration. The same arithmetic on the shorted column alone
+gives 251.3 ps against 277.2 ps (0.91). The reset estimate carries the
+resistance in its series term, 29.0 ps against the 34.5 ps that it adds in
+the bench. Without that term the reset estimate is 0.91 of the bench with the
+resistors shorted (265.5 against 292.3 ps). It leaves out the clock edge and
+the charge that the falling clock couples into the outputs.
 
 7 Figures
 =========
