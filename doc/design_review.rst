@@ -4,7 +4,8 @@ Design review
 The following table is the project's record of failure cases found in review
 of the plan. Rows R1 to R10 come from the first review of the architecture,
 rows S1 to S3 from a second review, rows R14 to R16 from probes of the first
-block and row R20 from the review of the changed plan, under the numbers that
+block, row R20 from the review of the changed plan and rows R25, R26 and R29
+from signing off with resistance extraction, under the numbers that
 the architecture's own review gives them, and
 rows W1 onwards from failures met while the blocks were built. Each case is kept until the part it
 concerns is built and its covering test runs.
@@ -476,41 +477,32 @@ concerns is built and its covering test runs.
      - Unit test ``odd_tail_finger_count_fails``.
    * - W16
      - Magic books a dummy whose drain and source are both TAIL with one
-       side of its diffusion, and gives the other terminal of the first
-       dummy the whole TAIL diffusion again (2.11 µm\ :sup:`2`, 19.5 µm).
-       The extracted TAIL junction is counted about twice, which makes the
-       sign-off figures 2.3% slower at ss_hot and 1.9% higher in energy at
-       ff_cold than the drawn diffusion gives. A sizing netlist with the
-       drawn diffusion would be that much optimistic against sign-off.
+       side of its diffusion, and with capacitance-only extraction gave the
+       other terminal of the first dummy the whole TAIL diffusion again
+       (2.11 µm\ :sup:`2`, 19.5 µm), which made the sign-off figures 2.3%
+       slower at ss_hot and 1.9% higher in energy at ff_cold.
      - low
-     - The sizing netlist books the dummies as the extraction does, and the
-       schematic keeps the drawn diffusion. The sign-off figures keep the
-       pessimism, which the datasheet states and a ``tool:`` row of the
-       pending list records. ``madlatch junctions`` fails once the
-       extraction books the dummies otherwise.
-     - in force
-     - ``madlatch junctions`` on the extraction of every size corner in
-       ``make test``. Unit tests
-       ``extraction_books_the_whole_tail_diffusion_on_one_dummy`` and
-       ``junction_check_holds_the_sizing_netlist_against_an_extraction``.
-       Agreement table of the Sense amplifier datasheet, section "Sizing
-       netlist".
+     - Replaced by R26: no device has drain and source on one net, so the
+       booking no longer arises, and the sizing netlist books the drawn
+       diffusion.
+     - closed
+     - As R26.
    * - W17
-     - The wiring of the sizing netlist is scaled by each net's drawn wire
-       length, which does not follow the distance over which two nets run
-       side by side. At size corners that change several groups at once the
-       scaled wiring of a net misses its extraction by up to −60% (CLK of
-       ``largest``) and +167% (TAIL of ``nfet_latch_wide``), and the clock
-       share of ``many_narrow`` comes out 9.4 to 9.6% high.
+     - The wiring capacitance of the sizing netlist is scaled by each net's
+       drawn wire length, which does not follow the distance over which two
+       nets run side by side. At size corners that change several groups at
+       once the scaled wiring of a net misses its extraction by up to −60%
+       (CLK of ``largest``) and +167% (TAIL of ``nfet_latch_wide``), and the
+       clock share of ``many_narrow`` comes out 9.8 to 10.0% high.
      - medium
-     - None in the scaling yet. Every other figure of the three size corners
-       in the agreement table lies within 2.6%, because at large sizes the
-       devices hold most of the capacitance. A chosen point is extracted
-       again before it is committed (``make views``), and its own wiring
-       serves the next run.
+     - None in the scaling yet. A chosen point is extracted again before it
+       is committed (``make views``), and its own wiring serves the next
+       run. The clock share of ``many_narrow`` is a listed miss of the
+       agreement gate.
      - open: scaling by the side-by-side run of each pair of nets not built
-     - Wiring study and agreement table of the Sense amplifier datasheet, section "Sizing netlist"
-       (``python3 scripts/agreement.py wiring`` and ``figures``).
+     - Agreement gate of ``make test`` with ``tests/cases/agreement/misses.txt``,
+       and the wiring study of the Sense amplifier datasheet, section
+       "Sizing netlist" (``python3 scripts/agreement.py wiring``).
    * - W18
      - Changing a width or length by ``alterparam`` and ``reset`` instead of
        writing it on the instance moves the figures under the kit's HSPICE
@@ -642,3 +634,64 @@ concerns is built and its covering test runs.
        second process is refused while the first runs.
      - in force
      - Test ``a_work_folder_in_use_is_refused_and_a_stale_lock_taken_over``.
+   * - R25
+     - Capacitance-only extraction is optimistic. At the committed sizes
+       with resistance sign-off gave 0.511 ns decision and 0.401 ns reset
+       delay at ss_hot and 232.3 fJ at ff_cold, against 0.484 ns, 0.371 ns
+       and 238.2 fJ with capacitance only, and the sizing netlist, which
+       followed the capacitance-only extraction within 0.4%, inherited the
+       error.
+     - high
+     - Every cell is extracted with resistance (``parasitics = "rc"``), for
+       sign-off, the wiring file and every size corner. The sizing netlist
+       carries the contact resistance of every drawn column, the drawn poly
+       gate straps as ladders, and a route resistance per group of
+       terminals (a port, or the diffusion or gates of one row), fitted as
+       a least-squares star to the extracted network beyond the drawn part
+       (Architecture, sections 6 and 8).
+     - in force
+     - Agreement gate of ``make test`` on six sizings at tt, ss_hot and
+       ff_cold, with its listed misses (``many_narrow``, ``wide_short``).
+       ``python3 scripts/agreement.py elmore --gate``, which holds the reset
+       delay that resistance adds, on the extraction and on the sizing
+       netlist, to 0.67 to 1.5 of ln(10) R C from the extracted
+       resistances. Unit tests ``three_resistors_lump_by_hand``,
+       ``a_star_is_fitted_exactly``, ``reader_refuses_garbled_lines`` and
+       ``a_group_with_no_path_fails``.
+   * - R26
+     - End dummies of the input row tied drain and source to TAIL. With
+       capacitance-only extraction Magic booked the TAIL node's whole area
+       again on the second terminal, and with resistance extraction it gave
+       that terminal none (1.685 against 2.11 µm\ :sup:`2` drawn), so
+       either booking differed from the drawing.
+     - medium
+     - End dummies tie their outer diffusion to VSS through the pad of
+       their own VSS gate strap, the two dummies as point images (Sense
+       amplifier datasheet, section "Layout"). The sizing netlist books the
+       drawn diffusion, and the tool row of the pending list is removed.
+       The change took 0.5 fF of wiring and 0.15 µm\ :sup:`2` of junction
+       off TAIL, which moved the decision delay by −1.5% and the energy by
+       −1.3% at every corner.
+     - in force
+     - ``madlatch junctions`` against the extraction of every size corner
+       in ``make test``. Unit tests ``no_device_has_drain_and_source_on_one_net``,
+       ``dummies_tie_their_outer_diffusion_to_their_gate_pads`` and
+       ``sizing_netlist_books_the_drawn_dummy_diffusion``.
+   * - R29
+     - Resistances scaled like capacitances run the wrong way at narrow
+       fingers: contact resistance per finger falls with width, so scaled
+       from a 1 µm reference a 0.5 µm pfet terminal would get 98 to 195 Ω
+       where the extraction gives about 585 Ω.
+     - high
+     - Contact and diffusion resistance is computed per drawn column from
+       its licon and mcon cuts and the kit's resistance per cut and per
+       square, read from Magic's sky130A tech file. The fitted routes are
+       not scaled with wire length: over the size corners they stayed near
+       their committed values, and scaled with the wire length of their net
+       they came out up to eight times too large (many_narrow decision
+       delay +50% against +14.5% unscaled).
+     - in force
+     - Agreement gate on ``smallest`` (0.42 µm fingers), within 1.2%.
+       Unit tests ``column_resistance_by_hand``,
+       ``contact_cuts_are_the_drawn_ones``, ``drawn_resistance_by_hand``
+       and ``values_are_those_of_the_kit_tech_file``.

@@ -577,7 +577,8 @@ in the high phase, is not at least VDD/2 in the expected direction.
 
 The limits are a decision delay, reset delay and slowest alternating
 decision of at most 1 ns, an energy of at most 250 fJ, and no wrong
-decision, at every corner. They bind the figures of the extracted netlist.
+decision, at every corner. They bind the figures of the extracted netlist,
+which sign-off extracts with resistance and capacitance.
 
 The extracted figures at the three corners are listed in the following table.
 The decision, reset, energy, slowest and wrong columns are the figures of
@@ -590,13 +591,36 @@ same extracted netlist, which gives the same values for the other columns.
 =======  ========  ========  ========  =======  ========  =====
 corner   decision  reset     energy    clock    slowest   wrong
 =======  ========  ========  ========  =======  ========  =====
-tt       0.289 ns  0.299 ns  198.8 fJ  32.3 fJ  0.289 ns  0
-ss_hot   0.484 ns  0.371 ns  163.6 fJ  26.2 fJ  0.484 ns  0
-ff_cold  0.183 ns  0.247 ns  238.2 fJ  39.4 fJ  0.183 ns  0
+tt       0.312 ns  0.327 ns  190.7 fJ  32.3 fJ  0.312 ns  0
+ss_hot   0.504 ns  0.400 ns  156.4 fJ  26.2 fJ  0.504 ns  0
+ff_cold  0.206 ns  0.274 ns  229.3 fJ  39.4 fJ  0.206 ns  0
 =======  ========  ========  ========  =======  ========  =====
 
-The energy at ff_cold leaves 11.8 fJ below its limit, and the delays leave
-more than half of theirs.
+The energy at ff_cold leaves 20.7 fJ below its limit, and the delays leave
+half of theirs. The figures changed twice since the drawing of section 2
+was first signed off, and the changes are listed in the following table at
+the corner of each limit. The first column is the capacitance-only
+extraction with the dummies tied to TAIL, the second the extraction with
+resistance of that drawing, and the third today's drawing with the dummies
+tied to VSS. The first and third columns are ``signoff run`` at those
+drawings, and the second is ``signoff sim`` of the transient bench on the
+first drawing with ``parasitics = "rc"``.
+
+==================  ==========  ==============  ===========
+figure              c, TAIL     rc, TAIL        rc, VSS
+==================  ==========  ==============  ===========
+decision (ss_hot)   0.484 ns    0.511 ns        0.504 ns
+reset (ss_hot)      0.371 ns    0.401 ns        0.400 ns
+energy (ff_cold)    238.2 fJ    232.3 fJ        229.3 fJ
+==================  ==========  ==============  ===========
+
+Resistance lengthens both delays, mostly through the contacts of the
+fingers (section 8). It lowers the energy because, with resistance, Magic
+books no diffusion on the second terminal of a device whose drain and source
+are both TAIL, where the capacitance-only extraction booked the whole TAIL
+diffusion there once more. Tying the outer diffusion of the dummies to VSS
+takes 0.5 fF of wiring and 0.15 µm\ :sup:`2` of junction off TAIL, which
+moves the decision delay by −1.5% and the energy by −1.3% at every corner.
 
 The schematic figures are listed in the following table for comparison. Each
 figure was produced by
@@ -609,9 +633,9 @@ diffusion (section 8) and has no wiring.
 =======  ========  ========  ========  =======  ========  =====
 corner   decision  reset     energy    clock    slowest   wrong
 =======  ========  ========  ========  =======  ========  =====
-tt       0.206 ns  0.230 ns  132.7 fJ  17.2 fJ  0.206 ns  0
-ss_hot   0.339 ns  0.286 ns  109.6 fJ  14.0 fJ  0.339 ns  0
-ff_cold  0.132 ns  0.189 ns  158.3 fJ  21.1 fJ  0.132 ns  0
+tt       0.201 ns  0.227 ns  129.7 fJ  17.2 fJ  0.201 ns  0
+ss_hot   0.332 ns  0.283 ns  107.0 fJ  14.0 fJ  0.332 ns  0
+ff_cold  0.129 ns  0.187 ns  155.0 fJ  21.1 fJ  0.129 ns  0
 =======  ========  ========  ========  =======  ========  =====
 
 8 Sizing netlist
@@ -619,40 +643,61 @@ ff_cold  0.132 ns  0.189 ns  158.3 fJ  21.1 fJ  0.132 ns  0
 
 The sizer simulates the sizing netlist, which ``madlatch build`` writes for
 any design file as ``build/sizing/sa_latch.spice``. It holds the schematic's
-fingers with their junctions and the wiring capacitance between every pair
-of nets. The view of the committed sizes is kept as
-``netlist/sa_latch.sizing.spice``.
+fingers with their junctions, the contact resistance of every source and
+drain column, the poly gate straps, a route resistance for each group of
+terminals and the wiring capacitance between every pair of nets. The view of
+the committed sizes is kept as ``netlist/sa_latch.sizing.spice``.
 
 Each finger owns the diffusion on either side of its gate. A region between
 two gates is split evenly between them, and a region at the end of a
 diffusion segment belongs to its one gate. The perimeter counts all four
 edges of the region, gate edges included. This is how Magic books the
 diffusion of the drawn fingers, and the extraction of the committed layout
-gives every input, latch, tail and reset finger the same values as the
-schematic. An end region of a 1.0 µm input finger is 0.285 µm long, so it
-gives 0.285 µm\ :sup:`2` and 2.57 µm, and a shared region of 0.280 µm gives
-each of its fingers 0.14 µm\ :sup:`2` and 1.28 µm.
+gives every finger the same values as the schematic, the end dummies
+included now that no device has drain and source on one net. An end region
+of a 1.0 µm input finger is 0.285 µm long, so it gives 0.285 µm\ :sup:`2`
+and 2.57 µm, and a shared region of 0.280 µm gives each of its fingers
+0.14 µm\ :sup:`2` and 1.28 µm.
 
-The two dummies, whose drain and source are both TAIL, are booked wrongly
-by the extraction. Magic keeps the diffusion on one side of each dummy and
-gives the other terminal of the first dummy the whole TAIL diffusion once
-more (2.11 µm\ :sup:`2` and 19.5 µm at the committed sizes). The TAIL
-junctions of the extracted latch are therefore counted about twice, against
-the drawing, which is a fault of the extraction.
-On the transient bench that extra junction costs 2.3% of the decision delay
-at ss_hot and 1.9% of the energy at ff_cold (0.484 against 0.473 ns and
-238.2 against 233.6 fJ). The second figures come from the deck of
-``signoff sim signoff/sense_amp.toml transient`` run on a copy of the
-extracted netlist in which each dummy's second terminal was given its own
-side of diffusion (0.285 µm\ :sup:`2` and 2.57 µm at the outer end,
-0.14 µm\ :sup:`2` and 1.28 µm at the inner side). The sign-off figures carry that pessimism, and the sizing
-netlist books the dummies as the extraction does, so that it predicts them.
-The schematic keeps the diffusion that is drawn.
+The resistance is built in three parts, and the nodes of the sizing netlist
+are named as Magic names the pieces of a net (NET__piece), so that the same
+readers serve both netlists.
 
-The wiring comes from ``netlist/sa_latch.wiring.toml``, which ``make wiring``
-writes: it draws the committed sizes, extracts them with ``signoff extract``
-and reads every capacitor of the extracted netlist with ``madlatch wiring``.
-The file also records the length of drawn wire of each net at those sizes,
+1. Contacts. Each drawn source or drain column is a node, which the fingers
+   beside it share. Its resistance to its row's group node is that of its
+   licon cuts on the diffusion and its mcon cuts in parallel, and of the
+   diffusion between the licons and each gate edge beside it, with the
+   resistance per cut and per square of the nominal extraction style of
+   Magic's sky130A tech file (185 Ω per n-diffusion cut, 585 Ω per
+   p-diffusion cut, 9.3 Ω per mcon, 120 and 197 Ω per square). A 0.84 µm
+   reset switch column holds two licons and comes to 310 Ω, and a 0.42 µm
+   column holds one.
+2. Gate straps. Each drawn poly strap is a ladder of 48.2 Ω per square
+   between its contact pads and the gates that it joins, in the order in
+   which they are drawn. A pad adds a poly contact and an mcon (161.3 Ω), and
+   each gate hangs from the strap by the 340 nm of poly between the strap and
+   the diffusion.
+3. Routes. The rest of the wiring, mostly metal, is one resistance for each
+   group of terminals: a port, or the diffusion or the gates of one net in
+   one row. It is fitted to the extraction of the committed layout. The
+   pieces of each group are joined, each net's extracted network is reduced
+   to the effective resistance between every two of its groups, the drawn
+   contacts and straps of both are taken off, and a star is fitted to the
+   rest by least squares. The fitted routes of the committed layout lie
+   between 0 and 171 Ω, and each is averaged with its mirror image.
+
+The extraction with resistance splits each net into many pieces. Lumping
+them loses little at the committed sizes. Reduced on its own network to a
+star of one resistance per device group (the drain and source, or the gates,
+of the fingers of one device, and each port), the committed extraction moves
+by at most 1.3% (the decision delay at ff_cold) and ``smallest`` by at most
+0.6% (``python3 probes/groups.py --design designs/sense_amp.toml --design
+tests/cases/size_corners/smallest.toml --design
+tests/cases/size_corners/many_narrow.toml``).
+
+The capacitance comes from the same extraction. ``netlist/sa_latch.wiring.toml``,
+which ``make wiring`` writes, holds every capacitance between two nets and the
+fitted routes, with the length of drawn wire of each net at those sizes,
 summed over its met1, met2 and met3 shapes and its poly and li1 outside the
 diffusion. For other sizes each capacitance is scaled by the ratio of drawn
 wire length, the geometric mean of the two ratios for a pair of signal nets,
@@ -663,78 +708,141 @@ committed sizes again, and sign-off compares the result with the committed
 wiring file, so a new point is committed together with its own wiring
 (``make views`` refreshes both).
 
+The routes are not scaled. Four ways of carrying them to other sizes were
+compared with the extraction at the size corners, and the spread of the
+difference over tt, ss_hot and ff_cold is listed in the following table for
+the decision and reset delays. In the first way the routes held the whole
+resistance beyond the contacts, gate straps included, and were scaled with
+the wire length of their net as the capacitances are. The second drew the
+gate straps and scaled the rest. The third drew the gate straps and kept the
+rest as fitted, which is the sizing netlist of today. The fourth added to
+each gate a third of the poly resistance across its channel. Each column is
+one run of ``python3 scripts/agreement.py figures`` with the sizing netlist
+of that way.
+
+================  ===========  ==================  ==================  ==================  ==================
+sizing            figure       scaled              straps, scaled      straps              straps, channel
+================  ===========  ==================  ==================  ==================  ==================
+smallest          decision     −0.3 to +0.9%       −0.2 to +1.0%       −0.1 to +1.0%       −0.1 to +1.0%
+smallest          reset        −1.1 to −0.8%       −1.1 to −0.8%       −1.1 to −0.8%       −1.1 to −0.8%
+uneven            decision     +7.0 to +16.1%      +4.3 to +11.9%      +0.6 to +4.0%       +0.4 to +3.8%
+uneven            reset        +6.8 to +15.6%      +3.9 to +8.8%       +2.8 to +4.9%       +2.4 to +4.2%
+many_narrow       decision     +59.3 to +67.7%     +50.0 to +53.2%     +14.4 to +20.1%     +13.9 to +19.7%
+many_narrow       reset        +25.0 to +25.8%     +9.6 to +10.6%      −1.8 to −0.3%       −2.2 to −0.7%
+wide_short        decision     −10.3 to −8.6%      −12.2 to −10.3%     −17.5 to −14.1%     −14.4 to −10.9%
+wide_short        reset        −17.4 to −14.8%     −21.5 to −18.0%     −22.4 to −18.5%     −20.2 to −16.8%
+================  ===========  ==================  ==================  ==================  ==================
+
+Scaled with the wire length of their net, the routes of ``many_narrow``
+came out up to eight times the values that its own extraction gives,
+because a longer row also adds parallel paths. Fitted on each size corner's
+own extraction (``signoff extract`` of the corner as a variant, then
+``madlatch wiring --design`` with its design file), the routes of ``uneven``, ``many_narrow`` and
+``tail_wide_long`` stay within a few tens of ohms of the committed ones,
+while the routes of ``wide_short`` rise two to five times, for example from
+27 to 82 Ω on the pfet diffusion of OUTN and from 470 to 1257 Ω on the nfet
+latch gates. The fourth way closed less than a fifth of the ``wide_short``
+gap and was not kept.
+
 The sizing netlist is compared with the extracted netlist in the following
 table. Each entry gives the extracted figure and the difference of the
-sizing netlist from it. The table was produced by ``python3
-scripts/agreement.py figures`` with the design files of its first column
-(``designs/sense_amp.toml`` for committed,
+sizing netlist from it. The table was produced by ``make agreement``, which
+runs ``python3 scripts/agreement.py figures`` with the design files of its
+first column (``designs/sense_amp.toml`` for committed,
 ``tests/cases/agreement/wide_input_latch.toml`` with 1.5 µm input and
 0.9 µm latch fingers, and files of ``tests/cases/size_corners``) and with
-the committed wiring file, which none of the other sizings refreshes. The
-first five sizings were one run, and ``tail_wide_long`` and ``largest`` one
-run each. ``make test`` repeats the first two sizings and fails if a figure
-lies outside 5%.
+the committed wiring file, which none of the other sizings refreshes.
 
-================  =======  ================  ================  ================  ================
-sizing            corner   decision          reset             energy            clock share
-================  =======  ================  ================  ================  ================
-committed         tt       0.289 ns −0.08%   0.299 ns −0.06%   198.8 fJ −0.03%   32.3 fJ +0.00%
-committed         ss_hot   0.484 ns −0.05%   0.371 ns −0.06%   163.6 fJ −0.02%   26.2 fJ +0.01%
-committed         ff_cold  0.183 ns −0.08%   0.247 ns −0.06%   238.2 fJ −0.03%   39.4 fJ +0.00%
-wide_input_latch  tt       0.285 ns +0.36%   0.337 ns +0.23%   229.5 fJ +0.32%   32.9 fJ +0.02%
-wide_input_latch  ss_hot   0.480 ns +0.39%   0.419 ns +0.21%   190.8 fJ +0.30%   26.7 fJ +0.02%
-wide_input_latch  ff_cold  0.183 ns +0.34%   0.279 ns +0.26%   272.3 fJ +0.33%   40.1 fJ +0.02%
-smallest          tt       0.421 ns +0.49%   0.479 ns −0.33%   150.2 fJ −0.48%   24.3 fJ −0.75%
-smallest          ss_hot   0.810 ns +1.22%   0.637 ns −0.31%   120.6 fJ −0.50%   19.6 fJ −0.76%
-smallest          ff_cold  0.248 ns −0.00%   0.360 ns −0.38%   183.8 fJ −0.52%   29.7 fJ −0.74%
-uneven            tt       0.424 ns −0.79%   0.934 ns −0.42%   1378 fJ −1.32%    502 fJ −2.54%
-uneven            ss_hot   0.713 ns −0.54%   1.272 ns −0.56%   1119 fJ −1.40%    411 fJ −2.53%
-uneven            ff_cold  0.270 ns −0.96%   0.645 ns −0.44%   1666 fJ −1.35%    616 fJ −2.51%
-many_narrow       tt       0.154 ns −2.44%   0.114 ns +1.11%   1241 fJ +1.85%    349 fJ +9.54%
-many_narrow       ss_hot   0.290 ns −2.09%   0.145 ns +1.38%   1019 fJ +2.00%    281 fJ +9.61%
-many_narrow       ff_cold  0.094 ns −2.57%   0.090 ns +0.87%   1494 fJ +1.71%    430 fJ +9.40%
-tail_wide_long    tt       0.198 ns +4.08%   1.198 ns −1.27%   4667 fJ −2.63%    3620 fJ −2.40%
-tail_wide_long    ss_hot   0.353 ns +1.91%   1.547 ns −0.90%   3771 fJ −2.43%    2892 fJ −2.39%
-tail_wide_long    ff_cold  0.119 ns +4.67%   0.925 ns −1.70%   5614 fJ −2.70%    4461 fJ −2.35%
-largest           tt       0.722 ns −1.27%   1.048 ns −0.35%   31058 fJ −1.33%   14071 fJ −2.90%
-largest           ss_hot   1.195 ns −1.33%   1.159 ns +0.35%   24146 fJ −1.64%   11422 fJ −2.86%
-largest           ff_cold  0.457 ns −1.19%   0.883 ns −0.97%   41052 fJ −1.43%   17381 fJ −2.76%
-================  =======  ================  ================  ================  ================
+================  =======  =================  =================  =================  =================
+sizing            corner   decision           reset              energy             clock share
+================  =======  =================  =================  =================  =================
+committed         tt       0.312 ns +0.01%    0.327 ns −1.52%    190.7 fJ −0.05%    32.3 fJ +0.00%
+committed         ss_hot   0.504 ns +0.04%    0.400 ns −1.30%    156.4 fJ −0.04%    26.2 fJ +0.00%
+committed         ff_cold  0.206 ns +0.06%    0.274 ns −1.67%    229.3 fJ −0.05%    39.4 fJ +0.02%
+wide_input_latch  tt       0.303 ns +0.81%    0.363 ns −0.88%    218.4 fJ +0.27%    32.9 fJ +0.00%
+wide_input_latch  ss_hot   0.491 ns +0.71%    0.445 ns −0.72%    180.4 fJ +0.26%    26.6 fJ +0.00%
+wide_input_latch  ff_cold  0.203 ns +0.99%    0.305 ns −0.96%    260.8 fJ +0.32%    40.0 fJ +0.02%
+smallest          tt       0.462 ns +0.33%    0.522 ns −0.92%    146.1 fJ −0.27%    24.3 fJ −0.71%
+smallest          ss_hot   0.854 ns +1.01%    0.681 ns −0.78%    116.7 fJ −0.33%    19.5 fJ −0.72%
+smallest          ff_cold  0.284 ns −0.14%    0.402 ns −1.10%    179.0 fJ −0.31%    29.7 fJ −0.69%
+uneven            tt       0.484 ns +1.86%    1.341 ns +3.90%    1366 fJ −1.05%     502.1 fJ −2.53%
+uneven            ss_hot   0.779 ns +0.57%    1.639 ns +2.84%    1073 fJ −1.83%     410.6 fJ −2.53%
+uneven            ff_cold  0.327 ns +4.05%    1.045 ns +4.93%    1696 fJ −0.29%     616.2 fJ −2.48%
+many_narrow       tt       0.258 ns +14.54%   0.374 ns −1.24%    1722 fJ −2.49%     349.3 fJ +9.95%
+many_narrow       ss_hot   0.371 ns +20.10%   0.415 ns −0.26%    1218 fJ +0.64%     280.9 fJ +9.96%
+many_narrow       ff_cold  0.214 ns +14.43%   0.330 ns −1.78%    2538 fJ −6.01%     430.2 fJ +9.77%
+wide_short        tt       0.151 ns −15.55%   0.201 ns −20.43%   660.4 fJ −2.97%    146.1 fJ −1.32%
+wide_short        ss_hot   0.214 ns −14.13%   0.233 ns −18.52%   547.9 fJ −2.67%    118.0 fJ −1.33%
+wide_short        ff_cold  0.102 ns −17.53%   0.171 ns −22.39%   797.2 fJ −3.57%    178.9 fJ −1.30%
+================  =======  =================  =================  =================  =================
 
-Every figure of the committed and the 1.5 times wider sizing lies within
-0.4% of the extraction, inside the 5% that the sizer needs. The clock share
-of many_narrow, 32 fingers of 0.42 µm in every group, is a listed miss at
-+9.4 to +9.6%, because the scaled wiring of CLK is 21.7% above its
-extraction there. Its other figures, and every figure of the other size
-corners, lie within 4.7%. The size corners ``nfet_latch_wide``,
-``pfet_latch_wide`` and ``tall_long`` are not in the table, because the
-transient bench finds no decision or no reset on their extraction at one
-corner (ss_hot, ff_cold and ss_hot), so they have no figures to compare.
+Every figure of the committed sizes, ``wide_input_latch``, ``smallest`` (one
+licon per finger, where contact resistance is largest) and ``uneven`` lies
+within 5% of the extraction, the reset delay of the committed sizes 1.3 to
+1.7% short of it. The misses are listed in
+``tests/cases/agreement/misses.txt``, which the gate of ``make test`` reads:
+a miss that is not listed fails it, and so does a listed miss that no longer
+occurs. They are the following.
+
+- ``many_narrow`` (32 fingers of 0.42 µm in every group) decides 14 to 20%
+  late, and at ff_cold its energy is 6.0% low. Its rows are about 15 µm
+  long on each side of their gate contact, and the extraction spreads their
+  wiring over many pieces that a route per group does not follow. The same
+  run of ``probes/groups.py`` reduces its own extraction to one resistance
+  per device group, and that decides 21 to 36% late and takes 18 to 40%
+  less energy, so the miss lies in lumping each group and not only in
+  carrying the routes over. Drawing the gate straps recovers part of it.
+  Its clock share is 9.8 to 10.0% high
+  because the scaled wiring capacitance of CLK is about 20% above its
+  extraction there.
+- ``wide_short`` (every group at 5 µm fingers) decides 14 to 18% early and
+  resets 19 to 22% early, because its own routes are two to five times the
+  committed ones and the routes are not scaled.
+
+``largest`` (32 fingers of 5 µm and 1 µm length in every group) is not in
+the table, because on its extraction with resistance the outputs have not
+moved from VDD by the end of the bench at any corner. Its clock reaches
+about 5 pF of gate through poly straps, which take longer than the clock
+period, while the capacitance-only extraction decided in 0.72 ns at tt. The
+same holds for ``tail_wide_long`` at ss_hot, where the sizing netlist finds
+no reset within the bench. Neither is a point that the sizer can choose,
+because both miss the delay rows by far.
+
+The reset delay that resistance adds is checked once more against an
+estimate from the extraction. ``python3 scripts/agreement.py elmore``, run
+by ``make test`` at tt on the committed sizes, sums the effective
+resistances of the extracted network from VDD to the source of the OUTN
+reset switch (358.1 Ω) and from its drain to OUTN (365.4 Ω), measures the
+capacitance that the switch charges on OUTN by AC runs at 1 GHz with CLK low
+(22.45 fF with the 10 fF load), and takes ln(10) R C = 37.4 ps. With every
+resistor set to 1 mΩ the reset delay falls by 34.5 ps on the extraction and
+by 29.7 ps on the sizing netlist, 0.92 and 0.79 of the estimate, and the
+check fails outside 0.67 to 1.5, which a resistance off by a factor of 2
+leaves.
 
 The wiring itself follows the sizes less closely than the figures do,
 because at large sizes the devices hold most of the capacitance, so the
 figures alone would hide a poor wiring model there. The total
 wiring capacitance of each signal net in the sizing netlist was compared
 with the extraction at every design file of ``tests/cases/size_corners`` and
-at ``wide_input_latch`` (``python3 scripts/agreement.py wiring``). At
-``wide_input_latch``, ``smallest``, ``input_018``, ``tail_4x020`` and
-``tail_6x030``, which stay close to the committed sizes, every net lies
-within 7.5%. At the corners that change the width and count of several
-groups at once the length scaling
-misses by up to 60% (CLK of ``largest``, 65.3 against 164.6 fF) and 167%
-(TAIL of ``nfet_latch_wide``, 17.1 against 6.4 fF), because the coupling
-between two nets follows the distance over which they run side by side,
-which the drawn length of each net alone does not give. A chosen point is
-therefore extracted again before it is committed, and its own wiring then
-serves the next sizing run.
+at ``wide_input_latch`` (``python3 scripts/agreement.py wiring``).
+On the extraction with resistance, at ``wide_input_latch``, ``smallest``,
+``input_018``, ``tail_4x020`` and ``tail_6x030``, which stay close to the
+committed sizes, every net lies within 6.6%. At the corners that change the
+width and count of several groups at once the length scaling misses by up
+to −63% (CLK of ``tail_wide_long``, 12.5 against 33.7 fF, and −60% on CLK
+of ``largest``) and +165% (TAIL of ``nfet_latch_wide``, 15.8 against
+6.0 fF), because the coupling between two nets follows the distance over
+which they run side by side, which the drawn length of each net alone does
+not give (design review, row W17). A chosen point is therefore extracted
+again before it is committed, and its own wiring then serves the next
+sizing run.
 
 The junctions are held against the extraction at every size corner. Each
 ``corner-NAME`` target of ``make test`` extracts the drawing and runs
 ``madlatch junctions``, which fails unless the extraction has one device per
 finger and, on every net and flavour, the total drain and source area and
-perimeter that the sizing netlist books, within 0.5%. It also fails once a
-later Magic books the dummies with the drawn diffusion, and the sizing
-netlist must then follow.
+perimeter that the sizing netlist books, within 0.5%.
 
 9 Open points
 =============

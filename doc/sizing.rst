@@ -7,8 +7,8 @@ sa_latch sizer (NSGA-II)
 
 ``madlatch size`` sizes the StrongARM latch ``sa_latch`` by a constrained
 NSGA-II (Deb et al., 2002) that simulates every individual with ngspice on
-the sizing netlist, which carries the drawn junctions and the extracted
-wiring. The run reads the committed sizes from ``designs/sense_amp.toml``,
+the sizing netlist, which carries the drawn junctions, contacts and gate
+straps and the extracted wiring. The run reads the committed sizes from ``designs/sense_amp.toml``,
 which join the first generation, and the corners and limits from the
 specification built into the program. Noise is not yet in the loop, so the
 objectives are energy per decision at tt and decision delay at ss_hot. A run
@@ -230,7 +230,11 @@ first lever for the noise runs.
 8 Committed run
 ===============
 
-The committed run is ``runs/sa_latch_s1_p64_g156`` (64 individuals, 156
+The committed run was made on the sizing netlist of that commit, which
+carried wiring capacitance but no resistance and booked the dummies as the
+capacitance-only extraction did, so its figures are those of that netlist and
+not of today's (Sense amplifier datasheet, section "Sizing netlist"). The
+committed run is ``runs/sa_latch_s1_p64_g156`` (64 individuals, 156
 generations, seed 1, mutation probability 0.1, commit 355cdb5), whose report
 and front are committed as ``report.rst`` and ``front.csv``. It lost no
 individual to ngspice, 28 failed a measure, and 879 repeats were not
