@@ -17,8 +17,9 @@ PROBES   = Path(__file__).parent
 MADLATCH = "target/release/madlatch"
 CONFIG   = "signoff/sense_amp.toml"
 NUMBER   = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-MIRROR   = {"INP": "INN", "INN": "INP", "dp": "dn", "dn": "dp", "OUTN": "OUTP", "OUTP": "OUTN"}
-LEFT     = ["INP", "dp", "OUTN"]
+NETS     = ["INP", "INN", "DP", "DN", "OUTN", "OUTP", "TAIL", "CLK", "VDD", "VSS"]
+MIRROR   = {"INP": "INN", "INN": "INP", "DP": "DN", "DN": "DP", "OUTN": "OUTP", "OUTP": "OUTN"}
+LEFT     = ["INP", "DP", "OUTN"]
 SERIAL   = itertools.count()
 
 
@@ -55,6 +56,103 @@ def sim(name, bench, corner):
     if "wrong" not in figures and "energy_fj" not in figures:
         sys.exit(f"signoff sim {bench} {corner} on {name} gave no figures:\n{done.stdout}{done.stderr}")
     return figures, out / "spec" / bench / corner
+
+
+# ----------------------------------------------------------------------------
+# Wiring capacitors by net
+# ----------------------------------------------------------------------------
+
+def net(node):
+    """Net of an extracted node, in upper case.
+
+    A resistance extraction names the pieces of a net NET__piece, with the
+    inner nets in lower case.
+    """
+    name = node.split("__")[0].upper()
+    if name not in NETS:
+        raise ValueError(f"node {node} belongs to no net of sa_latch")
+    return name
+
+
+def capacitors(text):
+    """Wiring capacitors of cell text, as [(line number, pair of nets, farads)]."""
+    found = []
+    for number, line in enumerate(text.split("\n")):
+        fields = line.split()
+        if not fields or fields[0][0] not in "Cc":
+            continue
+        if len(fields) != 4 or not fields[0].startswith("Cw") or not re.fullmatch(NUMBER, fields[3]):
+            raise ValueError(f"capacitor not read: {line}")
+        found.append((number, frozenset((net(fields[1]), net(fields[2]))), float(fields[3])))
+    if not found:
+        raise ValueError("the cell holds no wiring capacitor")
+    return found
+
+
+def totals(found):
+    """Wiring capacitance of each pair of nets, summed over their pieces."""
+    summed = {}
+    for _, nets, farads in found:
+        summed[nets] = summed.get(nets, 0.0) + farads
+    return summed
+
+
+def label(nets):
+    return "-".join(sorted(nets, key=NETS.index)) if len(nets) > 1 else f"{min(nets)}-{min(nets)}"
+
+
+def wiring(text):
+    """Capacitors of cell text, their totals and mirrored pairs of nets, as ((left, right), ...)."""
+    found = capacitors(text)
+    summed = totals(found)
+    pairs = []
+    for nets in summed:
+        image = frozenset(MIRROR.get(each, each) for each in nets)
+        if image not in summed:
+            raise ValueError(f"wiring {label(nets)} has no mirror image {label(image)}")
+        if image != nets and not any(nets in pair for pair in pairs):
+            rank = min(nets | image, key=lambda each: LEFT.index(each) if each in LEFT else 9)
+            pairs.append((nets, image) if rank in nets else (image, nets))
+    return found, summed, pairs
+
+
+def at_mean(text, found, pairs):
+    """Cell text with the two sides of each pair scaled to their mean, piece by piece."""
+    summed = totals(found)
+    scale = {}
+    for left, right in pairs:
+        mean = (summed[left] + summed[right]) / 2
+        scale.update({left: mean / summed[left], right: mean / summed[right]})
+    lines = text.split("\n")
+    for number, nets, farads in found:
+        if nets in scale:
+            lines[number] = " ".join(lines[number].split()[:3] + [f"{farads * scale[nets]:.6g}"])
+    return "\n".join(lines)
+
+
+def shorted(text):
+    """Cell text with every wiring resistor at 1 mΩ, which joins the pieces of each net."""
+    lines = text.split("\n")
+    count = 0
+    for number, line in enumerate(lines):
+        fields = line.split()
+        if not fields or fields[0][0] not in "Rr":
+            continue
+        if len(fields) != 4 or not fields[0].startswith("Rw") or not re.fullmatch(NUMBER, fields[3]):
+            raise ValueError(f"resistor not read: {line}")
+        if net(fields[1]) != net(fields[2]):
+            raise ValueError(f"resistor joins two nets: {line}")
+        lines[number] = " ".join(fields[:3] + ["1e-3"])
+        count += 1
+    if not count:
+        raise ValueError("the cell holds no wiring resistor")
+    return "\n".join(lines)
+
+
+def without(text, found):
+    """Cell text with every wiring capacitor removed."""
+    removed = {number for number, _, _ in found}
+    return "\n".join(line for number, line in enumerate(text.split("\n")) if number not in removed)
 
 
 # ----------------------------------------------------------------------------
@@ -151,28 +249,6 @@ def offset(run, tag, cells=None, options=""):
     return bisect(outn_falls, -60.0, 60.0, 0.01)
 
 
-def wiring(run):
-    """Cell text and its mirrored wiring pairs, as ((left line, right line), ...)."""
-    text = (run / "cells.spice").read_text()
-    lines = {frozenset(line.split()[1:3]): line for line in text.split("\n") if line.startswith("Cw")}
-    pairs = []
-    for nets, line in lines.items():
-        image = frozenset(MIRROR.get(net, net) for net in nets)
-        if image != nets and image in lines and not any(line in pair for pair in pairs):
-            rank = min(nets | image, key=lambda net: LEFT.index(net) if net in LEFT else 9)
-            pairs.append((line, lines[image]) if rank in nets else (lines[image], line))
-    return text, pairs
-
-
-def at_mean(text, pairs):
-    """Cell text with both capacitors of each pair set to their mean."""
-    for left, right in pairs:
-        mean = (float(left.split()[3]) + float(right.split()[3])) / 2
-        for line in (left, right):
-            text = text.replace(line + "\n", " ".join(line.split()[:3] + [f"{mean:.6g}"]) + "\n")
-    return text
-
-
 def report(label, bracket):
     low, high = bracket
     print(f"{label}: {low:+.4f} to {high:+.4f} mV, offset {(low + high) / 2:+.2f} mV")
@@ -183,25 +259,43 @@ def offsets(args):
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
         runs = dict(zip(args.corner, pool.map(lambda corner: sim(name, "transient", corner)[1], args.corner)))
         def one(corner):
-            text, every = wiring(runs[corner])
-            cells = {"drawn": None, "none": re.sub(r"(?m)^Cw.*\n", "", text), "mean": at_mean(text, every)}
-            return offset(runs[corner], f"offset_{corner}_{args.wiring}", cells[args.wiring], args.options)
+            text = (runs[corner] / "cells.spice").read_text()
+            found, _, every = wiring(text)
+            cells = {"drawn": None, "none": without(text, found), "mean": at_mean(text, found, every)}[args.wiring]
+            tag = f"offset_{corner}_{args.wiring}"
+            if args.resistors == "shorted":
+                cells, tag = shorted(cells or text), f"{tag}_shorted"
+            return offset(runs[corner], tag, cells, args.options)
         for corner, bracket in zip(args.corner, pool.map(one, args.corner)):
-            report(f"{corner}, wiring {args.wiring}", bracket)
+            resistors = ", resistors shorted" if args.resistors == "shorted" else ""
+            report(f"{corner}, wiring {args.wiring}{resistors}", bracket)
 
 
 def pairs(args):
     name, _ = views([])
     run = sim(name, "transient", "tt")[1]
-    text, every = wiring(run)
-    probed = [pair for pair in every if abs(float(pair[0].split()[3]) - float(pair[1].split()[3])) >= 5e-18]
+    text = (run / "cells.spice").read_text()
+    found, summed, every = wiring(text)
+    probed = [pair for pair in every if abs(summed[pair[0]] - summed[pair[1]]) >= 5e-18]
     runs = [("drawn", None)]
-    runs += [(" / ".join(f"{'-'.join(line.split()[1:3])} {float(line.split()[3]) * 1e15:.3f} fF" for line in pair) + " at mean",
-              at_mean(text, [pair])) for pair in probed]
+    runs += [(" / ".join(f"{label(nets)} {summed[nets] * 1e15:.3f} fF" for nets in pair) + " at mean",
+              at_mean(text, found, [pair])) for pair in probed]
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
         brackets = pool.map(lambda entry: offset(run, f"pairs_{next(SERIAL)}", entry[1]), runs)
-        for (label, _), bracket in zip(runs, brackets):
-            report(f"tt, {label}", bracket)
+        for (title, _), bracket in zip(runs, brackets):
+            report(f"tt, {title}", bracket)
+
+
+def per_net(args):
+    found = capacitors(args.netlist.read_text())
+    summed = totals(found)
+    between = sum(value for pair, value in summed.items() if len(pair) > 1)
+    print(f"{len(found)} wiring capacitors, {between * 1e15:.3f} fF between nets")
+    for each in NETS:
+        farads = sum(value for pair, value in summed.items() if each in pair and len(pair) > 1)
+        print(f"{each:<5} {farads * 1e15:7.3f} fF")
+    for pair in sorted(summed, key=lambda pair: sorted(NETS.index(each) for each in pair)):
+        print(f"{label(pair):<10} {summed[pair] * 1e15:7.4f} fF")
 
 
 # ----------------------------------------------------------------------------
@@ -218,12 +312,20 @@ def main():
     command = commands.add_parser("offset", help="systematic offset of the committed latch")
     command.add_argument("--corner", nargs="+", default=["tt", "ss_hot", "ff_cold"])
     command.add_argument("--wiring", choices=["drawn", "none", "mean"], default="drawn")
+    command.add_argument("--resistors", choices=["drawn", "shorted"], default="drawn",
+                         help="shorted sets every wiring resistor to 1 mΩ")
     command.add_argument("--options", default="", help="more .option settings, such as reltol=1e-4")
     command.set_defaults(run=offsets)
     command = commands.add_parser("pairs", help="offset at tt with each mirrored wiring pair at its mean")
     command.set_defaults(run=pairs)
+    command = commands.add_parser("nets", help="wiring of each net and pair of nets in an extracted netlist")
+    command.add_argument("netlist", type=Path)
+    command.set_defaults(run=per_net)
     args = parser.parse_args()
-    args.run(args)
+    try:
+        args.run(args)
+    except ValueError as error:
+        sys.exit(f"probe.py: {error}")
 
 
 if __name__ == "__main__":
