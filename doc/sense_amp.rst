@@ -19,9 +19,10 @@ cross-coupled pairs regenerate the difference until one output is at VSS and
 the other is back at VDD. INP above INN makes OUTN fall. When CLK falls the
 reset switches recharge every node for the next decision.
 
-Two dummy nfets with their gate at VSS and both terminals on the tail node
-are placed at the ends of the input row, so every input finger sees the same
-neighbours.
+Two dummy nfets with their gate at VSS are placed at the ends of the input
+row, so every input finger sees the same neighbours. Each dummy shares its
+inner diffusion with the input fingers on the tail node and has its outer
+diffusion on VSS.
 
 The ports are listed in the following table.
 
@@ -65,16 +66,19 @@ schematic netlist, so the simulated devices are the drawn ones.
 
 Energy at ff_cold is the binding row of this first cut. The schematic
 carries the drain and source junctions of the drawn diffusion but no wiring.
-The extracted layout adds 31.5 fF of wiring capacitance, which raises the
-energy at ff_cold from 158.3 fJ on the schematic to 238.2 fJ (section 7).
-The input fingers are
-therefore kept at 1.0 µm and the latch devices at 0.6 µm. With 1.5 µm input
-fingers and 1.0 µm fingers in both latch pairs, and the other sizes as above,
-the extracted latch takes 276.2 fJ at ff_cold (``python3 probes/probe.py row
+The extracted layout adds 31.2 fF of wiring capacitance (section 3) and the
+resistance of the wiring, which raise the energy at ff_cold from 155.0 fJ on
+the schematic to 229.3 fJ. The first figure comes from
+``signoff sim signoff/sense_amp.toml transient --corner ff_cold --schematic``,
+and the second from the same command without ``--schematic`` and from the
+0.84 µm row of the table below. The input fingers are therefore kept at 1.0 µm and the
+latch devices at 0.6 µm. With 1.5 µm input fingers and 1.0 µm fingers in both
+latch pairs, and the other sizes as above, the extracted latch takes
+264.5 fJ at ff_cold (``python3 probes/probe.py row
 --set input.finger_width_um=1.5 --set latch_n.finger_width_um=1.0 --set
 latch_p.finger_width_um=1.0``, which draws those sizes and runs
 ``signoff sim signoff/sense_amp.toml transient --corner ff_cold`` on their
-extraction).
+extraction), 14.5 fJ above the energy limit (section 7).
 
 The reset switches are 0.84 µm wide because a narrower switch leaves part of
 the last decision on the outputs, and the next decision must overcome it. The
@@ -99,24 +103,24 @@ runs the benches and the probe deck on its extraction.
 reset    cell    residue          reset delay  slowest   wrong     least split  largest split  energy
 width    height  (ss_hot)         (ss_hot)     (ss_hot)  (ss_hot)  (ss_hot)     with wrong     (ff_cold)
 =======  ======  ===============  ===========  ========  ========  ===========  =============  =========
-0.60 µm  15.425  11.2 to 14.4 mV  0.518 ns     0.578 ns  4         22.5 mV      22.4 mV (1)    231.0 fJ
-0.72 µm  15.545  4.2 mV           0.430 ns     0.482 ns  0         10.3 mV      10.2 mV (1)    234.6 fJ
-0.84 µm  15.665  1.3 mV           0.371 ns     0.484 ns  0         7.3 mV       7.2 mV (3)     238.2 fJ
+0.60 µm  15.425  11.1 to 20.6 mV  0.540 ns     0.638 ns  4         30.5 mV      30.4 mV (1)    222.2 fJ
+0.72 µm  15.545  6.9 to 7.1 mV    0.455 ns     0.520 ns  0         15.2 mV      15.1 mV (3)    225.9 fJ
+0.84 µm  15.665  2.8 mV           0.400 ns     0.504 ns  0         10.8 mV      10.7 mV (1)    229.3 fJ
 =======  ======  ===============  ===========  ========  ========  ===========  =============  =========
 
 Cell heights are in µm, and the count of wrong decisions at the largest such
 split is given in brackets. In every row that split lies one grid step below
 the least split, so every split of the scan above the least split decides
-without error as well. With 0.6 µm switches the four wrong cycles are those in
-which OUTP must fall. They start from the larger residue, 12.9 to 14.4 mV left
-by the fall of OUTN, against 11.2 to 12.4 mV after a fall of OUTP. Their
-decisions come out the right way but late, and 0.85 ns after the clock the
-outputs differ by only 0.516 to 0.729 V, short of the 0.810 V (VDD/2) that the
-bench requires. The 0.72 µm switches also meet every row, and their slowest
-decision is 2 ps shorter, but they leave 4.2 mV of residue and need a split of
-10.3 mV. The 0.84 µm switches are kept because they cut the residue to 1.3 mV
-and the least split to 7.3 mV, which leaves 12.7 mV of the 20 mV bench split
-in hand, for 3.6 fJ more at ff_cold.
+without error as well. With 0.6 µm switches the fall of OUTN leaves 19.8 to
+20.6 mV of residue, as much as the 20 mV split of the bench, and the four
+wrong cycles are those in which OUTP must fall. In each of them OUTP − OUTN
+is +0.28 to +0.39 V at the sample, so OUTN falls again, slowly, and leaves
+11.1 to 14.0 mV of residue towards OUTN. The 0.72 µm switches meet every row,
+but their slowest decision is 16 ps longer than with 0.84 µm switches, they
+leave 6.9 to 7.1 mV of residue and they need a split of 15.2 mV. The
+0.84 µm switches are kept because they cut the residue to 2.8 mV and the
+least split to 10.8 mV, which leaves 9.2 mV of the 20 mV bench split in
+hand, for 3.4 fJ more at ff_cold.
 
 Offset and noise are not sized for yet (section 9).
 
@@ -135,7 +139,11 @@ follows.
    interdigitated as AABB|AABB (A for INP, B for INN). The row is drawn
    point-symmetric, so the INP gate strap runs above the row and the INN
    strap below it. DP is wired above the row and DN below, so each crosses
-   the strap of its own input.
+   the strap of its own input. The gate of each dummy is contacted on a VSS
+   gate pad beyond the row end, below the row on the left and above it on
+   the right. The met1 stripe of the dummy's outer diffusion column runs to
+   that pad, which ties the outer diffusion to VSS, and the two ends are
+   point images of each other.
 4. The nfet latch row, mirrored about the centre line. Each half holds both
    fingers of one latch device and ends on its drain at the centre, OUTN on
    the left and OUTP on the right.
@@ -228,7 +236,9 @@ The strip adds wiring capacitance. Compared with the drawing before it and
 before the change of the lanes above the input row described above
 (``signoff extract signoff/sense_amp.toml sa_latch`` at both drawings), DP
 gains 0.280 fF and DN 0.269 fF, mostly to VSS, the outputs 0.18 fF each and
-CLK 0.20 fF, and the energy at ff_cold rises from 234.9 fJ to 238.2 fJ.
+CLK 0.20 fF, and the energy at ff_cold rises from 234.9 fJ to 238.2 fJ. These
+figures were made on the capacitance-only extraction of the drawings before
+the dummies were tied to VSS and have not been repeated.
 
 Sixteen size corners in ``tests/cases/size_corners`` take each device group
 to its smallest and largest finger width, finger count and length, with
@@ -240,30 +250,40 @@ configuration, and every corner passes. A sweep of 200 random legal sizings
 200 and found each clean in DRC, LVS and extraction. Before the bar and the
 strip, the same draw refused 105 of the 200 for latch-up reach, and the
 40 sizings of a second draw (``--count 40 --seed 2``) failed DRC in 18 of
-the 21 that were drawn, every one in via1 or met1 spacing.
+the 21 that were drawn, every one in via1 or met1 spacing. The sweep and
+the draws before it were made on drawings before the dummies were tied to
+VSS and have not been repeated.
 
 The netlist that ``signoff extract signoff/sense_amp.toml sa_latch`` writes
-holds 31.5 fF of wiring capacitance between nets. The wiring of each net,
-summed over every other net, is listed in the following table.
+after ``make build`` holds 31.2 fF of wiring capacitance between nets. It is
+extracted with resistance, so each net is split into pieces named
+NET__piece (inner nets in lower case) that are joined by resistors, and each
+capacitor joins two pieces. The wiring of a net is the sum of every capacitor
+between a piece of that net and a piece of another net. It was summed by
+``python3 probes/probe.py nets build/extracted/sa_latch.spice``, which takes
+the net of each piece from the part of its name before ``__`` and fails on a
+node or capacitor that it cannot map. The wiring of each net is listed in the
+following table.
 
 ====  =============  ====  =============
 net   wiring         net   wiring
 ====  =============  ====  =============
-DP    5.67 fF        DN    5.67 fF
+DP    5.61 fF        DN    5.61 fF
 OUTP  5.17 fF        OUTN  5.20 fF
-INP   1.85 fF        INN   1.85 fF
-TAIL  6.54 fF        CLK   3.69 fF
-VDD   10.87 fF       VSS   16.56 fF
+INP   1.82 fF        INN   1.82 fF
+TAIL  6.02 fF        CLK   3.69 fF
+VDD   10.87 fF       VSS   16.52 fF
 ====  =============  ====  =============
 
-DP and DN differ by 0.003 fF (0.05%), and OUTP and OUTN by 0.035 fF (0.7%).
+DP and DN differ by 0.003 fF (0.06%), and OUTP and OUTN by 0.034 fF (0.7%).
 Nearly all of the output difference lies in the couplings to VDD, 1.494 fF
 from OUTN against 1.460 fF from OUTP. CLK couples 0.335 fF into OUTP and
 0.334 fF into OUTN.
 
 The systematic offset of the extracted latch was measured with a probe run,
 which is not a product bench. The probe deck ``probes/offset.sp`` takes the
-models, supply, temperature and extracted cell of the deck that
+models, supply, temperature and extracted cell, with its resistors and
+capacitors, of the deck that
 ``signoff sim signoff/sense_amp.toml transient --corner CORNER`` writes, and
 holds INN at VDD and INP at VDD + s. Each value of s is one compare cycle from
 the reset state, and the sign of OUTP − OUTN 1.15 ns after CLK rises through
@@ -274,46 +294,69 @@ were produced by ``python3 probes/probe.py offset``.
 The offset is given as the value of V(INP) − V(INN) at which the decision
 changes. Above it OUTN falls, and below it OUTP falls. It is positive at every
 corner, so with INP equal to INN the latch decides as for INP below INN (OUTP
-falls), and at tt OUTN falls only once INP is more than 0.14 mV above INN.
+falls), and at tt OUTN falls only once INP is more than 0.11 mV above INN.
 The results are listed in the following table.
 
 =======  ======================  ========
 corner   bracket of s            offset
 =======  ======================  ========
-tt       +0.132 to +0.139 mV     +0.14 mV
-ss_hot   +0.066 to +0.073 mV     +0.07 mV
-ff_cold  +0.190 to +0.198 mV     +0.19 mV
+tt       +0.103 to +0.110 mV     +0.11 mV
+ss_hot   +0.007 to +0.015 mV     +0.01 mV
+ff_cold  +0.139 to +0.146 mV     +0.14 mV
 =======  ======================  ========
 
 A tighter tolerance gives the same bracket at tt
-(``python3 probes/probe.py offset --corner tt --options reltol=1e-4``). With
-the wiring capacitors removed the tt probe gives 0.00 mV
-(``python3 probes/probe.py offset --corner tt --wiring none``), so the offset
-comes from the wiring.
+(``python3 probes/probe.py offset --corner tt --options reltol=1e-4``). The
+probe was repeated with the wiring capacitors removed, with every wiring
+resistor set to 1 mΩ, which joins the pieces of each net, and with both. The
+results are listed in the following table.
 
-The probe at tt was repeated with one mirrored pair of wiring capacitors set
-to its mean at a time, over every pair whose two values differ by 5 aF or
-more (``python3 probes/probe.py pairs``). Three pairs differ by that much.
-They are listed in the following table with the offset that remains, in
-order of how far each pair moves it. The left half holds INP, DP and OUTN, and
-the right half INN, DN and OUTP.
+==========  =========  =======  ======================  ========
+capacitors  resistors  corner   bracket of s            offset
+==========  =========  =======  ======================  ========
+drawn       1 mΩ       tt       +0.139 to +0.146 mV     +0.14 mV
+drawn       1 mΩ       ss_hot   +0.073 to +0.081 mV     +0.08 mV
+drawn       1 mΩ       ff_cold  +0.198 to +0.205 mV     +0.20 mV
+removed     drawn      tt       −0.059 to −0.051 mV     −0.05 mV
+removed     1 mΩ       tt       −0.007 to 0.000 mV      0.00 mV
+==========  =========  =======  ======================  ========
+
+The rows were produced by ``python3 probes/probe.py offset`` with
+``--resistors shorted``, ``--corner tt --wiring none`` and
+``--corner tt --wiring none --resistors shorted``. With neither capacitors
+nor resistance the latch has no offset, so the offset comes from the wiring.
+The capacitors move it by about +0.15 mV at tt, and the small differences
+between the resistors of the two halves move it by −0.04 to −0.07 mV over
+the corners.
+
+The probe at tt was repeated with one mirrored pair of wiring capacitances
+set to its mean at a time, over every pair whose two totals differ by 5 aF or
+more (``python3 probes/probe.py pairs``). A pair is a coupling of a net of
+the left half to another net and its mirror image on the right, each summed
+over the pieces of both nets. Every capacitor of a side is scaled by the
+ratio of the mean to the total of that side, so the pieces keep their share.
+Three pairs differ by that much. They are listed in the following table with
+the offset that remains, in order of how far each pair moves it. The left
+half holds INP, DP and OUTN, and the right half INN, DN and OUTP.
 
 =====================  ==========  ==========  ============
 wiring pair            left half   right half  offset after
 =====================  ==========  ==========  ============
-OUTN–VDD, OUTP–VDD     1.494 fF    1.460 fF    −0.65 mV
-DP–VSS, DN–VSS         1.136 fF    1.144 fF    +0.28 mV
-INP–VSS, INN–VSS       1.069 fF    1.079 fF    +0.14 mV
+OUTN–VDD, OUTP–VDD     1.494 fF    1.460 fF    −0.67 mV
+DP–VSS, DN–VSS         1.193 fF    1.201 fF    +0.25 mV
+INP–VSS, INN–VSS       1.079 fF    1.089 fF    +0.11 mV
 =====================  ==========  ==========  ============
 
-The VDD pair moves the offset most, by −0.79 mV. OUTN carries 0.033 fF more
+The VDD pair moves the offset most, by −0.78 mV. OUTN carries 0.033 fF more
 to VDD than OUTP and falls more slowly, which favours OUTP falling. The DP
 and DN pair to VSS moves it by +0.14 mV, and the pair of the inputs to VSS
-leaves it unchanged. DP–INP against DN–INN and DP–TAIL against DN–TAIL, which
-differed by 8 and 17 aF before the lanes above the input row were moved,
-now differ by less than 5 aF. The clock pair differs by less than
-1 aF and is not among those probed. Setting every pair to its mean gives
-0.00 mV at every corner (``python3 probes/probe.py offset --wiring mean``).
+leaves it unchanged. The next largest differences are 4.9 aF between
+INP–OUTP and INN–OUTN and 4.7 aF between DP–OUTN and DN–OUTP, and
+DP–INP against DN–INN and DP–TAIL against DN–TAIL differ by less than 1 aF.
+The clock pair differs by less than 1 aF and is not among those probed.
+Setting every pair to its mean gives −0.03 mV at tt, −0.06 mV at ss_hot and
+−0.03 mV at ff_cold (``python3 probes/probe.py offset --wiring mean``), close
+to the −0.05 mV that the resistors leave at tt without the capacitors.
 
 4 Hand calculation
 ==================
@@ -686,19 +729,22 @@ offset sigma of 14.4 mV. The latch pairs add to it, so the offset sigma is
 expected above the 12 mV row, and the offset sizing must enlarge the input
 pair.
 
-The wiring gives the extracted latch a systematic offset of +0.07 to
-+0.19 mV over the corners (section 3), which favours OUTP falling. The output
+The wiring gives the extracted latch a systematic offset of +0.01 to
++0.14 mV over the corners (section 3), which favours OUTP falling. The output
 couplings to VDD, 1.494 fF from OUTN against 1.460 fF from OUTP, account for
-0.79 mV of it at tt, and the other wiring pairs take part of that back. The
-clock couples into the two outputs alike. With the tab of the pfet latch
-crossing given to the OUTP pad instead, the VDD couplings change places
-(1.465 fF from OUTN against 1.489 fF from OUTP), but the clock then couples
-0.348 fF into OUTN against 0.322 fF into OUTP, and the probe of section 3
-gives +1.59 mV at tt (``python3 probes/probe.py offset --corner tt`` on a
-build of the generator changed in that one respect). The present tab
-therefore gives the smaller offset. The systematic offset shifts the mean of
-the offset samples and does not enter their sigma, but it takes from the bit
-line split that the array must provide at sense enable.
+0.78 mV of it at tt, and the other wiring pairs and the resistors take part
+of that back. The clock couples into the two outputs alike. A study on the
+capacitance-only extraction of an older drawing, before the dummies were tied
+to VSS, gave the tab of the pfet latch crossing to the OUTP pad instead. The
+VDD couplings then changed places (1.465 fF from OUTN against 1.489 fF from
+OUTP), but the clock coupled 0.348 fF into OUTN against 0.322 fF into OUTP,
+and the probe of section 3 gave +1.59 mV at tt
+(``python3 probes/probe.py offset --corner tt`` on a build of the generator
+changed in that one respect), so the present tab gave the smaller offset. The
+study has not been repeated on the present drawing and its extraction with
+resistance. The systematic offset shifts the mean of the offset samples and
+does not enter their sigma, but it takes from the bit line split that the
+array must provide at sense enable.
 
 A linear threshold gradient across the cell also gives an offset, mostly
 from the nfet latch pair, whose two devices each sit entirely on their own
@@ -707,17 +753,19 @@ INP and INN fingers of the AABB|AABB input row. A probe of the kind described
 in section 3, at tt, with a source in series with each gate that stands for
 a threshold rise of 1 mV per µm of distance to the right of the centre line,
 moves the offset by −4.7 mV when applied to the nfet latch fingers and by
-−0.9 mV when applied to the input fingers. These are estimates of that probe,
-made on the drawing before the substrate tap strip, which left the devices
-where they are, and not figures of the product. A gradient rising to the left changes their
-sign.
+−0.9 mV when applied to the input fingers. These are estimates of that probe
+and not figures of the product. The probe was made on the capacitance-only
+extraction of an older drawing, before the substrate tap strip, which left
+the devices where they are, and before the dummies were tied to VSS. It has
+not been repeated. A gradient rising to the left changes their sign.
 
 Noise is not sized for yet. The noise row needs 12 to 14 fF on DP and DN
 beyond the outputs (Design review of the architecture, section 2). The
-extracted DP and DN hold 5.67 fF of wiring each, and DP loads the integration
-with 7.43 fF in all (section 4).
+extracted DP and DN hold 5.61 fF of wiring each (section 3), and DP loaded
+the integration with 7.43 fF in all on the older drawing of section 4.
 
-The energy at ff_cold leaves 11.8 fJ below its 250 fJ limit (section 7). A
-larger input pair for offset, or more capacitance on DP and DN for noise,
-must find its energy elsewhere, because wider input and latch fingers alone
-take the extracted latch to 276.2 fJ at ff_cold (section 2).
+The energy at ff_cold of the extracted latch, 229.3 fJ, leaves 20.7 fJ below
+its 250 fJ limit (section 2). A larger input pair for offset, or more
+capacitance on DP and DN for noise, must find its energy elsewhere, because
+wider input and latch fingers alone take the extracted latch to 264.5 fJ at
+ff_cold (section 2).
