@@ -937,8 +937,8 @@ not been repeated. A gradient rising to the left changes their sign.
 
 Noise is not sized for yet. The noise row needs 12 to 14 fF on DP and DN
 beyond the outputs (Design review of the architecture, section 2). The
-extracted DP and DN hold 5.61 fF of wiring each (section 3), and DP loaded
-the integration with 7.43 fF in all on the older drawing of section 4.
+extracted DP and DN hold 5.61 fF of wiring each (section 3), and DP loads
+the integration with 7.69 fF in all (section 4).
 
 The energy at ff_cold of the extracted latch, 229.3 fJ, leaves 20.7 fJ below
 its 250 fJ limit (section 2). A larger input pair for offset, or more
