@@ -214,6 +214,15 @@ with a 5 ps largest step 177 ms, while the four figures move by less than
 measures exactly as the bench does, so the saving is left to a later change
 of the bench.
 
+The sizing netlist now carries the contact, gate strap and route
+resistance of the layout (Sense amplifier datasheet, section "Sizing
+netlist"), which adds nodes. One ``ngspice -b`` run of the transient deck of
+``signoff sim signoff/sense_amp.toml transient --corner tt`` on the committed
+sizing netlist took 0.84 to 1.07 CPU-seconds, model load included, against
+0.62 to 0.73 for the sizing netlist before the resistance (three runs each),
+so an evaluation is expected to cost about a third more. No sizing run has
+been made on the new netlist yet.
+
 Every run records its measured core-seconds per evaluation, the CPU time of
 its ngspice processes and of madlatch divided by the individuals simulated.
 The committed run of section 8 took 1.79 core-seconds per evaluation over
