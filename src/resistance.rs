@@ -7,7 +7,7 @@ use std::collections::{BTreeMap, BTreeSet, VecDeque};
 use anyhow::{anyhow, bail, Result};
 
 use crate::spice::Model;
-use crate::wiring::{net_of, spice_number, walk_subckt};
+use crate::wiring::{device_model, net_of, spice_number, walk_subckt};
 
 // ----------------------------------------------------------------------------
 // Extracted network
@@ -60,14 +60,7 @@ pub fn read_network(text: &str, cell: &str, known: &[&str]) -> Result<Network> {
     walk_subckt(text, cell, |fields| {
         match fields[0].to_ascii_lowercase().chars().next() {
             Some('x') => {
-                if fields.len() < 6 {
-                    bail!("device line has fewer than 6 fields");
-                }
-                let model = match fields[5] {
-                    "sky130_fd_pr__nfet_01v8" => Model::Nfet,
-                    "sky130_fd_pr__pfet_01v8" => Model::Pfet,
-                    other => bail!("device of model {other}, which the latch does not use"),
-                };
+                let model = device_model(fields)?;
                 network.devices.push(Device {
                     model,
                     drain: terminal(fields[1])?,
@@ -367,6 +360,8 @@ mod tests {
         read_fails(&body("Rw0 CLK nokit__n1 10"), "node nokit__n1 is on no net");
         read_fails(&body("Cw0 CLK OUTP 1e-17"), "holds no resistor");
         read_fails(&body("Lw0 CLK CLK__n1 1n"), "neither a device");
+        read_fails(&body("X0 OUTP CLK VDD VDD\nRw0 CLK CLK__n1 10"), "fewer than 6 fields");
+        read_fails(&body("X0 OUTP CLK VDD VDD nokit_pfet\nRw0 CLK CLK__n1 10"), "model nokit_pfet");
         read_fails(".subckt sa_latch CLK\nRw0 CLK CLK__n1 10\n", "truncated");
     }
 

@@ -176,6 +176,18 @@ pub fn read_extracted(text: &str, cell: &str, known: &[&str]) -> Result<Vec<Cap>
 // Junctions of the extracted devices
 // ----------------------------------------------------------------------------
 
+/// The flavour of an extracted device line with its four terminals and model.
+pub(crate) fn device_model(fields: &[&str]) -> Result<Model> {
+    if fields.len() < 6 {
+        bail!("device line has fewer than 6 fields");
+    }
+    match fields[5] {
+        "sky130_fd_pr__nfet_01v8" => Ok(Model::Nfet),
+        "sky130_fd_pr__pfet_01v8" => Ok(Model::Pfet),
+        other => bail!("device of model {other}, which the latch does not use"),
+    }
+}
+
 /// Total drain and source area in µm² and perimeter in µm on each net, by
 /// device flavour.
 pub type JunctionTotals = BTreeMap<(String, Model), (f64, f64)>;
@@ -191,14 +203,7 @@ pub fn read_junctions(text: &str, cell: &str, known: &[&str]) -> Result<(Junctio
         if !fields[0].to_ascii_lowercase().starts_with('x') {
             return Ok(());
         }
-        if fields.len() < 6 {
-            bail!("device line has fewer than 6 fields");
-        }
-        let model = match fields[5] {
-            "sky130_fd_pr__nfet_01v8" => Model::Nfet,
-            "sky130_fd_pr__pfet_01v8" => Model::Pfet,
-            other => bail!("device of model {other}, which the latch does not use"),
-        };
+        let model = device_model(fields)?;
         let mut values = BTreeMap::new();
         for pair in &fields[6..] {
             let Some((key, value)) = pair.split_once('=') else { bail!("parameter {pair} has no value") };
