@@ -8,9 +8,10 @@ MADLATCH := target/release/madlatch
 DESIGN   := designs/sense_amp.toml
 WIRING   := netlist/sa_latch.wiring.toml
 CORNERS  := $(sort $(basename $(notdir $(wildcard tests/cases/size_corners/*.toml))))
-SOURCES  := Cargo.toml Cargo.lock build.rs $(shell find src -name '*.rs') benches/transient.sp signoff/sense_amp.limits.toml
+SOURCES  := Cargo.toml Cargo.lock build.rs $(shell find src -name '*.rs') benches/transient.sp benches/sizing_loop.sp \
+            signoff/sense_amp.limits.toml signoff/sense_amp.toml netlist/sa_latch.agreement.csv
 
-.PHONY: all build size size-smoke test signoff views wiring extract-wiring unit corners agreement
+.PHONY: all build size size-smoke test signoff views wiring extract-wiring unit corners agreement agreement-table
 
 all: build
 
@@ -71,7 +72,7 @@ size-smoke: $(MADLATCH)
 	cmp build/size_smoke/straight.tally build/size_smoke/resumed.tally
 	$(MADLATCH) evaluate --batch tests/cases/batch/committed.csv --out build/size_smoke/batch.csv \
 	    --work build/size_smoke/batch_work --workers 2
-	test $$(grep -cE ',(yes|no),$$' build/size_smoke/batch.csv) -eq 2
+	test $$(grep -cE ',(yes|no),[^,]*,[^,]*$$' build/size_smoke/batch.csv) -eq 2
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -96,15 +97,21 @@ signoff: build extract-wiring
 # resistance within 5% at the committed sizes, at wider input and latch
 # fingers and at four size corners, whose wiring comes from the committed
 # layout and whose contacts and gate straps are their own. A miss listed in
-# tests/cases/agreement/misses.txt is printed and does not fail. The reset
-# delay that resistance adds must also lie near its Elmore estimate.
+# tests/cases/agreement/misses.txt is printed and does not fail. The table
+# must be the committed one, from which the sizer takes its guard bands. The
+# reset delay that resistance adds must also lie near its Elmore estimate.
 AGREEMENT := $(DESIGN) tests/cases/agreement/wide_input_latch.toml \
              $(addprefix tests/cases/size_corners/,smallest.toml many_narrow.toml wide_short.toml uneven.toml)
 
 agreement: build
 	python3 scripts/agreement.py figures --gate --jobs $(JOBS) --out build/agreement \
 	    --misses tests/cases/agreement/misses.txt $(addprefix --design ,$(AGREEMENT))
+	cmp build/agreement/figures.csv netlist/sa_latch.agreement.csv || \
+	    { echo "the agreement table differs from netlist/sa_latch.agreement.csv; refresh it with make agreement-table" >&2; exit 1; }
 	python3 scripts/agreement.py elmore --gate --out build/elmore --design $(DESIGN)
+
+agreement-table:
+	cp build/agreement/figures.csv netlist/sa_latch.agreement.csv
 
 # ----------------------------------------------------------------------------
 # Size corners

@@ -124,6 +124,17 @@ def net_totals(caps):
 # Tables
 # ----------------------------------------------------------------------------
 
+def csv_table(rows):
+    """The agreement table as the sizer reads it for its guard bands."""
+    lines = ["# Agreement of the sizing netlist with the extraction, written by",
+             "# scripts/agreement.py figures; the sizer takes its guard bands from it",
+             "sizing,corner,figure,extracted,sizing_netlist,difference_pct"]
+    for row in rows:
+        lines.append(f"{row['sizing']},{row['corner']},{row['figure']},{row['extracted']:#.5g},"
+                     f"{row['sizing_netlist']:#.5g},{row['difference']:+.2f}")
+    return "\n".join(lines) + "\n"
+
+
 def rst_table(header, rows, right=()):
     """Simple RST table; columns whose index is in right are right-aligned."""
     widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
@@ -511,6 +522,7 @@ def figures(args):
     table = rst_table(header, cells, right={3, 4, 5})
     print(table, end="")
     (args.out / "figures.rst").write_text(table)
+    (args.out / "figures.csv").write_text(csv_table(rows))
 
     # misses, listed or not
     misses = {(row["sizing"], row["corner"], row["figure"]): row for row in rows if not within(row["difference"], args.limit)}

@@ -33,7 +33,7 @@ fn engine(work: &Path, program: &str) -> anyhow::Result<Engine> {
     let spec = Specification::builtin()?;
     let corners: Vec<_> = CORNERS.iter().map(|c| spec.corner(c).unwrap().clone()).collect();
     let view = SizingView { wiring: Wiring::load(Path::new(WIRING))?, wiring_path: WIRING.to_string(), design: "test".to_string() };
-    Engine::start(program, work, 1, &corners, &Bench::transient()?, view)
+    Engine::start(program, work, 1, &corners, &Bench::transient()?, &[], view)
 }
 
 fn sizing_netlist(design: &str) -> String {

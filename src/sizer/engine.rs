@@ -48,9 +48,9 @@ pub enum Outcome {
     Failed { kind: FailureKind, reason: String },
 }
 
-/// Most time points that one transient may take. The bench's 5 ns at a
-/// 1 ps largest step takes about 5,000; four times that marks a run that
-/// has lost its way.
+/// Most time points that one transient may take. The transient bench's 5 ns
+/// at a 1 ps largest step takes about 5,000; four times that marks a run
+/// that has lost its way.
 pub const MAX_POINTS: usize = 20_000;
 
 /// Name of the netlist file that every deck of a worker includes.
@@ -62,14 +62,18 @@ const NETLIST_FILE: &str = "sa_latch.spice";
 
 /// The deck of one corner: the two-device models, the corner, the netlist
 /// of the latch and the circuit of the bench, in the order that sign-off
-/// writes them. The control block is sent through the pipe.
-pub fn deck(bench: &Bench, corner: &Corner, models_path: &Path, netlist: &str) -> String {
+/// writes them, with any parameters that the bench takes from the sizer
+/// after the corner. The control block is sent through the pipe.
+pub fn deck(bench: &Bench, corner: &Corner, models_path: &Path, netlist: &str, params: &[(String, String)]) -> String {
     let mut text = String::new();
-    let _ = writeln!(text, "* sa_latch transient bench at {} for the sizer", corner.name);
+    let _ = writeln!(text, "* sa_latch bench at {} for the sizer", corner.name);
     let _ = writeln!(text, ".include {}", models_path.display());
     text.push_str(&models::corner_header(corner));
     if !text.ends_with('\n') {
         text.push('\n');
+    }
+    for (name, value) in params {
+        let _ = writeln!(text, ".param {name}={value}");
     }
     let _ = writeln!(text, ".include {netlist}");
     for line in &bench.circuit {
@@ -101,7 +105,7 @@ struct Worker {
 }
 
 impl Worker {
-    fn start(program: &str, folder: PathBuf, corners: &[Corner], models: &BTreeMap<String, PathBuf>, bench: &Bench) -> Result<Worker> {
+    fn start(program: &str, folder: PathBuf, corners: &[Corner], models: &BTreeMap<String, PathBuf>, bench: &Bench, params: &[(String, String)]) -> Result<Worker> {
         std::fs::create_dir_all(&folder).with_context(|| format!("cannot create {}", folder.display()))?;
         let mut simulators = vec![];
         for corner in corners {
@@ -109,8 +113,8 @@ impl Worker {
             let process = Ngspice::start_with(program, &sub)?;
             let models_path = std::fs::canonicalize(&models[&corner.name])?;
             let netlist = std::fs::canonicalize(&folder)?.join(NETLIST_FILE);
-            let path = sub.join("transient.sp");
-            std::fs::write(&path, deck(bench, corner, &models_path, &netlist.display().to_string()))
+            let path = sub.join("bench.sp");
+            std::fs::write(&path, deck(bench, corner, &models_path, &netlist.display().to_string(), params))
                 .with_context(|| format!("cannot write {}", path.display()))?;
             simulators.push((corner.name.clone(), process, job(bench, path)));
         }
@@ -191,8 +195,8 @@ impl Drop for Engine {
 impl Engine {
     /// Start `count` workers under `folder`, each with its own folder and
     /// one ngspice per corner, after writing the two-device model file of
-    /// each corner into `folder/models`.
-    pub fn start(program: &str, folder: &Path, count: usize, corners: &[Corner], bench: &Bench, view: SizingView) -> Result<Engine> {
+    /// each corner into `folder/models`. The parameters go into every deck.
+    pub fn start(program: &str, folder: &Path, count: usize, corners: &[Corner], bench: &Bench, params: &[(String, String)], view: SizingView) -> Result<Engine> {
         if count == 0 {
             bail!("the engine needs at least one worker");
         }
@@ -207,7 +211,7 @@ impl Engine {
             models.insert(corner.name.clone(), path);
         }
         let workers = (0..count)
-            .map(|k| Worker::start(program, folder.join(format!("worker_{k}")), corners, &models, bench))
+            .map(|k| Worker::start(program, folder.join(format!("worker_{k}")), corners, &models, bench, params))
             .collect::<Result<Vec<_>>>()?;
         Ok(Engine { workers, view, lock })
     }

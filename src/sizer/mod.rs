@@ -129,26 +129,119 @@ impl Measure {
     }
 }
 
-/// The objectives and constraints of the delay and energy sizing, each a
-/// figure of the transient bench at one corner, with the limits of the
-/// specification.
+/// Largest residue of the last decision on the outputs at the next clock
+/// rise, in mV. A count of wrong decisions cannot carry a guard band, so the
+/// loop holds the residue instead. The reset width table of the datasheet
+/// shows the least split that decides without error rising about 1.1 mV per
+/// mV of residue, from 10.8 mV at 2.8 mV, so the 20 mV split of the
+/// alternating bench is used up near 11 mV; the loop allows half the split.
+pub const RESIDUE_LIMIT_MV: f64 = 10.0;
+
+/// Low phase of the alternating bench, from clock fall to clock rise, in ns.
+pub const ALTERNATING_LOW_NS: f64 = 1.0;
+
+/// How the loop holds a figure of a row: banded by the agreement of one
+/// figure, as the residue whose band shortens the low phase, or as a count
+/// that carries no band.
+#[derive(Clone, Copy, Debug, PartialEq)]
+enum Guard {
+    Band(&'static str),
+    Residue,
+    Count,
+}
+
+/// The figures of the sizing loop bench that stand for a figure of sign-off,
+/// or none for a row that the loop does not hold, with the reason.
+fn loop_figures(figure: &str) -> Result<std::result::Result<Vec<(&'static str, &'static str, Guard)>, &'static str>> {
+    Ok(match figure {
+        "transient.decision_ns" => Ok(vec![("decision_ns", "", Guard::Band("decision_ns"))]),
+        "transient.reset_ns" => Ok(vec![("reset_ns", "", Guard::Band("reset_ns"))]),
+        "transient.energy_fj" => Ok(vec![("energy_fj", "", Guard::Band("energy_fj"))]),
+        "alternating.slowest_ns" => Ok(vec![("alternating_ns", "", Guard::Band("decision_ns"))]),
+        "alternating.wrong" => Ok(vec![("residue_mv", "_residue", Guard::Residue), ("wrong", "_count", Guard::Count)]),
+        "noise.sigma_uv" => Err("an objective, not a constraint, applied when a point is chosen; noise is not measured in the loop yet"),
+        "noise_check.disagreement_pct" => Err("the agreement of the two noise methods, judged by sign-off at the chosen point"),
+        "offset.offset_mv" => Err("a 40-sample Monte Carlo run by sign-off; the loop's offset estimate is not built yet"),
+        other => bail!("the sizer does not know how to hold figure {other}"),
+    })
+}
+
+/// What a constraint of the loop stands for: the row and corner of sign-off,
+/// the row's limit and the band that tightens it.
+#[derive(Clone, Debug)]
+pub struct Bound {
+    pub row:    String,
+    pub corner: String,
+    pub limit:  f64,
+    pub banded: f64,
+    pub band:   Option<spec::Band>,
+}
+
+/// A row that the loop does not hold as a constraint, with the reason.
+#[derive(Clone, Debug)]
+pub struct Unheld {
+    pub row:    String,
+    pub reason: String,
+}
+
+/// The objectives and constraints of the sizing, each a figure of the
+/// sizing loop bench at one corner. The constraints are the rows that sign-off
+/// judges on the latch's transient benches, at each corner where it judges
+/// them, with their limits tightened by the guard bands of the agreement
+/// table.
 pub struct Goals {
     pub objectives:  Vec<(Objective, Measure)>,
     pub constraints: Vec<(Constraint, Measure)>,
+    pub bounds:      Vec<Bound>,
+    pub unheld:      Vec<Unheld>,
     pub corners:     Vec<String>,
+    pub low_phase:   f64,
+    pub reset_band:  spec::Band,
 }
 
 impl Goals {
-    pub fn delay_energy(spec: &Specification) -> Result<Goals> {
+    pub fn delay_energy(spec: &Specification, bands: &[spec::Band]) -> Result<Goals> {
         let objectives = vec![
             (Objective { name: "energy_fj_tt".into(), sense: Sense::Minimise }, Measure::new("energy_fj", "tt")),
             (Objective { name: "decision_ns_ss_hot".into(), sense: Sense::Minimise }, Measure::new("decision_ns", "ss_hot")),
         ];
-        let constraints = vec![
-            (Constraint { name: "decision_delay".into(), limit: Limit::Below(spec.max("decision_delay")?) }, Measure::new("decision_ns", "ss_hot")),
-            (Constraint { name: "reset_delay".into(), limit: Limit::Below(spec.max("reset_delay")?) }, Measure::new("reset_ns", "ss_hot")),
-            (Constraint { name: "energy".into(), limit: Limit::Below(spec.max("energy")?) }, Measure::new("energy_fj", "ff_cold")),
-        ];
+        let reset_band = spec::band(bands, "reset_ns")?.clone();
+        if !(0.0..100.0).contains(&reset_band.percent) {
+            bail!("a reset delay band of {}% leaves no low phase", reset_band.percent);
+        }
+        let (mut constraints, mut bounds, mut unheld) = (vec![], vec![], vec![]);
+        for row in &spec.rows {
+            let held = match loop_figures(&row.figure).with_context(|| format!("row {}", row.name))? {
+                Ok(list) => list,
+                Err(reason) => {
+                    unheld.push(Unheld { row: row.name.clone(), reason: reason.to_string() });
+                    continue;
+                }
+            };
+            let limit = match (row.max, row.min) {
+                (Some(max), None) => max,
+                _ => bail!("row {} must have an upper limit and no lower one to be held by the sizer", row.name),
+            };
+            for corner in spec.row_corners(row)? {
+                for (figure, suffix, guard) in &held {
+                    let (band, banded) = match guard {
+                        Guard::Band(of) => {
+                            let band = spec::band(bands, of)?.clone();
+                            let banded = limit * (1.0 - band.fraction());
+                            (Some(band), banded)
+                        }
+                        Guard::Residue => (Some(reset_band.clone()), RESIDUE_LIMIT_MV),
+                        Guard::Count => (None, limit),
+                    };
+                    let name = format!("{}{suffix}_{corner}", row.name);
+                    constraints.push((Constraint { name, limit: Limit::Below(banded) }, Measure::new(figure, &corner)));
+                    bounds.push(Bound { row: row.name.clone(), corner: corner.clone(), limit, banded, band });
+                }
+            }
+        }
+        if constraints.is_empty() {
+            bail!("the specification has no row that the sizer holds");
+        }
         let mut corners: Vec<String> = vec![];
         for m in objectives.iter().map(|o| &o.1).chain(constraints.iter().map(|c| &c.1)) {
             spec.corner(&m.corner)?;
@@ -156,15 +249,35 @@ impl Goals {
                 corners.push(m.corner.clone());
             }
         }
-        Ok(Goals { objectives, constraints, corners })
+        let low_phase = ALTERNATING_LOW_NS * (1.0 - reset_band.fraction());
+        Ok(Goals { objectives, constraints, bounds, unheld, corners, low_phase, reset_band })
     }
 
-    /// The bound of a one-sided constraint.
-    pub fn limit(&self, k: usize) -> Result<f64> {
-        match self.constraints.get(k).map(|c| &c.0.limit) {
-            Some(Limit::Below(x)) | Some(Limit::Above(x)) => Ok(*x),
-            _ => bail!("constraint {k} has no single bound"),
+    /// The parameters that the bench takes from the goals.
+    pub fn bench_params(&self) -> Vec<(String, String)> {
+        vec![("low_phase".to_string(), format!("{:.4}n", self.low_phase))]
+    }
+
+    /// The tightened bound of a row at a corner.
+    pub fn banded(&self, row: &str, corner: &str) -> Result<f64> {
+        self.bounds
+            .iter()
+            .find(|b| b.row == row && b.corner == corner)
+            .map(|b| b.banded)
+            .with_context(|| format!("the sizer holds no row {row} at {corner}"))
+    }
+
+    /// Names of the constraints that an evaluation violates.
+    pub fn violated(&self, evaluation: &Evaluation) -> Vec<String> {
+        if evaluation.failure.is_some() {
+            return vec![];
         }
+        self.constraints
+            .iter()
+            .zip(&evaluation.constraints)
+            .filter(|((c, _), v)| c.limit.violation(**v) > 0.0)
+            .map(|((c, _), _)| c.name.clone())
+            .collect()
     }
 
     /// The evaluation of one outcome: a failed simulation or drawing is
@@ -369,7 +482,13 @@ mod tests {
         Sizes::parse(include_str!("../../designs/sense_amp.toml")).unwrap()
     }
 
-    fn figures(decision: f64, reset: f64, energy_tt: f64, energy_ff: f64) -> Outcome {
+    fn goals() -> Goals {
+        Goals::delay_energy(&Specification::builtin().unwrap(), &spec::builtin_bands().unwrap()).unwrap()
+    }
+
+    /// Figures of the sizing loop bench at every corner, with the given
+    /// residue and no wrong decision.
+    fn figures_with(decision: f64, reset: f64, energy_tt: f64, energy_ff: f64, residue: f64) -> Outcome {
         let mut f = Figures::new();
         for (corner, energy) in [("tt", energy_tt), ("ss_hot", 100.0), ("ff_cold", energy_ff)] {
             let mut c = BTreeMap::new();
@@ -377,9 +496,21 @@ mod tests {
             c.insert("reset_ns".to_string(), reset);
             c.insert("energy_fj".to_string(), energy);
             c.insert("clock_fj".to_string(), 10.0);
+            c.insert("alternating_ns".to_string(), decision);
+            c.insert("residue_mv".to_string(), residue);
+            c.insert("wrong".to_string(), 0.0);
             f.insert(corner.to_string(), c);
         }
         Outcome::Figures(f)
+    }
+
+    fn figures(decision: f64, reset: f64, energy_tt: f64, energy_ff: f64) -> Outcome {
+        figures_with(decision, reset, energy_tt, energy_ff, 1.0)
+    }
+
+    fn set(outcome: &mut Outcome, corner: &str, figure: &str, value: f64) {
+        let Outcome::Figures(f) = outcome else { panic!("no figures") };
+        f.get_mut(corner).unwrap().insert(figure.to_string(), value);
     }
 
     #[test]
@@ -442,31 +573,108 @@ mod tests {
     }
 
     #[test]
-    fn goals_read_the_figures_at_their_corners() {
-        let goals = Goals::delay_energy(&Specification::builtin().unwrap()).unwrap();
+    fn goals_hold_every_transient_row_at_every_corner() {
+        let goals = goals();
         assert_eq!(goals.corners, vec!["tt", "ss_hot", "ff_cold"]);
+        let names: Vec<&str> = goals.constraints.iter().map(|c| c.0.name.as_str()).collect();
+        for row in ["decision_delay", "reset_delay", "energy", "alternating_decision", "alternating_wrong_residue", "alternating_wrong_count"] {
+            for corner in ["tt", "ss_hot", "ff_cold"] {
+                assert!(names.contains(&format!("{row}_{corner}").as_str()), "{row} at {corner}");
+            }
+        }
+        assert_eq!(names.len(), 18);
         let e = goals.evaluation(&figures(0.4, 0.3, 80.0, 120.0));
         assert_eq!(e.objectives, vec![80.0, 0.4]);
-        assert_eq!(e.constraints, vec![0.4, 0.3, 120.0]);
         assert!(e.failure.is_none());
+        assert!(goals.violated(&e).is_empty());
     }
 
     #[test]
-    fn a_figure_just_past_each_limit_is_infeasible() {
-        let goals = Goals::delay_energy(&Specification::builtin().unwrap()).unwrap();
-        let violation = |o: &Outcome| -> f64 {
-            let e = goals.evaluation(o);
-            goals.constraints.iter().zip(&e.constraints).map(|((c, _), v)| c.limit.violation(*v)).sum()
-        };
-        assert_eq!(violation(&figures(0.999, 0.999, 80.0, 249.9)), 0.0);
-        assert!(violation(&figures(1.001, 0.5, 80.0, 120.0)) > 0.0);
-        assert!(violation(&figures(0.5, 1.001, 80.0, 120.0)) > 0.0);
-        assert!(violation(&figures(0.5, 0.5, 80.0, 250.1)) > 0.0);
+    fn noise_is_not_a_constraint_of_the_run() {
+        let goals = goals();
+        assert!(goals.constraints.iter().all(|c| !c.0.name.starts_with("noise")));
+        let unheld: Vec<&str> = goals.unheld.iter().map(|u| u.row.as_str()).collect();
+        assert_eq!(unheld, vec!["noise_sigma", "noise_agreement", "offset_sigma"]);
+        assert!(goals.unheld[0].reason.contains("objective"));
+    }
+
+    #[test]
+    fn bands_tighten_the_limits_as_a_hand_calculation() {
+        // decision 20.10% (many_narrow ss_hot), reset 22.39% (wide_short
+        // ff_cold) and energy 6.01% (many_narrow ff_cold) in the table
+        let goals = goals();
+        assert!((goals.banded("decision_delay", "tt").unwrap() - 0.7990).abs() < 1e-12);
+        assert!((goals.banded("alternating_decision", "ss_hot").unwrap() - 0.7990).abs() < 1e-12);
+        assert!((goals.banded("reset_delay", "ff_cold").unwrap() - 0.7761).abs() < 1e-12);
+        assert!((goals.banded("energy", "ff_cold").unwrap() - 234.975).abs() < 1e-9);
+        assert!((goals.low_phase - 0.7761).abs() < 1e-12);
+        assert_eq!(goals.bench_params(), vec![("low_phase".to_string(), "0.7761n".to_string())]);
+        assert!(goals.banded("noise_sigma", "tt").is_err());
+    }
+
+    #[test]
+    fn a_figure_just_past_each_banded_limit_is_infeasible() {
+        let goals = goals();
+        let decision = goals.banded("decision_delay", "ss_hot").unwrap();
+        let reset = goals.banded("reset_delay", "ss_hot").unwrap();
+        let energy = goals.banded("energy", "ff_cold").unwrap();
+        let feasible = |o: &Outcome| goals.violated(&goals.evaluation(o));
+        assert!(feasible(&figures(decision * 0.999, reset * 0.999, 80.0, energy * 0.999)).is_empty());
+        let late = feasible(&figures(decision * 1.001, 0.5, 80.0, 120.0));
+        assert!(late.contains(&"decision_delay_ss_hot".to_string()) && late.contains(&"alternating_decision_ss_hot".to_string()));
+        assert!(feasible(&figures(0.5, reset * 1.001, 80.0, 120.0)).contains(&"reset_delay_ss_hot".to_string()));
+        assert_eq!(feasible(&figures(0.5, 0.5, 80.0, energy * 1.001)), vec!["energy_ff_cold"]);
+        assert!(feasible(&figures_with(0.5, 0.5, 80.0, 120.0, RESIDUE_LIMIT_MV * 0.999)).is_empty());
+        let residue = feasible(&figures_with(0.5, 0.5, 80.0, 120.0, RESIDUE_LIMIT_MV * 1.001));
+        assert_eq!(residue, vec!["alternating_wrong_residue_tt", "alternating_wrong_residue_ss_hot", "alternating_wrong_residue_ff_cold"]);
+    }
+
+    #[test]
+    fn a_wrong_decision_is_infeasible_whatever_the_residue() {
+        let goals = goals();
+        let mut outcome = figures(0.5, 0.5, 80.0, 120.0);
+        set(&mut outcome, "ss_hot", "wrong", 1.0);
+        assert_eq!(goals.violated(&goals.evaluation(&outcome)), vec!["alternating_wrong_count_ss_hot"]);
+    }
+
+    #[test]
+    fn a_missing_alternating_figure_is_infeasible_with_its_reason() {
+        let goals = goals();
+        for figure in ["residue_mv", "alternating_ns", "wrong"] {
+            let mut outcome = figures(0.5, 0.5, 80.0, 120.0);
+            let Outcome::Figures(f) = &mut outcome else { unreachable!() };
+            f.get_mut("ss_hot").unwrap().remove(figure);
+            let e = goals.evaluation(&outcome);
+            assert!(!e.feasible_under(&goals.constraints.iter().map(|c| c.0.clone()).collect::<Vec<_>>()));
+            assert!(e.failure.unwrap().contains(&format!("no {figure} at ss_hot")));
+        }
+    }
+
+    #[test]
+    fn rows_are_held_only_at_their_corners() {
+        let text = "[[corner]]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 1.8\ntemp = 27\n\
+                    [[corner]]\nname = \"ss_hot\"\nprocess = \"ss\"\nvdd = 1.62\ntemp = 125\n\
+                    [[spec]]\nname = \"energy\"\nfigure = \"transient.energy_fj\"\nmax = 250\ncorners = [\"ss_hot\"]\n";
+        let spec = Specification::parse(text).unwrap();
+        let bands = spec::builtin_bands().unwrap();
+        let goals = Goals::delay_energy(&spec, &bands).unwrap();
+        let names: Vec<&str> = goals.constraints.iter().map(|c| c.0.name.as_str()).collect();
+        assert_eq!(names, vec!["energy_ss_hot"]);
+
+        let unknown = text.replace("transient.energy_fj", "transient.nokit_fj");
+        let error = Goals::delay_energy(&Specification::parse(&unknown).unwrap(), &bands).err().unwrap();
+        assert!(format!("{error:#}").contains("nokit_fj"));
+        let lower = text.replace("max = 250", "min = 250");
+        assert!(Goals::delay_energy(&Specification::parse(&lower).unwrap(), &bands).is_err());
+        let nowhere = text.replace("[\"ss_hot\"]", "[\"nokit\"]");
+        assert!(Goals::delay_energy(&Specification::parse(&nowhere).unwrap(), &bands).is_err());
+        let twice = Specification::parse(text).unwrap().with_project_rows("[[spec]]\nname = \"energy\"\nfigure = \"transient.energy_fj\"\nmax = 1\n");
+        assert!(twice.is_err());
     }
 
     #[test]
     fn archive_keeps_every_non_dominated_feasible_point_once() {
-        let goals = Goals::delay_energy(&Specification::builtin().unwrap()).unwrap();
+        let goals = goals();
         let mut outcomes = BTreeMap::new();
         let points = [
             (80.0, 0.50, 120.0),  // front
@@ -526,7 +734,7 @@ mod tests {
 
     #[test]
     fn failures_and_missing_figures_are_infeasible() {
-        let goals = Goals::delay_energy(&Specification::builtin().unwrap()).unwrap();
+        let goals = goals();
         let failed = goals.evaluation(&Outcome::Failed { kind: FailureKind::Simulator, reason: "timestep too small".into() });
         assert!(failed.failure.unwrap().starts_with("simulator: timestep"));
         let Outcome::Figures(mut f) = figures(0.4, 0.3, 80.0, 120.0) else { unreachable!() };

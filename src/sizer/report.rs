@@ -34,17 +34,26 @@ fn number(value: f64) -> String {
     }
 }
 
-/// CSV of individuals with their sizes, every figure and the reason of any
-/// failure. A comma in a reason is written as a semicolon.
-pub fn csv(entries: &[Entry], columns: &[(String, String)], feasible: &[bool]) -> String {
+/// How the goals judged an individual: feasible or not, and the names of
+/// the constraints that it violates.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Verdict {
+    pub feasible: bool,
+    pub violates: Vec<String>,
+}
+
+/// CSV of individuals with their sizes, every figure, the reason of any
+/// failure and the constraints violated. A comma in a reason is written as
+/// a semicolon, and the names of violated constraints are joined by spaces.
+pub fn csv(entries: &[Entry], columns: &[(String, String)], verdicts: &[Verdict]) -> String {
     let mut text = variable_names().join(",");
     for (corner, figure) in columns {
         let _ = write!(text, ",{figure}_{corner}");
     }
-    text.push_str(",feasible,failure\n");
-    for (entry, ok) in entries.iter().zip(feasible) {
+    text.push_str(",feasible,failure,violates\n");
+    for (entry, verdict) in entries.iter().zip(verdicts) {
         let mut cells: Vec<String> = entry.values.iter().map(|v| number(*v)).collect();
-        cells.extend(outcome_cells(&entry.outcome, columns, *ok));
+        cells.extend(outcome_cells(&entry.outcome, columns, verdict));
         text.push_str(&cells.join(","));
         text.push('\n');
     }
@@ -102,30 +111,31 @@ fn column(header: &[String], name: &str) -> Result<usize> {
 
 /// The rows of a batch as they came, followed by every figure, the
 /// feasibility and the reason of any failure.
-pub fn batch_csv(batch: &Batch, outcomes: &[Outcome], columns: &[(String, String)], feasible: &[bool]) -> String {
+pub fn batch_csv(batch: &Batch, outcomes: &[Outcome], columns: &[(String, String)], verdicts: &[Verdict]) -> String {
     let mut text = batch.header.join(",");
     for (corner, figure) in columns {
         let _ = write!(text, ",{figure}_{corner}");
     }
-    text.push_str(",feasible,failure\n");
-    for ((row, outcome), ok) in batch.rows.iter().zip(outcomes).zip(feasible) {
+    text.push_str(",feasible,failure,violates\n");
+    for ((row, outcome), verdict) in batch.rows.iter().zip(outcomes).zip(verdicts) {
         let mut cells = row.clone();
-        cells.extend(outcome_cells(outcome, columns, *ok));
+        cells.extend(outcome_cells(outcome, columns, verdict));
         text.push_str(&cells.join(","));
         text.push('\n');
     }
     text
 }
 
-fn outcome_cells(outcome: &Outcome, columns: &[(String, String)], feasible: bool) -> Vec<String> {
+fn outcome_cells(outcome: &Outcome, columns: &[(String, String)], verdict: &Verdict) -> Vec<String> {
     let empty = Figures::new();
     let (figures, failure) = match outcome {
         Outcome::Figures(f) => (f, String::new()),
         Outcome::Failed { kind, reason } => (&empty, format!("{}: {}", kind.label(), reason.replace([',', '\n'], ";"))),
     };
     let mut cells: Vec<String> = columns.iter().map(|(c, f)| figures.get(c).and_then(|v| v.get(f)).map(|v| number(*v)).unwrap_or_default()).collect();
-    cells.push(if feasible { "yes" } else { "no" }.to_string());
+    cells.push(if verdict.feasible { "yes" } else { "no" }.to_string());
     cells.push(failure);
+    cells.push(verdict.violates.join(" "));
     cells
 }
 
@@ -282,11 +292,12 @@ mod tests {
             Entry { values: vec![1.0; 15], outcome: Outcome::Figures(f) },
             Entry { values: vec![2.0; 15], outcome: Outcome::Failed { kind: FailureKind::Measure, reason: "tt: no value, none".into() } },
         ];
-        let text = csv(&entries, &columns, &[true, false]);
+        let verdicts = [Verdict { feasible: true, violates: vec![] }, Verdict { feasible: false, violates: vec![] }];
+        let text = csv(&entries, &columns, &verdicts);
         let lines: Vec<&str> = text.lines().collect();
-        assert!(lines[0].ends_with("energy_fj_tt,feasible,failure"));
-        assert!(lines[1].ends_with(",80.5,yes,"));
-        assert!(lines[2].ends_with(",,no,measure: tt: no value; none"));
+        assert!(lines[0].ends_with("energy_fj_tt,feasible,failure,violates"));
+        assert!(lines[1].ends_with(",80.5,yes,,"));
+        assert!(lines[2].ends_with(",,no,measure: tt: no value; none,"));
         assert_eq!(lines[2].split(',').count(), lines[0].split(',').count());
 
         // read back
@@ -300,6 +311,18 @@ mod tests {
     }
 
     #[test]
+    fn csv_names_the_violated_constraints() {
+        let columns = figure_columns(&["tt".to_string()], &["energy_fj".to_string()]);
+        let mut f = Figures::new();
+        f.entry("tt".to_string()).or_default().insert("energy_fj".to_string(), 300.0);
+        let entries = vec![Entry { values: vec![1.0; 15], outcome: Outcome::Figures(f) }];
+        let verdict = Verdict { feasible: false, violates: vec!["energy_tt".into(), "alternating_wrong_residue_tt".into()] };
+        let text = csv(&entries, &columns, &[verdict]);
+        assert!(text.lines().nth(1).unwrap().ends_with(",300,no,,energy_tt alternating_wrong_residue_tt"));
+        assert!(matches!(read_outcomes(&text, &columns).unwrap()[0].1, Outcome::Figures(_)));
+    }
+
+    #[test]
     fn batch_output_keeps_the_input_columns() {
         let mut names = variable_names();
         names.reverse();
@@ -308,10 +331,10 @@ mod tests {
         let batch = read_batch(&format!("{}\n{}\n", names.join(","), row.join(","))).unwrap();
         let columns = figure_columns(&["tt".to_string()], &["energy_fj".to_string()]);
         let outcome = Outcome::Failed { kind: FailureKind::Layout, reason: "too wide".into() };
-        let text = batch_csv(&batch, &[outcome], &columns, &[false]);
+        let text = batch_csv(&batch, &[outcome], &columns, &[Verdict { feasible: false, violates: vec![] }]);
         let lines: Vec<&str> = text.lines().collect();
         assert!(lines[0].starts_with("job,reset_length_um,"));
         assert!(lines[1].starts_with("a7,1,"));
-        assert!(lines[1].ends_with(",,no,layout: too wide"));
+        assert!(lines[1].ends_with(",,no,layout: too wide,"));
     }
 }

@@ -15,7 +15,7 @@ use crate::nsga::{self, zdt, Nsga};
 use crate::wiring::Wiring;
 
 use super::engine::{Engine, Outcome, SizingView};
-use super::report::{self, Entry};
+use super::report::{self, Entry, Verdict};
 use super::spec::{self, Bench, Specification};
 use super::{archive, key, sizes_of, sizes_of_key, values_of, Goals, LatchProblem, Tally};
 
@@ -126,19 +126,25 @@ pub fn fingerprint(text: &str) -> String {
 
 /// The columns of every figure of the bench at every corner of the goals.
 fn columns(goals: &Goals) -> Result<Vec<(String, String)>> {
-    Ok(report::figure_columns(&goals.corners, &Bench::transient()?.figures))
+    Ok(report::figure_columns(&goals.corners, &Bench::sizing_loop()?.figures))
+}
+
+/// How the goals judge an outcome.
+pub fn verdict(goals: &Goals, outcome: &Outcome) -> Verdict {
+    let constraints: Vec<nsga::Constraint> = goals.constraints.iter().map(|c| c.0.clone()).collect();
+    let evaluation = goals.evaluation(outcome);
+    Verdict { feasible: evaluation.feasible_under(&constraints), violates: goals.violated(&evaluation) }
 }
 
 /// Write the outcome of every individual simulated so far.
 fn save_evaluations(path: &Path, goals: &Goals, outcomes: &BTreeMap<Vec<i64>, Outcome>) -> Result<()> {
-    let constraints: Vec<nsga::Constraint> = goals.constraints.iter().map(|c| c.0.clone()).collect();
     let mut entries = vec![];
-    let mut feasible = vec![];
+    let mut verdicts = vec![];
     for (k, outcome) in outcomes {
         entries.push(Entry { values: values_of(&sizes_of_key(k)?), outcome: outcome.clone() });
-        feasible.push(goals.evaluation(outcome).feasible_under(&constraints));
+        verdicts.push(verdict(goals, outcome));
     }
-    write_atomic(path, &report::csv(&entries, &columns(goals)?, &feasible))
+    write_atomic(path, &report::csv(&entries, &columns(goals)?, &verdicts))
 }
 
 /// Read back the outcomes of an earlier part of the run.
@@ -157,8 +163,8 @@ fn load_evaluations(path: &Path, goals: &Goals) -> Result<BTreeMap<Vec<i64>, Out
 /// Run, or resume, a sizing of the latch on delay and energy.
 pub fn size(plan: &RunPlan) -> Result<PathBuf> {
     let spec = Specification::builtin()?;
-    let bench = Bench::transient()?;
-    let goals = Goals::delay_energy(&spec)?;
+    let bench = Bench::sizing_loop()?;
+    let goals = Goals::delay_energy(&spec, &spec::builtin_bands()?)?;
     let committed = Sizes::load(&plan.design)?;
     let wiring_text = std::fs::read_to_string(&plan.wiring).with_context(|| format!("cannot read wiring file {}", plan.wiring.display()))?;
     let wiring = Wiring::parse(&wiring_text).with_context(|| format!("wiring file {}", plan.wiring.display()))?;
@@ -186,8 +192,10 @@ pub fn size(plan: &RunPlan) -> Result<PathBuf> {
     // inputs that must not change under a run
     let mut inputs = BTreeMap::new();
     inputs.insert("wiring".to_string(), fingerprint(&wiring_text));
-    inputs.insert("bench".to_string(), fingerprint(spec::TRANSIENT_BENCH));
+    inputs.insert("bench".to_string(), fingerprint(spec::LOOP_BENCH));
     inputs.insert("limits".to_string(), fingerprint(spec::LIMITS));
+    inputs.insert("rows".to_string(), fingerprint(&format!("{:?}", spec.rows)));
+    inputs.insert("agreement table".to_string(), fingerprint(spec::AGREEMENT));
     for name in &goals.corners {
         let text = crate::spice::models::models_text(&crate::spice::models::kit_root(std::env::var_os("PDK_ROOT"))?, spec.corner(name)?)?;
         inputs.insert(format!("models {name}"), fingerprint(&text));
@@ -239,6 +247,7 @@ pub fn size(plan: &RunPlan) -> Result<PathBuf> {
         plan.workers,
         &goals.corners.iter().map(|c| spec.corner(c).cloned()).collect::<Result<Vec<_>>>()?,
         &bench,
+        &goals.bench_params(),
         SizingView { wiring, wiring_path: plan.wiring.display().to_string(), design: plan.design.display().to_string() },
     )?;
 
@@ -322,6 +331,47 @@ fn progress(state: &nsga::State, tally: &Tally, generations: usize, cpu: f64) ->
     line
 }
 
+/// The constraints of the goals as a table with their bands, and the rows
+/// that the loop does not hold.
+pub fn constraints_table(goals: &Goals) -> String {
+    let header = ["constraint", "corners", "loop figure", "row limit", "guard band", "band from", "loop limit"];
+    let mut rows: Vec<[String; 7]> = vec![];
+    for ((constraint, measure), bound) in goals.constraints.iter().zip(&goals.bounds) {
+        let (band, from) = match (&bound.band, measure.figure.as_str()) {
+            (Some(b), "residue_mv") => (format!("low phase {:.4} ns", goals.low_phase), format!("reset_ns {:.2}%, {} {}", b.percent, b.sizing, b.corner)),
+            (Some(b), _) => (format!("{:.2}%", b.percent), format!("{} {} {}", b.figure, b.sizing, b.corner)),
+            (None, _) => ("none".to_string(), "a count".to_string()),
+        };
+        let name = constraint.name.strip_suffix(&format!("_{}", bound.corner)).unwrap_or(&constraint.name).to_string();
+        let limit = if measure.figure == "residue_mv" { format!("{} wrong", bound.limit) } else { format!("{}", bound.limit) };
+        let row = [name, bound.corner.clone(), measure.figure.clone(), limit, band, from, format!("{:.4}", bound.banded)];
+        match rows.iter_mut().find(|r| r[0] == row[0] && r[2..] == row[2..]) {
+            Some(held) => held[1] = format!("{} {}", held[1], row[1]),
+            None => rows.push(row),
+        }
+    }
+    let widths: Vec<usize> = (0..header.len()).map(|k| rows.iter().map(|r| r[k].chars().count()).chain([header[k].len()]).max().unwrap_or(0)).collect();
+    let rule: String = widths.iter().map(|w| "=".repeat(*w)).collect::<Vec<_>>().join("  ");
+    let line = |cells: Vec<&str>| -> String {
+        cells.iter().zip(&widths).map(|(c, w)| format!("{c:w$}")).collect::<Vec<_>>().join("  ").trim_end().to_string()
+    };
+    let mut text = String::new();
+    let _ = writeln!(text, "The constraints are given in the following table. A band is the largest difference of either sign between the sizing netlist and the extraction for that figure in the agreement table (netlist/sa_latch.agreement.csv, the table of the datasheet's section on the sizing netlist), with the sizing and corner where it was found, and a delay or energy limit is tightened by it. The alternating row counts wrong decisions, which cannot carry a band, so the loop holds the residue of the second decision on the outputs at the last clock rise below {} mV, after a low phase shortened from {} ns by the reset delay band, and counts the wrong decisions of the bench's three cycles as well.\n", super::RESIDUE_LIMIT_MV, super::ALTERNATING_LOW_NS);
+    let _ = writeln!(text, "{rule}\n{}\n{rule}", line(header.to_vec()));
+    for row in &rows {
+        let _ = writeln!(text, "{}", line(row.iter().map(String::as_str).collect()));
+    }
+    let _ = writeln!(text, "{rule}\n");
+    if !goals.unheld.is_empty() {
+        let _ = writeln!(text, "The loop does not hold the following rows.\n");
+        for unheld in &goals.unheld {
+            let _ = writeln!(text, "- {}: {}.", unheld.row, unheld.reason);
+        }
+        text.push('\n');
+    }
+    text
+}
+
 /// Write the front of every outcome of the run, its plot and the report.
 fn finish(plan: &RunPlan, folder: &Path, state: &nsga::State, problem: &mut LatchProblem, zdt_line: &str, start_note: &str) -> Result<()> {
     let text = std::fs::read_to_string(folder.join(CHECKPOINT))?;
@@ -335,7 +385,8 @@ fn finish(plan: &RunPlan, folder: &Path, state: &nsga::State, problem: &mut Latc
     let goals = &problem.goals;
     let csv_path = folder.join("front.csv");
     let header = format!("# Pareto front of sizing run {}, written by madlatch size; do not edit it\n", plan.name);
-    write_atomic(&csv_path, &(header + &report::csv(&entries, &columns(goals)?, &vec![true; entries.len()])))?;
+    let verdicts: Vec<Verdict> = entries.iter().map(|e| verdict(goals, &e.outcome)).collect();
+    write_atomic(&csv_path, &(header + &report::csv(&entries, &columns(goals)?, &verdicts)))?;
 
     // plot
     let constraints: Vec<nsga::Constraint> = goals.constraints.iter().map(|c| c.0.clone()).collect();
@@ -346,7 +397,7 @@ fn finish(plan: &RunPlan, folder: &Path, state: &nsga::State, problem: &mut Latc
     let feasible: Vec<report::Point> = problem.outcomes.values().filter_map(point).collect();
     let front_points: Vec<report::Point> = entries.iter().filter_map(|e| point(&e.outcome)).collect();
     let title = format!("sa_latch, seed {}, population {}, {} generations", plan.settings.seed, plan.settings.population, state.generation);
-    let delay_limit = goals.limit(0)?;
+    let delay_limit = goals.banded("decision_delay", "ss_hot")?;
     let plot_path = folder.join("front.png");
     let plot_note = match report::plot(&plot_path, &title, &feasible, &front_points, point(&committed_outcome), delay_limit) {
         Ok(()) => format!("The plot is {}.", plot_path.display()),
@@ -375,7 +426,8 @@ fn finish(plan: &RunPlan, folder: &Path, state: &nsga::State, problem: &mut Latc
     let _ = writeln!(r, "Sizing run {}", plan.name);
     let _ = writeln!(r, "{}\n", "=".repeat(11 + plan.name.len()));
     let _ = writeln!(r, "This report is written by madlatch size from the run's checkpoint; do not edit it.\n");
-    let _ = writeln!(r, "This run sized sa_latch (StrongARM) on energy per decision at tt and decision delay at ss_hot by NSGA-II, with decision and reset delay below {} ns at ss_hot and energy at most {} fJ at ff_cold, each measured by the transient bench on the sizing netlist. Noise is not yet in the loop, so this front does not answer the noise row. {start_note}\n", goals.limit(0)?, goals.limit(2)?);
+    let _ = writeln!(r, "This run sized sa_latch (StrongARM) on energy per decision at tt and decision delay at ss_hot by NSGA-II. Its constraints are the rows that sign-off judges on the transient and alternating benches, at every corner where it judges them, read from {} and the project's rows of {}. Each is measured by the bench of the sizing loop (benches/sizing_loop.sp) on the sizing netlist and tightened by its guard band. {start_note}\n", "signoff/sense_amp.limits.toml", "signoff/sense_amp.toml");
+    r.push_str(&constraints_table(goals));
     let _ = writeln!(r, "Settings and cost of the run are given in the following table.\n");
     let rows: Vec<(String, String)> = vec![
         ("seed".into(), plan.settings.seed.to_string()),
@@ -407,7 +459,7 @@ fn finish(plan: &RunPlan, folder: &Path, state: &nsga::State, problem: &mut Latc
         let _ = writeln!(r, "{a:width$} {b}");
     }
     let _ = writeln!(r, "{rule}\n");
-    let _ = writeln!(r, "An evaluation simulates one compare and reset cycle at tt, ss_hot and ff_cold. The kernel benchmark, run by the process that wrote this report: {zdt_line}.\n");
+    let _ = writeln!(r, "An evaluation simulates one transient of the sizing loop bench at each of {}. The kernel benchmark, run by the process that wrote this report: {zdt_line}.\n", goals.corners.join(", "));
     let _ = writeln!(
         r,
         "The Pareto front holds the {} feasible individuals of the run that no other feasible individual dominates, each once, and is written to {} with every figure at every corner. {plot_note}\n",
@@ -445,20 +497,19 @@ pub fn evaluate_batch(batch_path: &Path, out: &Path, work: &Path, workers: usize
         .map(|(k, v)| sizes_of(v).with_context(|| format!("batch file {}, individual {}", batch_path.display(), k + 1)))
         .collect::<Result<_>>()?;
     let spec = Specification::builtin()?;
-    let bench = Bench::transient()?;
-    let goals = Goals::delay_energy(&spec)?;
+    let bench = Bench::sizing_loop()?;
+    let goals = Goals::delay_energy(&spec, &spec::builtin_bands()?)?;
     let wiring = Wiring::load(wiring_path)?;
     let corners = goals.corners.iter().map(|c| spec.corner(c).cloned()).collect::<Result<Vec<_>>>()?;
     let view = SizingView { wiring, wiring_path: wiring_path.display().to_string(), design: batch_path.display().to_string() };
-    let mut engine = Engine::start(program, work, workers.min(sizes.len()), &corners, &bench, view)?;
+    let mut engine = Engine::start(program, work, workers.min(sizes.len()), &corners, &bench, &goals.bench_params(), view)?;
     let outcomes = engine.evaluate(&sizes)?;
-    let constraints: Vec<nsga::Constraint> = goals.constraints.iter().map(|c| c.0.clone()).collect();
-    let feasible: Vec<bool> = outcomes.iter().map(|o| goals.evaluation(o).feasible_under(&constraints)).collect();
+    let verdicts: Vec<Verdict> = outcomes.iter().map(|o| verdict(&goals, o)).collect();
     if let Some(folder) = out.parent().filter(|p| !p.as_os_str().is_empty()) {
         std::fs::create_dir_all(folder).with_context(|| format!("cannot create {}", folder.display()))?;
     }
-    write_atomic(out, &report::batch_csv(&batch, &outcomes, &columns(&goals)?, &feasible))?;
-    println!("{} individuals, {} feasible -> {}", outcomes.len(), feasible.iter().filter(|f| **f).count(), out.display());
+    write_atomic(out, &report::batch_csv(&batch, &outcomes, &columns(&goals)?, &verdicts))?;
+    println!("{} individuals, {} feasible -> {}", outcomes.len(), verdicts.iter().filter(|v| v.feasible).count(), out.display());
     Ok(())
 }
 
