@@ -350,7 +350,7 @@ mod tests {
     #[test]
     fn sizing_loop_bench_splits() {
         let bench = Bench::sizing_loop().unwrap();
-        assert_eq!(bench.analysis, "tran 1p 8.2n 0 3p");
+        assert_eq!(bench.analysis, "tran 1p 8.2n 0 4p");
         assert_eq!(bench.figures, vec!["decision_ns", "reset_ns", "energy_fj", "clock_fj", "alternating_ns", "residue_mv", "wrong"]);
         assert!(bench.circuit.iter().any(|l| l.contains("low_phase")));
     }
