@@ -10,7 +10,11 @@ WIRING   := netlist/sa_latch.wiring.toml
 CORNERS  := $(sort $(basename $(notdir $(wildcard tests/cases/size_corners/*.toml))))
 SOURCES  := Cargo.toml Cargo.lock build.rs $(shell find src -name '*.rs') benches/transient.sp signoff/sense_amp.limits.toml
 
-.PHONY: all build size size-smoke test signoff views wiring extract-wiring unit corners agreement
+FRONT_RUN    := runs/sa_latch_s1_p64_g156
+FRONT_POINTS := least_energy middle fastest
+FRONT_DIR    := build/front_check
+
+.PHONY: all build size size-smoke test signoff views wiring extract-wiring unit corners agreement front
 
 all: build
 
@@ -82,6 +86,7 @@ test: unit
 	$(MAKE) -k -j $(JOBS) --output-sync=target corners
 	$(MAKE) agreement
 	$(MAKE) signoff
+	$(MAKE) front
 
 unit:
 	$(CARGO) test --release --locked
@@ -124,3 +129,30 @@ corner-%: $(MADLATCH)
 	    -D netlist=build/corners/$*/netlist -D lefdir=build/corners/$*/lef \
 	    --to build/corners/$*/extracted --out build/corners/$*/extracted
 	$(MADLATCH) junctions --design tests/cases/size_corners/$*.toml --extracted build/corners/$*/extracted/sa_latch.spice
+
+# ----------------------------------------------------------------------------
+# Sizing front
+# ----------------------------------------------------------------------------
+
+# The least-energy, middle and fastest points of the committed front are
+# drawn and run through every check of the sense amplifier sign-off but the
+# comparison of committed views, which holds only for the committed sizes.
+# They run as variants of that configuration, so that the rows of
+# signoff/pending apply to them as they do to the committed sizes, and any
+# other failing row fails the test. signoff calls a run with --only PARTIAL
+# even when nothing fails, so its report is read to make sure that rebuilt
+# is the only check left out.
+FRONT_CHECKS := lock,drawn,spec,goals,faults
+
+front: $(MADLATCH)
+	rm -rf $(FRONT_DIR)
+	python3 scripts/front_points.py choose --front $(FRONT_RUN)/front.csv --out $(FRONT_DIR)
+	$(MAKE) -k -j $(JOBS) --output-sync=target $(FRONT_POINTS:%=front-%)
+
+front-%: $(MADLATCH) $(FRONT_DIR)/%/design.toml
+	@cat $(FRONT_DIR)/$*/point.txt
+	$(MADLATCH) build --design $(FRONT_DIR)/$*/design.toml --out $(FRONT_DIR)/$* --wiring $(WIRING)
+	signoff run signoff/sense_amp.toml --only $(FRONT_CHECKS) -j 1 -D variant=front_$* \
+	    -D views=$(FRONT_DIR)/$* -D netlist=$(FRONT_DIR)/$*/netlist -D lefdir=$(FRONT_DIR)/$*/lef \
+	    --out $(FRONT_DIR)/$*/signoff
+	python3 scripts/front_points.py verdict --point $* $(FRONT_DIR)/$*/signoff/report.json
