@@ -9,7 +9,7 @@ Two commands are used.
 | command | result |
 |---|---|
 | `make size` | runs a short seeded NSGA-II sizing of `sa_latch` on energy per decision at tt and decision delay at ss_hot, simulating every individual with ngspice at tt, ss_hot and ff_cold, and writes the Pareto front, its plot and a report to `runs/sa_latch_s1_p20_g10/`; started again, it resumes from the last generation |
-| `make test` | runs the unit tests, the ZDT1 recovery of the NSGA-II kernel and a short sizing run, builds every view, draws every size corner and runs it through the drawn checks of `signoff run`, runs `signoff run signoff/sense_amp.toml` and prints `signoff/pending` |
+| `make test` | runs the unit tests, the ZDT1 recovery of the NSGA-II kernel and a short sizing run, builds every view, draws every size corner and runs it through the drawn checks of `signoff run`, runs `signoff run signoff/sense_amp.toml`, prints `signoff/pending` and signs off three points of the committed sizing front |
 
 `make` alone builds the program and writes `build/netlist/sa_latch.spice`, `build/sizing/sa_latch.spice`, `build/gds/sa_latch.gds` and `build/lef/sa_latch.lef` from the committed sizes. `madlatch size --population 64 --generations 156` is a full run of the reference study's size, and `madlatch evaluate --batch F --out G` simulates a CSV file of individuals so that a batch scheduler can spread a generation. Noise is not yet in the loop. The sizer is described in `doc/sizing.rst`.
 
@@ -24,6 +24,10 @@ The specification is `signoff/sense_amp.limits.toml`, a copy of the locked limit
 ## Size corners
 
 Every size that `designs/sense_amp.toml` accepts must draw clean, because the sizer will hand the generator sizes that nobody has looked at. The design files in `tests/cases/size_corners/` take each device group to the extremes of its range. `make test` draws each one into `build/corners/` and runs it through DRC, LVS, extraction and the LEF check as a variant of `signoff/sense_amp.toml`, and any SIGNOFF FAIL fails the test.
+
+## Sizing front
+
+A point of a committed sizing front that fails sign-off is a fault of the sizer. `make front`, which `make test` runs after the sign-off of the committed sizes, takes three points of the front named by `FRONT_RUN` in the Makefile: the point of least energy at tt, the point of least decision delay at ss_hot, and the middle point, which is at position n/2 (rounded down, counted from 0) when the n points are sorted by energy at tt. Ties go to the earlier row. `scripts/front_points.py` prints each point's row and sizes and writes its design file to `build/front_check/POINT/`, where the point is drawn and run through every check of `signoff/sense_amp.toml` except the comparison of committed views. Each point must end with no failing row outside `signoff/pending`.
 
 ## Views
 
