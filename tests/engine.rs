@@ -7,7 +7,9 @@ use std::process::Command;
 
 use madlatch::cells::sa_latch::{self, Sizes};
 use madlatch::sizer::engine::{Engine, Figures, Outcome, SizingView};
-use madlatch::sizer::spec::{Bench, Specification};
+use madlatch::sizer::run::verdict;
+use madlatch::sizer::spec::{builtin_bands, Bench, Specification};
+use madlatch::sizer::Goals;
 use madlatch::spice::ngspice::printed_value;
 use madlatch::wiring::Wiring;
 
@@ -17,6 +19,10 @@ const CORNERS: [&str; 3] = ["tt", "ss_hot", "ff_cold"];
 /// Both sides print ten digits of one simulation of the same deck text, so
 /// they must agree to the last of them.
 const SAME: f64 = 1e-9;
+
+/// The sizing loop bench steps at 4 ps where sign-off steps at 1 ps, and
+/// its transient figures must stay within 0.1% of sign-off's.
+const LOOP: f64 = 1e-3;
 
 // ----------------------------------------------------------------------------
 // Helpers
@@ -71,11 +77,27 @@ fn signoff_figures(netlist: &str, work: &Path) -> Figures {
     figures
 }
 
-/// Largest relative difference of the engine's figures from sign-off's.
+/// An engine of one worker on the sizing loop bench, with the goals that
+/// set its low phase.
+fn loop_engine(work: &Path) -> (Engine, Goals) {
+    let spec = Specification::builtin().unwrap();
+    let goals = Goals::delay_energy(&spec, &builtin_bands().unwrap()).unwrap();
+    let corners: Vec<_> = CORNERS.iter().map(|c| spec.corner(c).unwrap().clone()).collect();
+    let view = SizingView { wiring: Wiring::load(Path::new(WIRING)).unwrap(), wiring_path: WIRING.to_string(), design: "test".to_string() };
+    let engine = Engine::start("ngspice", work, 1, &corners, &Bench::sizing_loop().unwrap(), &goals.bench_params(), view).unwrap();
+    (engine, goals)
+}
+
+/// Largest relative difference of the engine's figures from sign-off's,
+/// on the transient bench or on the sizing loop bench.
 fn compare(netlist: &str, case: &str) -> f64 {
+    compare_with(netlist, case, false)
+}
+
+fn compare_with(netlist: &str, case: &str, in_loop: bool) -> f64 {
     let work = folder(case);
     let reference = signoff_figures(netlist, &work);
-    let mut engine = engine(&work.join("engine"), "ngspice").unwrap();
+    let mut engine = if in_loop { loop_engine(&work.join("engine")).0 } else { engine(&work.join("engine"), "ngspice").unwrap() };
     let Outcome::Figures(found) = engine.evaluate_netlist(netlist).unwrap() else { panic!("the engine found no figures for {case}") };
     let mut worst: f64 = 0.0;
     for (corner, figures) in &reference {
@@ -108,6 +130,45 @@ fn engine_matches_a_fresh_parse_of_three_sizing_netlists() {
         ("tests/cases/size_corners/many_narrow.toml", "many_narrow"),
     ] {
         assert!(compare(&sizing_netlist(design), case) < SAME, "{case}");
+    }
+}
+
+#[test]
+fn loop_bench_gives_the_transient_figures_of_signoff_at_three_sizings() {
+    for (design, case) in [
+        ("designs/sense_amp.toml", "loop_committed"),
+        ("tests/cases/agreement/wide_input_latch.toml", "loop_wide_input_latch"),
+        ("tests/cases/size_corners/smallest.toml", "loop_smallest"),
+    ] {
+        let worst = compare_with(&sizing_netlist(design), case, true);
+        assert!(worst < LOOP, "{case}: {worst:.2e}");
+    }
+}
+
+/// A listed miss: 32 fingers in every group, beyond the sizer's finger
+/// ranges, differ by about 0.2% in decision delay and energy at every step
+/// above 1 ps, where the local truncation error rather than the largest
+/// step sets the time points. The case fails when the miss no longer
+/// occurs, so that it is taken off the list.
+#[test]
+fn loop_bench_misses_by_a_fifth_of_a_percent_at_many_narrow_fingers() {
+    let worst = compare_with(&sizing_netlist("tests/cases/size_corners/many_narrow.toml"), "loop_many_narrow", true);
+    println!("listed miss: many_narrow differs by {:.2}% on the sizing loop bench", worst * 100.0);
+    assert!(worst > LOOP && worst < 3.0 * LOOP, "{worst:.2e}");
+}
+
+#[test]
+fn loop_rejects_the_old_front_points_for_their_alternating_decisions() {
+    let work = folder("old_front");
+    let (mut engine, goals) = loop_engine(&work);
+    for point in ["least_energy", "middle", "fastest"] {
+        let outcome = engine.evaluate_netlist(&sizing_netlist(&format!("tests/cases/sizing/alternating_{point}.toml"))).unwrap();
+        let judged = verdict(&goals, &outcome);
+        println!("{point}: {:?}", judged.violates);
+        assert!(!judged.feasible, "{point}");
+        for corner in ["tt", "ss_hot"] {
+            assert!(judged.violates.contains(&format!("alternating_wrong_residue_{corner}")), "{point} at {corner}");
+        }
     }
 }
 

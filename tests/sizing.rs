@@ -82,8 +82,10 @@ fn a_run_resumes_only_with_its_own_settings() {
     run::size(&plan(&folder, tiny())).unwrap();
     let front = folder.join("run").join("front.csv");
     let written = std::fs::read_to_string(&front).unwrap();
-    assert!(written.lines().count() >= 2, "the committed sizes are feasible, so the front has a line");
-    assert!(std::fs::read_to_string(folder.join("run").join("report.rst")).unwrap().contains("Noise is not yet in the loop"));
+    assert!(written.lines().any(|l| l.starts_with("tail_width_um,")), "the front has its header");
+    let report = std::fs::read_to_string(folder.join("run").join("report.rst")).unwrap();
+    assert!(report.contains("noise is not measured in the loop yet"));
+    assert!(report.contains("alternating_wrong_residue"));
 
     assert!(error(&plan(&folder, RunSettings { seed: 4, ..tiny() })).contains("other settings"));
     assert!(error(&plan(&folder, RunSettings { population: 6, ..tiny() })).contains("other settings"));

@@ -235,6 +235,53 @@ mod tests {
         assert!(!dominates(&score(2.0, 5.0), &score(1.0, 4.0)));
     }
 
+    /// Evaluations under the sizer's own goals, feasible but for the named
+    /// constraints, each set to the value given.
+    fn sizer_scores(cases: &[&[(&str, f64)]]) -> (Vec<Score>, Vec<Constraint>) {
+        let goals = crate::sizer::Goals::delay_energy(
+            &crate::sizer::spec::Specification::builtin().unwrap(),
+            &crate::sizer::spec::builtin_bands().unwrap(),
+        )
+        .unwrap();
+        let objectives: Vec<Objective> = goals.objectives.iter().map(|o| o.0.clone()).collect();
+        let constraints: Vec<Constraint> = goals.constraints.iter().map(|c| c.0.clone()).collect();
+        let scores = cases
+            .iter()
+            .enumerate()
+            .map(|(k, set)| {
+                let values = constraints
+                    .iter()
+                    .map(|c| set.iter().find(|(name, _)| *name == c.name).map(|(_, v)| *v).unwrap_or(0.0))
+                    .collect();
+                // the one with the larger violation has the better objectives
+                score(&Evaluation::new(vec![100.0 - k as f64, 0.5 - 0.01 * k as f64], values), &objectives, &constraints)
+            })
+            .collect();
+        (scores, constraints)
+    }
+
+    #[test]
+    fn smaller_total_violation_ranks_first_with_the_alternating_constraint() {
+        // residue 10.5 mV against 10 mV: 0.05; energy 250 fJ against the
+        // banded 234.975 fJ: 0.064; residue 20 mV: 1.0; decision 0.8 ns
+        // against the banded 0.799 ns: 0.0013
+        let residue_small: &[(&str, f64)] = &[("alternating_wrong_residue_ss_hot", 10.5)];
+        let energy: &[(&str, f64)] = &[("energy_ff_cold", 250.0)];
+        let residue_large: &[(&str, f64)] = &[("alternating_wrong_residue_tt", 20.0)];
+        let decision: &[(&str, f64)] = &[("decision_delay_ss_hot", 0.8)];
+        for (better, worse) in [(residue_small, energy), (decision, residue_large)] {
+            for order in [[better, worse], [worse, better]] {
+                let (scores, _) = sizer_scores(&order);
+                let first = if order[0] == better { 0 } else { 1 };
+                assert!(scores.iter().all(|s| !s.is_feasible()));
+                assert_eq!(sort_fronts(&scores), vec![vec![first], vec![1 - first]], "{better:?} against {worse:?}");
+            }
+        }
+        let (scores, _) = sizer_scores(&[residue_small, energy]);
+        assert!((scores[0].violation - 0.05).abs() < 1e-12);
+        assert!((scores[1].violation - (250.0 - 234.975) / 234.975).abs() < 1e-12);
+    }
+
     #[test]
     fn fronts_of_five_points() {
         // B(2,3) beats D(3,4); every point beats E(5,5)
