@@ -172,6 +172,49 @@ fn loop_rejects_the_old_front_points_for_their_alternating_decisions() {
     }
 }
 
+/// The slowest decision and the count of wrong ones of sign-off's
+/// 8-decision alternating bench on a netlist, per corner.
+fn signoff_alternating(netlist: &str, work: &Path) -> Vec<(String, f64, f64)> {
+    let netlists = work.join("netlist");
+    std::fs::create_dir_all(&netlists).unwrap();
+    std::fs::write(netlists.join("sa_latch.spice"), netlist).unwrap();
+    let out = work.join("signoff");
+    Command::new("signoff")
+        .args(["sim", "signoff/sense_amp.toml", "alternating", "--schematic", "-j", "2", "--corner", &CORNERS.join(",")])
+        .arg("-D")
+        .arg(format!("netlist={}", netlists.display()))
+        .arg("--out")
+        .arg(&out)
+        .status()
+        .expect("signoff is not on the PATH");
+    CORNERS
+        .iter()
+        .map(|corner| {
+            let log = std::fs::read_to_string(out.join("spec/alternating").join(corner).join("run.log")).unwrap();
+            let lines: Vec<String> = log.lines().map(str::to_string).collect();
+            let read = |name: &str| printed_value(&lines, name).unwrap_or_else(|| panic!("signoff's log at {corner} has no {name}"));
+            (corner.to_string(), read("slowest_ns"), read("wrong"))
+        })
+        .collect()
+}
+
+#[test]
+fn loop_and_the_eight_decision_bench_pass_two_front_points_alike() {
+    let work = folder("new_front");
+    let (mut engine, goals) = loop_engine(&work.join("engine"));
+    for point in ["least_energy", "fastest"] {
+        let netlist = sizing_netlist(&format!("tests/cases/sizing/front_{point}.toml"));
+        let judged = verdict(&goals, &engine.evaluate_netlist(&netlist).unwrap());
+        println!("{point}: loop violates {:?}", judged.violates);
+        assert!(judged.violates.iter().all(|v| !v.starts_with("alternating")), "{point}");
+        for (corner, slowest, wrong) in signoff_alternating(&netlist, &work.join(point)) {
+            println!("{point} {corner}: slowest {slowest:.4} ns, {wrong} wrong");
+            assert_eq!(wrong, 0.0, "{point} at {corner}");
+            assert!(slowest < 1.0, "{point} at {corner}");
+        }
+    }
+}
+
 #[test]
 fn engine_figures_repeat_on_one_process() {
     let work = folder("repeat");

@@ -4,7 +4,7 @@
 
 # Row 145 of 288 of the Pareto front of sizing run sa_latch_s1_p64_g156,
 # whose loop never ran the alternating bench. Drawn, extracted and signed
-# off, it fails the alternating_wrong row at tt and ss_hot.
+# off, it fails alternating_wrong at tt and ss_hot.
 
 cell = "sa_latch"
 
