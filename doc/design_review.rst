@@ -4,8 +4,9 @@ Design review
 The following table is the project's record of failure cases found in review
 of the plan. Rows R1 to R10 come from the first review of the architecture,
 rows S1 to S3 from a second review, rows R14 to R16 from probes of the first
-block, row R20 from the review of the changed plan and rows R25, R26 and R29
-from signing off with resistance extraction, under the numbers that
+block, row R20 from the review of the changed plan, rows R25, R26 and R29
+from signing off with resistance extraction, rows R23, R24, R27, R28 and R30
+from signing off the points of the first sizing front, under the numbers that
 the architecture's own review gives them, and
 rows W1 onwards from failures met while the blocks were built. Each case is kept until the part it
 concerns is built and its covering test runs.
@@ -540,14 +541,15 @@ concerns is built and its covering test runs.
        core-second bar before any noise kick, and a full run of 10,000
        evaluations took 48 minutes with 6 workers.
      - medium
-     - None yet. The sizer measures exactly as the bench does. A 5 ps largest
-       step moves the four figures by less than 0.02% at tt on the committed
-       sizing netlist and cuts the transient from 660 to 177 ms, which a
-       later change of the bench can take.
-     - open: bench step not settled
-     - ``python3 probes/engine.py step`` and ``pipe``. Core-seconds per
-       evaluation in the report of every sizing run, 1.79 in the committed
-       run ``runs/sa_latch_s1_p64_g156``.
+     - The sizer runs its own loop bench at a 4 ps largest step, whose
+       transient figures the engine test holds within 0.1% of sign-off's
+       (row R27).
+     - closed
+     - ``loop_bench_gives_the_transient_figures_of_signoff_at_three_sizings``
+       in ``cargo test --release --test engine``. 1.26 core-seconds per
+       evaluation in the committed run ``runs/sa_latch_s1_p64_g156``, and
+       2.10 before against 1.15 after on ``tests/cases/batch/cost_sample.csv``
+       (Sizer, section "Cost").
    * - W21
      - Polynomial mutation with ηm = 20 seldom moved a finger count: a shift
        of a few percent of the range snapped back to the same point of a
@@ -634,6 +636,45 @@ concerns is built and its covering test runs.
        second process is refused while the first runs.
      - in force
      - Test ``a_work_folder_in_use_is_refused_and_a_stale_lock_taken_over``.
+   * - R23
+     - The sizer's constraints omitted the project's alternating rows, which
+       sign-off judges. The least-energy, middle and fastest points of the
+       front of the run before (rows 1, 145 and 288 of 288), drawn,
+       extracted and signed off, failed alternating_wrong at tt and ss_hot
+       (and the fastest also at ff_cold), because 0.42 µm reset switches
+       leave the last decision on the outputs. The sizing netlist failed
+       the same way.
+     - high
+     - The constraints are every row that sign-off judges on the transient
+       and alternating benches, at every corner where it judges it, read
+       from the specification and the project's rows of the sign-off
+       configuration (Sizer, section "Objectives and constraints"). A new
+       run replaced the committed one, and ``make front`` signs off the
+       least-energy, middle and fastest points of the committed front.
+     - in force
+     - ``make front`` in ``make test``: rows 1, 44 and 86 of the new front
+       end with no failing row outside the pending list. Engine test
+       ``loop_rejects_the_old_front_points_for_their_alternating_decisions``
+       on ``tests/cases/sizing/alternating_*.toml``. Unit test
+       ``goals_hold_every_transient_row_at_every_corner``.
+   * - R24
+     - A constraint set at the limit on the sizing netlist fails after
+       extraction. The fastest point of the run before predicted 249.7 fJ
+       at ff_cold and signed off at 252.6 fJ (+1.2%).
+     - medium
+     - Each constraint carries a guard band, the largest difference of
+       either sign between the sizing netlist and the extraction for its
+       figure in the agreement table, which ``make agreement`` writes as
+       ``netlist/sa_latch.agreement.csv`` and holds to the committed file.
+       The run report states each band and its source (decision 20.10%,
+       reset 22.39%, energy 6.01%).
+     - in force
+     - The fastest point of the new front predicts 234.4 fJ at ff_cold and
+       signs off at 238.8 fJ in ``make front``. Unit tests
+       ``bands_tighten_the_limits_as_a_hand_calculation``,
+       ``a_figure_just_past_each_banded_limit_is_infeasible``,
+       ``band_is_the_largest_difference_of_either_sign`` and
+       ``garbled_agreement_tables_fail``.
    * - R25
      - Capacitance-only extraction is optimistic. At the committed sizes
        with resistance sign-off gave 0.511 ns decision and 0.401 ns reset
@@ -677,6 +718,38 @@ concerns is built and its covering test runs.
        in ``make test``. Unit tests ``no_device_has_drain_and_source_on_one_net``,
        ``dummies_tie_their_outer_diffusion_to_their_gate_pads`` and
        ``sizing_netlist_books_the_drawn_dummy_diffusion``.
+   * - R27
+     - The 8-decision alternating bench costs 7 to 8 single transients, so
+       running it at every corner in the loop would raise an evaluation to
+       6 to 8 core-seconds.
+     - high
+     - The loop runs one transient per corner of its own bench
+       (``benches/sizing_loop.sp``): the transient bench's cycle, whose
+       four figures are measured as sign-off measures them, then the
+       alternating bench's timing for a second decision with the same split
+       and a last one against it. The first cycle is kept whole because a
+       bench of two cycles, measured on the second, gave a decision delay
+       2.3% short of sign-off's at tt on the committed sizes, and an energy
+       window cut at the next clock edge gave 0.13% less energy. The step
+       is 4 ps.
+     - in force
+     - ``loop_bench_gives_the_transient_figures_of_signoff_at_three_sizings``
+       and ``loop_rejects_the_old_front_points_for_their_alternating_decisions``.
+       1.26 core-seconds per evaluation in the committed run.
+   * - R28
+     - A count with limit 0 cannot carry a guard band.
+     - high
+     - The loop holds the residue of the second decision on the outputs at
+       the last clock rise below 10 mV, half the bench's split, after a
+       low phase shortened from 1 ns by the 22.39% reset band, and also
+       counts the wrong decisions of its three cycles. On the committed
+       sizes the shortened phase leaves 11.3 mV at ss_hot and a wrong last
+       decision, so the first cut is not feasible in the loop.
+     - in force
+     - Unit tests ``a_figure_just_past_each_banded_limit_is_infeasible``
+       (residue 0.1% inside and outside), ``a_wrong_decision_is_infeasible_whatever_the_residue``
+       and ``a_missing_alternating_figure_is_infeasible_with_its_reason``.
+       Engine test ``loop_and_the_eight_decision_bench_pass_two_front_points_alike``.
    * - R29
      - Resistances scaled like capacitances run the wrong way at narrow
        fingers: contact resistance per finger falls with width, so scaled
@@ -695,3 +768,25 @@ concerns is built and its covering test runs.
        Unit tests ``column_resistance_by_hand``,
        ``contact_cuts_are_the_drawn_ones``, ``drawn_resistance_by_hand``
        and ``values_are_those_of_the_kit_tech_file``.
+   * - R30
+     - A noise constraint would empty the front while no point meets the
+       noise row, because constrained domination ranks an all-infeasible
+       population by its summed violation alone.
+     - high
+     - The noise row is not a constraint of the loop. It is listed in the
+       run report as an objective to be applied when a point is chosen,
+       and noise is not measured in the loop yet.
+     - open: noise not measured
+     - Unit test ``noise_is_not_a_constraint_of_the_run``. A run with noise
+       in the loop is not built yet.
+   * - W29
+     - The loop bench's 4 ps step gives the transient figures of
+       ``many_narrow`` (32 fingers in every group) 0.22% away from
+       sign-off's, and 2 ps and 3 ps give 0.20 and 0.23%, because the
+       local truncation error sets the time points of that network.
+     - low
+     - None. The sizing lies beyond the sizer's finger ranges and the miss
+       is far inside the bands.
+     - listed miss
+     - ``loop_bench_misses_by_a_fifth_of_a_percent_at_many_narrow_fingers``,
+       which fails when the miss no longer occurs.

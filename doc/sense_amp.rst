@@ -794,7 +794,10 @@ runs ``python3 scripts/agreement.py figures`` with the design files of its
 first column (``designs/sense_amp.toml`` for committed,
 ``tests/cases/agreement/wide_input_latch.toml`` with 1.5 µm input and
 0.9 µm latch fingers, and files of ``tests/cases/size_corners``) and with
-the committed wiring file, which none of the other sizings refreshes.
+the committed wiring file, which none of the other sizings refreshes. The
+same run writes the table as ``netlist/sa_latch.agreement.csv``, from which
+the sizer takes its guard bands, and fails when it differs from the
+committed file (``make agreement-table`` refreshes it).
 
 ================  =======  =================  =================  =================  =================
 sizing            corner   decision           reset              energy             clock share

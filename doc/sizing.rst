@@ -9,9 +9,12 @@ sa_latch sizer (NSGA-II)
 NSGA-II (Deb et al., 2002) that simulates every individual with ngspice on
 the sizing netlist, which carries the drawn junctions, contacts and gate
 straps and the extracted wiring. The run reads the committed sizes from ``designs/sense_amp.toml``,
-which join the first generation, and the corners and limits from the
-specification built into the program. Noise is not yet in the loop, so the
-objectives are energy per decision at tt and decision delay at ss_hot. A run
+which join the first generation, and the corners and rows from the
+specification and the sign-off configuration built into the program. Noise
+is not yet in the loop, so the objectives are energy per decision at tt and
+decision delay at ss_hot, and the constraints are the rows that sign-off
+judges on the latch's transient benches, tightened by guard bands
+(section 3). A run
 writes its Pareto front, a plot and a short report to ``runs/NAME/`` and
 checkpoints every generation, so an interrupted run resumes where it
 stopped when it is started again with the same name and settings. The front
@@ -20,9 +23,9 @@ last population, because NSGA-II drops points of a crowded front when it
 keeps its population size.
 
 ``make size`` runs the default, a short run of 20 individuals over 10
-generations with seed 1, which took 208 s on 2 cores (section 7). The full
-run of the reference study's size is 64 individuals over 156 generations,
-about 10,000 evaluations.
+generations with seed 1. The full run of the reference study's size is 64
+individuals over 156 generations, about 10,000 evaluations, and the committed
+one is described in section 8.
 
 2 Variables
 ===========
@@ -52,20 +55,76 @@ cut's width within these counts.
 3 Objectives and constraints
 ============================
 
-Every figure is measured by the transient bench ``benches/transient.sp``,
-whose text is built into the program and sent to ngspice unchanged, at the
-corners of the specification. The objectives and constraints are listed in
-the following table, with the limits of the specification.
+The objectives are energy per decision at tt and decision delay at ss_hot.
+The constraints are the rows that ``signoff run`` judges on the transient
+and alternating benches of the latch, at every corner where it judges them,
+read from the specification (``signoff/sense_amp.limits.toml``) and from the
+project's own rows of ``signoff/sense_amp.toml``, both built into the
+program. No limit is written in the code. A row that names a figure the
+sizer does not know stops the run, so that a new row is never left out
+unnoticed. The rows that the loop does not hold are the noise row, which is
+to be an objective applied when a point is chosen, because a noise
+constraint would collapse a population in which no point meets it onto the
+least-violating point (design review, row R30), the agreement of the two
+noise methods, and the offset row, which sign-off judges by a Monte Carlo
+run.
 
-=====================  ========  ===========  ============================
-figure                 corner    role         limit
-=====================  ========  ===========  ============================
-energy per decision    tt        minimised
-decision delay         ss_hot    minimised
-decision delay         ss_hot    constraint   below 1 ns
-reset delay            ss_hot    constraint   below 1 ns
-energy per decision    ff_cold   constraint   at most 250 fJ
-=====================  ========  ===========  ============================
+Every figure comes from one transient per corner of the sizing loop bench
+``benches/sizing_loop.sp``. It first runs the cycle of the transient bench
+exactly (reset until 1 ns, 2 ns high, 2 ns low, INP 20 mV above INN), from
+which the decision delay, reset delay, energy and clock share are measured
+as that bench measures them. Two cycles of the alternating bench's timing
+follow, 1 ns high each: the second with the same split, and the last with
+the split reversed after a low phase that the sizer sets. A decision made
+right after an opposite one is where an incomplete reset shows. The bench
+prints the residue of the second decision on the outputs (OUTP − OUTN) at
+the last clock rise, the delay of the last decision (the first output
+falling, clamped as the alternating bench clamps it) and the count of wrong
+decisions of the three cycles, each sampled 0.85 ns after its clock rise.
+The 8-decision alternating bench stays in sign-off, because it costs 7 to 8
+single transients.
+
+Each constraint carries a guard band no smaller than the largest difference
+of either sign between the sizing netlist and the extraction for its figure
+in the agreement table of the sense amplifier datasheet (section "Sizing
+netlist"). ``make agreement`` writes that table as
+``netlist/sa_latch.agreement.csv`` and fails when it differs from the
+committed file, from which the program takes the bands. The constraints are
+listed in the following table.
+
+========================  ==============  ===========  =========  ====================================
+row                       loop figure     row limit    band       loop limit at tt, ss_hot, ff_cold
+========================  ==============  ===========  =========  ====================================
+decision_delay            decision_ns     1 ns         20.10%     0.7990 ns
+reset_delay               reset_ns        1 ns         22.39%     0.7761 ns
+energy                    energy_fj       250 fJ       6.01%      234.975 fJ
+alternating_decision      alternating_ns  1 ns         20.10%     0.7990 ns
+alternating_wrong         residue_mv      0 wrong      22.39%     10 mV after a 0.7761 ns low phase
+alternating_wrong         wrong           0 wrong      none       0
+========================  ==============  ===========  =========  ====================================
+
+The decision band comes from ``many_narrow`` at ss_hot (+20.10%), the reset
+band from ``wide_short`` at ff_cold (−22.39%) and the energy band from
+``many_narrow`` at ff_cold (−6.01%). These are the listed misses of the
+agreement gate, sizings with 32 fingers or 5 µm fingers in every group,
+far from the front, so the bands are much wider than the 0.1 to 1.7% by
+which the committed sizes differ. They are applied as the table stands,
+because a band smaller than a difference that the table shows would let a
+point pass the loop that sign-off could fail.
+
+A count of wrong decisions with limit 0 cannot carry a band, so the loop
+holds a continuous figure in its place, the residue, and shortens the low
+phase before the last decision from the alternating bench's 1 ns by the
+reset delay band. The residue limit of 10 mV is half the 20 mV split of the
+bench. The reset width table of the datasheet (section "Sizes") shows the
+least split that decides without error rising about 1.1 mV per mV of
+residue, from 10.8 mV at 2.8 mV of residue, so the split is used up near
+11 mV. On the committed sizes the shortened low phase leaves 11.3 mV at
+ss_hot, and the last decision goes wrong there, so the committed first cut
+is not feasible in the loop although it passes every row of sign-off. With
+1.0 µm reset switches it leaves 3.6 mV and is feasible at 234.2 fJ at
+ff_cold (``madlatch evaluate`` on those sizes). The count of wrong
+decisions is held as well, with limit 0 and no band.
 
 Constrained domination ranks a feasible individual above an infeasible one,
 and of two infeasible individuals the one with the smaller total violation.
@@ -88,10 +147,10 @@ which the report counts apart.
 kind        cause
 ==========  ======================================================================
 simulator   ngspice reported an error, did not converge, exited, or the
-            transient took more than 20,000 time points (the bench takes about
-            5,000)
+            transient took more than 20,000 time points
 measure     the transient ran but a measure found no crossing, for example a
-            reset that does not reach 90% of VDD before the end of the bench
+            reset that does not reach 90% of VDD before the next cycle, or a
+            last decision taken while an output is still below half VDD
 layout      the sizes cannot be drawn in the floorplan of the cell
 ==========  ======================================================================
 
@@ -132,15 +191,27 @@ from 0.339073 to 0.339999 ns (0.27%) and the energy from 109.6355 to
 size as a number, as the extraction does, and pays the fresh source.
 
 The engine's figures are held against the sign-off tool's own transient
-bench. ``signoff sim`` runs the bench on the full model library at tt, ss_hot
-and ff_cold on four netlists: the committed schematic, and the sizing
-netlists of the committed sizes, of ``tests/cases/agreement/wide_input_latch.toml``
-and of the size corner ``many_narrow``. The test ``cargo test --release
---test engine`` holds the engine's four figures at every corner to sign-off's
-within 10\ :sup:`-9` relative, which is the last of the ten digits that both
-print. The same test checks that a second netlist on the same ngspice does
-not change the figures of the first and that a missing ngspice fails with
-its name.
+bench by ``cargo test --release --test engine``. ``signoff sim`` runs the
+bench on the full model library at tt, ss_hot and ff_cold. On the transient
+bench itself the engine gives sign-off's four figures within
+10\ :sup:`-9` relative, the last of the ten digits that both print, on the
+committed schematic and on the sizing netlists of the committed sizes, of
+``tests/cases/agreement/wide_input_latch.toml`` and of the size corner
+``many_narrow``. On the sizing loop bench, whose largest step is 4 ps
+against sign-off's 1 ps, the four figures must lie within 0.1% of sign-off's
+at every corner, and do at the committed sizes (0.033%),
+``wide_input_latch`` (0.037%) and the size corner ``smallest``.
+``many_narrow`` misses by 0.22% (decision delay and energy), a listed miss
+that its own test prints, because with 32 fingers in every group the local
+truncation error and not the largest step sets the time points: at 2 ps and
+3 ps it still misses by 0.20 and 0.23%, and at 1 ps the loop bench gives
+sign-off's figures exactly. Its 32 fingers lie beyond the sizer's finger
+ranges. The same test checks that the loop rejects the three points of the
+old front (section 8) for their alternating decisions at tt and ss_hot,
+that the loop and sign-off's 8-decision bench both pass the least-energy and
+fastest points of the committed front, that a second netlist on the same
+ngspice does not change the figures of the first, and that a missing
+ngspice fails with its name.
 
 5 Kernel
 ========
@@ -179,7 +250,8 @@ file                  contents
 ``report.rst``        settings, seed, code version, counts of failures, core
                       count, core-seconds per evaluation and the ZDT1 benchmark
 ``evaluations.csv``   every individual simulated so far, with its figures
-                      or the reason it has none
+                      or the reason it has none, and the constraints that
+                      it violates
 ``checkpoint.toml``   the population, the random stream's position, the
                       counts and the fingerprints of the inputs after the
                       last generation
@@ -188,8 +260,9 @@ file                  contents
 
 A run started again with the same name resumes from its checkpoint, and may
 be given more generations than before. A checkpoint with other settings,
-other starting sizes, or another wiring file, bench, specification or model
-file (each held by a fingerprint of its text) is refused, and the run names
+other starting sizes, or another wiring file, bench, limits file, set of
+rows, agreement table or model file (each held by a fingerprint) is
+refused, and the run names
 the folder to remove. Committed sizes that lie outside the sizer's ranges do
 not join the first generation, and the report says so. The code version
 recorded is the one that git described when the binary was built.
@@ -198,7 +271,8 @@ recorded is the one that git described when the binary was built.
 whose header names the fifteen variables (``tail_width_um``,
 ``tail_fingers``, ``tail_length_um`` and so on for each group) in any order
 beside any other columns, and writes every input column as it came followed
-by every figure, the feasibility and the reason of any failure. Every line
+by every figure, the feasibility, the reason of any failure and the
+constraints violated. Every line
 is checked before anything is simulated, and the output is written only
 when every individual has its outcome, so that a batch scheduler can spread
 a generation over machines. No scheduler is run by the project.
@@ -206,81 +280,112 @@ a generation over machines. No scheduler is run by the project.
 7 Cost
 ======
 
-An evaluation runs the 5 ns bench three times. Its cost is set by the bench's
-1 ps largest step, which takes about 5,000 time points whatever the sizes.
-On the committed sizing netlist one transient takes 660 ms in the pipe, and
-with a 5 ps largest step 177 ms, while the four figures move by less than
-0.02% at tt (``python3 probes/engine.py step`` and ``pipe``). The sizer
-measures exactly as the bench does, so the saving is left to a later change
-of the bench.
+An evaluation runs the sizing loop bench once at each of three corners. The
+bench simulates 8.2 ns, against the 5 ns of the transient bench, at a 4 ps
+largest step where sign-off steps at 1 ps. Its cost per evaluation was
+measured on one sample of 240 individuals, drawn with seed 22 from the
+individuals of the committed run (``tests/cases/batch/cost_sample.csv``),
+by ``madlatch evaluate --batch tests/cases/batch/cost_sample.csv --workers 4``
+under ``/usr/bin/time`` on 4 cores each. The results are listed in the
+following table.
 
-The sizing netlist now carries the contact, gate strap and route
-resistance of the layout (Sense amplifier datasheet, section "Sizing
-netlist"), which adds nodes. One ``ngspice -b`` run of the transient deck of
-``signoff sim signoff/sense_amp.toml transient --corner tt`` on the committed
-sizing netlist took 0.84 to 1.07 CPU-seconds, model load included, against
-0.62 to 0.73 for the sizing netlist before the resistance (three runs each),
-so an evaluation is expected to cost about a third more. No sizing run has
-been made on the new netlist yet.
+==================================================  ===========  ======================
+engine                                              CPU time     core-seconds per
+                                                                 evaluation
+==================================================  ===========  ======================
+before: transient bench, 1 ps (commit 0b340f7)      504.4 s      2.10
+after: sizing loop bench, 4 ps (commit aad499d)     275.5 s      1.15
+==================================================  ===========  ======================
+
+Both figures hold the start of twelve ngspice processes. The committed run
+of section 8 recorded 1.26 core-seconds per evaluation over 9,028
+simulated individuals (11,417 CPU-seconds and 1,999 s of wall time with 6
+workers on a machine of 8 cores), which includes the wide sizes of its first
+generations. The bar of the plan is 1.3 core-seconds per evaluation with
+noise, so the noise kicks of the next issue have less than 0.05
+core-seconds per evaluation left under it.
+
+The step was chosen by a probe that is not kept in the project. ``ngspice -b``
+runs of the bench at the committed sizes, ``wide_input_latch``, ``smallest``
+and the old front's middle point gave the four transient figures within
+0.04% of their 1 ps values at 3 ps, 0.05% at 4 ps, 0.11% at 5 ps and 0.70%
+at 10 ps, and 4 ps took about four fifths of the CPU time of 3 ps.
+``madlatch size --population 16 --generations 3 --seed 5 --workers 2``
+took 2.81 core-seconds per evaluation at commit 0b340f7 and 1.86 at commit
+aab31df, which stepped the loop bench at 3 ps.
 
 Every run records its measured core-seconds per evaluation, the CPU time of
 its ngspice processes and of madlatch divided by the individuals simulated.
-The committed run of section 8 took 1.79 core-seconds per evaluation over
-9,169 simulated individuals (16,409 CPU-seconds and 2,866 s of wall time
-with 6 workers on a machine of 8 cores). The default ``make size`` took 208 s
-of wall time on 2 cores at 1.96 core-seconds per evaluation over 206
-individuals. Wide sizes simulate more slowly, so the first generations,
-spread over the whole range, cost about 3.7 core-seconds per evaluation and
-the later ones, near the front, less. The plan's estimate of 1.5 to 2
-core-seconds per evaluation with noise is therefore spent before any noise
-kick is added, and the step of the bench (design review, row W20) is the
-first lever for the noise runs.
 
 8 Committed run
 ===============
 
-The committed run was made on the sizing netlist of that commit, which
-carried wiring capacitance but no resistance and booked the dummies as the
-capacitance-only extraction did, so its figures are those of that netlist and
-not of today's (Sense amplifier datasheet, section "Sizing netlist"). The
-committed run is ``runs/sa_latch_s1_p64_g156`` (64 individuals, 156
-generations, seed 1, mutation probability 0.1, commit 355cdb5), whose report
-and front are committed as ``report.rst`` and ``front.csv``. It lost no
-individual to ngspice, 28 failed a measure, and 879 repeats were not
-simulated again. The front holds 288 sizings from 149.5 fJ at 0.820 ns to
-208.1 fJ at 0.200 ns (energy at tt, decision delay at ss_hot). Five of its
-points are listed in the following table, with every width and length in µm
-and the counts of the first cut's form.
+The committed run is ``runs/sa_latch_s1_p64_g156`` (64 individuals, 156
+generations, seed 1, mutation probability 0.1, commit aad499d), whose
+report, front and plot are committed as ``report.rst``, ``front.csv`` and
+``front.png``. It lost no individual to ngspice, 35 failed a measure, and
+1,020 repeats were not simulated again. The front holds 86 sizings from
+162.2 fJ at 0.526 ns to 194.0 fJ at 0.279 ns (energy at tt, decision delay
+at ss_hot). Five of its points are listed in the following table, with
+every width and length in µm. The residue is that of the loop bench at
+ss_hot after its shortened low phase.
 
-=======  ========  ======  =======  ===========  ===========  ===========  ===========  ===========
-energy   decision  reset   energy   tail         input        latch_n      latch_p      reset
-tt (fJ)  ss_hot    ss_hot  ff_cold  W × n / L    W × n / L    W × n / L    W × n / L    W × n / L
-         (ns)      (ns)    (fJ)
-=======  ========  ======  =======  ===========  ===========  ===========  ===========  ===========
-149.5    0.820     0.636   182.5    0.42×2/0.15  0.42×4/0.15  0.42×1/0.15  0.42×1/0.16  0.42×1/0.15
-153.6    0.484     0.655   186.3    0.48×2/0.15  0.42×4/0.15  0.88×1/0.15  0.42×1/0.15  0.42×1/0.15
-171.8    0.300     0.690   208.0    1.05×2/0.15  0.42×4/0.15  1.38×1/0.15  0.42×1/0.15  0.42×1/0.15
-188.4    0.239     0.734   226.7    1.43×2/0.15  0.48×4/0.15  1.91×1/0.15  0.42×1/0.16  0.42×1/0.15
-208.1    0.200     0.778   249.7    2.09×2/0.15  0.53×4/0.15  2.37×1/0.15  0.42×1/0.16  0.42×1/0.15
-=======  ========  ======  =======  ===========  ===========  ===========  ===========  ===========
+=======  ========  ======  =======  =======  ===========  ===========  ===========  ===========  ===========
+energy   decision  reset   energy   residue  tail         input        latch_n      latch_p      reset
+tt (fJ)  ss_hot    ss_hot  ff_cold  ss_hot   W × n / L    W × n / L    W × n / L    W × n / L    W × n / L
+         (ns)      (ns)    (fJ)     (mV)
+=======  ========  ======  =======  =======  ===========  ===========  ===========  ===========  ===========
+162.2    0.526     0.352   196.3    5.8      0.42×2/0.15  0.42×4/0.15  1.11×1/0.15  0.42×1/0.15  0.87×1/0.15
+167.1    0.448     0.355   202.3    6.6      0.57×2/0.15  0.42×4/0.15  1.22×1/0.15  0.42×1/0.15  0.87×1/0.15
+175.2    0.364     0.361   212.4    7.4      0.89×2/0.15  0.43×4/0.15  1.25×1/0.15  0.42×1/0.15  0.86×1/0.15
+184.4    0.313     0.362   223.7    7.5      1.37×2/0.15  0.42×4/0.15  1.32×1/0.15  0.42×1/0.16  0.87×1/0.15
+194.0    0.279     0.358   234.4    7.0      1.66×2/0.15  0.44×4/0.15  1.56×1/0.15  0.42×1/0.20  0.91×1/0.15
+=======  ========  ======  =======  =======  ===========  ===========  ===========  ===========  ===========
 
-Every point of the front has the smallest counts that the rules allow (2
-tail fingers, 4 input fingers per side and one finger for every other
-device), pfet latch and reset fingers of the minimum width, input fingers
-at or near it, and lengths at or near the minimum. Speed is bought with the tail and the nfet latch pair, and the
-fastest point stops at the energy limit at ff_cold. At the first cut's
-decision delay of 0.484 ns the front spends 153.6 fJ against the first cut's
-198.7 fJ, 23% less. None of this answers the noise row: the input pair is at
-its minimum width because nothing yet rewards a larger one, and the noise
-objective of the next issue will pull the front away from these sizes.
+Every point of the front has the smallest tail, input and latch counts that
+the rules allow, and 80 of the 86 have one reset finger per switch, 0.84 to
+0.91 µm wide; the other six have two fingers of 0.46 or 0.47 µm. The front
+of the run before, whose loop held no alternating row, used 0.42 µm reset
+switches at every point, and its least-energy, middle and fastest points
+failed the alternating_wrong row of sign-off (design review, row R23). Speed
+is bought with the tail and the nfet latch pair, and the fastest point stops
+at the banded energy limit of 234.975 fJ at ff_cold. None of this answers
+the noise row: the input pair is at its minimum width because nothing yet
+rewards a larger one.
+
+``make front``, which ``make test`` runs, draws the least-energy, middle
+(row 44) and fastest points, extracts them and runs them through every check
+of ``signoff/sense_amp.toml`` but the comparison of committed views. Each
+ends with no failing row outside ``signoff/pending``. Their sign-off
+figures are listed in the following table.
+
+============  ===================  ===================  ===================  ===========
+point         decision (ns)        reset (ns)           energy (fJ)          alternating
+              tt, ss_hot, ff_cold  tt, ss_hot, ff_cold  tt, ss_hot, ff_cold  wrong
+============  ===================  ===================  ===================  ===========
+least energy  0.317 0.526 0.210    0.291 0.357 0.244    163.3 132.6 197.6    0 0 0
+middle        0.224 0.364 0.148    0.298 0.367 0.249    176.7 144.0 214.2    0 0 0
+fastest       0.174 0.283 0.115    0.297 0.364 0.253    197.2 161.0 238.8    0 0 0
+============  ===================  ===================  ===================  ===========
+
+The slowest decision of the alternating bench equals the decision delay of
+the transient bench at every corner of the three points. The fastest
+point's energy at ff_cold is 238.8 fJ on the extraction against 234.4 fJ on
+the sizing netlist (+1.9%), inside the 6.01% band.
 
 9 Open points
 =============
 
 - Noise and offset are not in the loop, so no front here answers the noise
   or offset rows.
-- The core-seconds per evaluation are above the 1.3 s bar and the 0.5 s
-  target of the plan before any noise kick is run.
+- The guard bands come from the listed misses of the agreement table
+  (``many_narrow`` and ``wide_short``), so they are 20 to 22% on the delays
+  where the sizings near the front differ by less than 2%. A better
+  agreement at those sizings, or a table that covers only the sizer's
+  ranges, would narrow them. The committed first cut is not feasible under
+  them.
+- The residue limit of 10 mV rests on the reset width table of the
+  datasheet, which was measured at the committed sizes only.
 - A transient that never ends, or an ngspice that stops answering, would
   hold its worker, because the engine sets no limit in seconds. ngspice's
   own step control has ended every failing run so far with an error.

@@ -11,7 +11,7 @@ Two commands are used.
 | `make size` | runs a short seeded NSGA-II sizing of `sa_latch` on energy per decision at tt and decision delay at ss_hot, simulating every individual with ngspice at tt, ss_hot and ff_cold, and writes the Pareto front, its plot and a report to `runs/sa_latch_s1_p20_g10/`; started again, it resumes from the last generation |
 | `make test` | runs the unit tests, the ZDT1 recovery of the NSGA-II kernel and a short sizing run, builds every view, draws every size corner and runs it through the drawn checks of `signoff run`, runs `signoff run signoff/sense_amp.toml`, prints `signoff/pending` and signs off three points of the committed sizing front |
 
-`make` alone builds the program and writes `build/netlist/sa_latch.spice`, `build/sizing/sa_latch.spice`, `build/gds/sa_latch.gds` and `build/lef/sa_latch.lef` from the committed sizes. `madlatch size --population 64 --generations 156` is a full run of the reference study's size, and `madlatch evaluate --batch F --out G` simulates a CSV file of individuals so that a batch scheduler can spread a generation. Noise is not yet in the loop. The sizer is described in `doc/sizing.rst`.
+`make` alone builds the program and writes `build/netlist/sa_latch.spice`, `build/sizing/sa_latch.spice`, `build/gds/sa_latch.gds` and `build/lef/sa_latch.lef` from the committed sizes. `madlatch size --population 64 --generations 156` is a full run of the reference study's size, and `madlatch evaluate --batch F --out G` simulates a CSV file of individuals so that a batch scheduler can spread a generation. The sizer's constraints are the rows that `signoff run` judges on the transient and alternating benches, at every corner, tightened by guard bands taken from `netlist/sa_latch.agreement.csv`, which `make agreement` writes and holds to the committed file. Noise is not yet in the loop. The sizer is described in `doc/sizing.rst`.
 
 After a change of sizes or layout, `make views` extracts the new layout, refreshes the wiring file and rebuilds the committed views. CI runs `.ci/run`, which calls `make test` on a clean clone. The unit tests include the benches, run in ngspice on an ideal stand-in of the latch whose figures are worked out by hand, and the Python tests of `scripts/agreement.py`, which compares the sizing netlist with the extraction and the reset delay that resistance adds with its Elmore estimate. Agreement figures outside 5% that are known are listed, with their reason, in `tests/cases/agreement/misses.txt`.
 
