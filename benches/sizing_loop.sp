@@ -63,7 +63,7 @@ meas tran treset    when v(outn)=vreset rise=1 td=$&tclkfall
 meas tran qsupply   integ i(vdd)  from=1n to=5n
 meas tran qclock    integ i(vclk) from=1n to=3n
 
-* residue of the second decision and delay of the last
+* delay of the last decision
 * The lower output is clamped to 40% of VDD above the clock, so a last
 * cycle in which no output falls reads as its clock fall instead of voiding
 * the run, and the count of wrong decisions names it.
@@ -73,8 +73,14 @@ let first   = (lower + ceiling - abs(lower - ceiling)) / 2
 let split   = v(outp) - v(outn)
 meas tran tsecond   when v(clk)=vhalf  rise=2
 meas tran tlast     when v(clk)=vhalf  rise=3
-meas tran vresidue  find split at=$&tlast
 meas tran tsettle   when first=$&vhalf  fall=1 td=$&tlast
+
+* residue where the last clock edge starts
+* The residue is read at the end of the low phase, half of the 100 ps rise
+* before the crossing, where the reset width table of the datasheet reads
+* it. At the crossing the next decision has already moved the outputs.
+let tend = tlast - 50e-12
+meas tran vresidue  find split at=$&tend
 
 * decisions right or wrong, sampled 0.85 ns after each clock rise
 let sample_first  = tclkrise + 0.85e-9

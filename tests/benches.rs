@@ -26,6 +26,7 @@ fn params(changes: &[(&str, &str)]) -> Vec<(String, String)> {
         ("enable", "1"),
         ("cclk", "5f"),
         ("rdown", "1k"),
+        ("low_phase", "0.7761n"),
     ]
     .iter()
     .map(|(k, v)| (k.to_string(), v.to_string()))
@@ -216,6 +217,92 @@ fn alternating_counts_a_decision_after_the_sample_as_wrong() {
     assert_eq!(figure(&map, "wrong"), 8.0);
     let decision_ns = 0.9 + RON * LOAD * 2f64.ln() * 1e9;
     assert_near(figure(&map, "slowest_ns"), decision_ns, 0.003, "slowest_ns, past the 0.85 ns sample");
+}
+
+// ----------------------------------------------------------------------------
+// Sizing loop bench
+// ----------------------------------------------------------------------------
+
+#[test]
+fn loop_gives_the_figures_of_the_transient_bench() {
+    let reference = run("transient.sp", None, &[]).unwrap();
+    let map = run("sizing_loop.sp", None, &[]).unwrap();
+    for name in ["decision_ns", "reset_ns"] {
+        assert_near(figure(&map, name), figure(&reference, name), 0.003, name);
+    }
+    // The stand-in's pull-ups switch with a 10 ps time constant, which the
+    // loop's 4 ps step integrates 3% high; the latch's own edges are slower.
+    assert_near(figure(&map, "clock_fj"), figure(&reference, "clock_fj"), 0.01 * figure(&reference, "clock_fj"), "clock_fj");
+    assert_near(figure(&map, "energy_fj"), figure(&reference, "energy_fj"), 0.05 * figure(&reference, "energy_fj"), "energy_fj");
+    assert_eq!(figure(&map, "wrong"), 0.0);
+    let tau = RON * LOAD;
+    assert_near(figure(&map, "alternating_ns"), 0.3 + tau * 2f64.ln() * 1e9, 0.003, "alternating_ns");
+    assert!(figure(&map, "residue_mv").abs() < 0.01, "the reset ends 0.58 ns before the last rise");
+}
+
+#[test]
+fn loop_residue_matches_hand_calculation() {
+    // OUTN, discharged in the second cycle, is pulled up from 0.6961 ns
+    // after the clock fall crossing, 30 ps before the last rise starts
+    // (0.7761 ns less half the 100 ps edge): VDD exp(-3) of it is left, and
+    // OUTP - OUTN points towards the second decision
+    let tau = RON * LOAD;
+    let residue_mv = VDD * (-30e-12 / tau).exp() * 1e3;
+    let map = run("sizing_loop.sp", None, &[("tres", "0.6961n")]).unwrap();
+    assert_near(figure(&map, "residue_mv"), residue_mv, 0.25 * residue_mv, "residue_mv");
+    assert_eq!(figure(&map, "wrong"), 0.0);
+
+    // a longer low phase leaves less
+    let map = run("sizing_loop.sp", None, &[("tres", "0.6961n"), ("low_phase", "0.7861n")]).unwrap();
+    assert_near(figure(&map, "residue_mv"), residue_mv * (-1.0f64).exp(), 0.25 * residue_mv * (-1.0f64).exp(), "residue_mv, 10 ps later");
+}
+
+#[test]
+fn loop_counts_a_last_decision_taken_the_wrong_way() {
+    // a -30 mV offset decides the last cycle's -20 mV split as OUTN falling
+    let map = run("sizing_loop.sp", None, &[("offset", "-0.03")]).unwrap();
+    assert_eq!(figure(&map, "wrong"), 1.0);
+}
+
+#[test]
+fn loop_wrong_first_decision_leaves_no_figures() {
+    let outcome = run("sizing_loop.sp", None, &[("offset", "0.03")]);
+    if let Ok(map) = outcome {
+        for name in ["decision_ns", "reset_ns", "energy_fj"] {
+            assert!(!map.contains_key(name), "{name} printed after a wrong first decision: {map:?}");
+        }
+    }
+}
+
+#[test]
+fn loop_picks_the_first_output_falling_in_either_order() {
+    let tau_ns = RON * LOAD * 2f64.ln() * 1e9;
+    let map = run("sizing_loop.sp", None, &[("tdn", "0.2n"), ("tdp", "0.6n")]).unwrap();
+    assert_near(figure(&map, "alternating_ns"), 0.6 + tau_ns, 0.003, "alternating_ns, OUTP falls last");
+    let map = run("sizing_loop.sp", None, &[("tdn", "0.6n"), ("tdp", "0.2n")]).unwrap();
+    assert_near(figure(&map, "alternating_ns"), 0.2 + tau_ns, 0.003, "alternating_ns, OUTP falls first");
+}
+
+#[test]
+fn loop_undecided_cycles_read_past_the_limit() {
+    // pull-downs through 100k from 0.35 ns: the 2 ns first cycle decides
+    // at 1.04 ns, the two 1 ns cycles leave OUTN at VDD exp(-0.65) = 0.94 V
+    let map = run("sizing_loop.sp", None, &SHORT_SPLIT).unwrap();
+    assert_eq!(figure(&map, "wrong"), 3.0, "the 0.85 ns samples read 0.71 V of split");
+    let alternating = figure(&map, "alternating_ns");
+    assert!(alternating > 1.0, "alternating_ns = {alternating}");
+    assert_near(figure(&map, "decision_ns"), 0.35 + 100e3 * LOAD * 2f64.ln() * 1e9, 0.003, "decision_ns");
+}
+
+#[test]
+fn loop_without_its_low_phase_fails() {
+    let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+    let folder = run_folder("nolow");
+    let deck = folder.join("sizing_loop.sp");
+    let text = std::fs::read_to_string(root.join("benches/sizing_loop.sp")).unwrap();
+    std::fs::write(&deck, text.replace("low_phase", "nokit_phase")).unwrap();
+    assert!(run_deck(&deck, None, &[]).is_err());
+    let _ = std::fs::remove_dir_all(&folder);
 }
 
 // ----------------------------------------------------------------------------

@@ -212,12 +212,19 @@ impl Goals {
         let (mut constraints, mut bounds, mut unheld) = (vec![], vec![], vec![]);
         for row in &spec.rows {
             let held = match loop_figures(&row.figure).with_context(|| format!("row {}", row.name))? {
+                Ok(_) if row.stretch => {
+                    unheld.push(Unheld { row: row.name.clone(), reason: "a stretch row, which gates nothing in sign-off".to_string() });
+                    continue;
+                }
                 Ok(list) => list,
                 Err(reason) => {
                     unheld.push(Unheld { row: row.name.clone(), reason: reason.to_string() });
                     continue;
                 }
             };
+            if row.at.is_some() || row.samples.is_some() || row.statistic.is_some() {
+                bail!("row {} is judged at other conditions or over mismatch samples, which the sizing loop bench does not run", row.name);
+            }
             let limit = match (row.max, row.min) {
                 (Some(max), None) => max,
                 _ => bail!("row {} must have an upper limit and no lower one to be held by the sizer", row.name),
@@ -666,6 +673,13 @@ mod tests {
         assert!(format!("{error:#}").contains("nokit_fj"));
         let lower = text.replace("max = 250", "min = 250");
         assert!(Goals::delay_energy(&Specification::parse(&lower).unwrap(), &bands).is_err());
+        for setting in ["at = { vdd = [1.5, 2.1] }", "samples = 10", "statistic = \"sigma\""] {
+            let odd = format!("{text}{setting}\n");
+            let error = Goals::delay_energy(&Specification::parse(&odd).unwrap(), &bands).err().unwrap();
+            assert!(format!("{error:#}").contains("other conditions"), "{setting}");
+        }
+        let stretch = Goals::delay_energy(&Specification::parse(&format!("{text}stretch = true\n")).unwrap(), &bands);
+        assert!(stretch.is_err(), "a stretch row alone leaves nothing to hold");
         let nowhere = text.replace("[\"ss_hot\"]", "[\"nokit\"]");
         assert!(Goals::delay_energy(&Specification::parse(&nowhere).unwrap(), &bands).is_err());
         let twice = Specification::parse(text).unwrap().with_project_rows("[[spec]]\nname = \"energy\"\nfigure = \"transient.energy_fj\"\nmax = 1\n");

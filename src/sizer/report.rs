@@ -212,7 +212,7 @@ pub fn plot(path: &Path, title: &str, feasible: &[Point], front: &[Point], commi
     chart
         .draw_series(LineSeries::new([(x0 - dx, delay_limit), (x1 + dx, delay_limit)], RED.mix(0.5)))
         .map_err(|e| failed(&e))?
-        .label("decision delay limit")
+        .label("decision delay limit less its guard band")
         .legend(|(x, y)| PathElement::new(vec![(x, y), (x + 16, y)], RED.mix(0.5)));
     chart
         .draw_series(feasible.iter().map(|p| Circle::new(*p, 3, RGBColor(160, 160, 160).filled())))

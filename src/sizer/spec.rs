@@ -31,11 +31,16 @@ pub const LOOP_BENCH: &str = include_str!("../../benches/sizing_loop.sp");
 /// without corners is judged at every corner.
 #[derive(Clone, Debug, Deserialize)]
 pub struct Row {
-    pub name:    String,
-    pub figure:  String,
-    pub max:     Option<f64>,
-    pub min:     Option<f64>,
-    pub corners: Option<Vec<String>>,
+    pub name:      String,
+    pub figure:    String,
+    pub max:       Option<f64>,
+    pub min:       Option<f64>,
+    pub corners:   Option<Vec<String>>,
+    pub at:        Option<toml::Value>,
+    pub samples:   Option<u32>,
+    pub statistic: Option<String>,
+    #[serde(default)]
+    pub stretch:   bool,
 }
 
 #[derive(Deserialize)]
@@ -335,6 +340,12 @@ mod tests {
         assert!(bands(&format!("{TABLE}a,tt,decision_ns,1,1,nan\n")).is_err());
         assert!(bands(&format!("{TABLE}a,tt,decision_ns,1,+1\n")).is_err());
         assert!(bands(&TABLE.replace("difference_pct", "difference")).is_err());
+    }
+
+    #[test]
+    fn limits_are_the_file_that_the_signoff_configuration_includes() {
+        let include: toml::Value = toml::from_str(SIGNOFF).unwrap();
+        assert_eq!(include["include"].as_str(), Some("signoff/sense_amp.limits.toml"));
     }
 
     #[test]
