@@ -6,7 +6,8 @@ of the plan. Rows R1 to R10 come from the first review of the architecture,
 rows S1 to S3 from a second review, rows R14 to R16 from probes of the first
 block, row R20 from the review of the changed plan, rows R25, R26 and R29
 from signing off with resistance extraction, rows R23, R24, R27, R28 and R30
-from signing off the points of the first sizing front, under the numbers that
+from signing off the points of the first sizing front, rows T1 to T4 from a
+fresh review of the sizer's feasible set as built, under the numbers that
 the architecture's own review gives them, and
 rows W1 onwards from failures met while the blocks were built. Each case is kept until the part it
 concerns is built and its covering test runs.
@@ -790,3 +791,64 @@ concerns is built and its covering test runs.
      - listed miss
      - ``loop_bench_misses_by_a_fifth_of_a_percent_at_many_narrow_fingers``,
        which fails when the miss no longer occurs.
+   * - T1
+     - The loop read the residue at the half-rise crossing of the last clock
+       edge, 50 ps after the edge starts, while the 10 mV limit rests on the
+       reset width table of the datasheet, which reads it where the edge
+       starts. The next decision has moved the outputs by then, so the loop
+       read 24 to 35% low: 11.33 against 14.95 mV on the committed sizes at
+       ss_hot, and 9.84 against 13.0 mV at a point of the first front of
+       this change, which it accepted.
+     - medium
+     - The residue is read where the last clock edge starts, and the
+       committed run was made again with it.
+     - closed
+     - Bench test ``loop_residue_matches_hand_calculation`` on the
+       stand-in (30 ps of a 10 ps pull-up before the edge starts). The
+       committed run ``runs/sa_latch_s1_p64_g156`` and ``make front``.
+   * - T2
+     - The agreement table has no row for the residue or the sampled split
+       of the loop bench, so the residue is banded only by the low phase
+       that the reset delay band shortens. The loop bench run on the
+       extraction at the shortened low phase read the residue 7.6 to 19%
+       higher than the sizing netlist at five points of the first front of
+       this change, two accepted points
+       came out above 10 mV, and at the least-energy point the last sample
+       read −0.811 V against a half supply of 0.810 V on the sizing
+       netlist and counted one wrong decision on the extraction.
+     - medium
+     - None yet. The agreement check should run the loop bench on both
+       netlists, and the residue and the sampled split should carry bands
+       of their own. Sign-off's 8-decision bench, with its 1 ns low phase,
+       passed all five points with no wrong decision (residues of 0.0 to
+       2.6 mV on the extraction).
+     - open
+     - ``make front`` signs off three points of every committed front with
+       the 8-decision bench on the extraction.
+   * - T3
+     - The decision and energy bands come from ``many_narrow``, whose 32
+       fingers per group lie beyond the sizer's finger ranges, and the
+       decision band is a difference in which the sizing netlist is the
+       slower, which cannot hide a violation of an upper limit. A point
+       rejected only for 239.45 fJ at ff_cold signs off at 243.22 fJ and
+       is faster than every point of the front.
+     - low
+     - None. The bands are no smaller than the largest difference of either
+       sign in the agreement table, as the plan sets them. Bands from the
+       sizer's own ranges and from the optimistic sign only (17.53% for
+       decision and 3.57% for energy) would need the plan changed first.
+     - open
+     - Unit test ``builtin_bands_are_the_datasheet_table``.
+   * - T4
+     - The sizer read only the name, figure, limits and corners of a row. A
+       row with ``at``, ``samples`` or ``statistic``, which ``signoff
+       validate`` accepts, would have been held at nominal conditions only,
+       without a message.
+     - low
+     - A held row with any of these settings stops the run with its name,
+       and a stretch row, which gates nothing in sign-off, is not held.
+       A unit test holds the limits file to the one that the sign-off
+       configuration includes.
+     - closed
+     - Unit tests ``rows_are_held_only_at_their_corners`` and
+       ``limits_are_the_file_that_the_signoff_configuration_includes``.

@@ -77,6 +77,27 @@ class Figures(unittest.TestCase):
 # Capacitance per net
 # ----------------------------------------------------------------------------
 
+class Table(unittest.TestCase):
+
+    ROWS = [{"sizing": "committed", "corner": "tt", "figure": "decision_ns", "extracted": 0.312453,
+             "sizing_netlist": 0.312491, "difference": 0.0121},
+            {"sizing": "uneven", "corner": "ff_cold", "figure": "energy_fj", "extracted": 1696.04,
+             "sizing_netlist": 1691.1, "difference": -0.2913}]
+
+    def test_rows_as_the_sizer_reads_them(self):
+        lines = agreement.csv_table(self.ROWS).splitlines()
+        self.assertTrue(all(line.startswith("#") for line in lines[:2]))
+        self.assertEqual(lines[2], "sizing,corner,figure,extracted,sizing_netlist,difference_pct")
+        self.assertEqual(lines[3], "committed,tt,decision_ns,0.31245,0.31249,+0.01")
+        self.assertEqual(lines[4], "uneven,ff_cold,energy_fj,1696.0,1691.1,-0.29")
+
+    def test_committed_table_has_every_figure_of_every_run(self):
+        text = (SCRIPT.parent.parent / "netlist" / "sa_latch.agreement.csv").read_text()
+        rows = [line.split(",") for line in text.splitlines() if line and not line.startswith("#")][1:]
+        self.assertEqual(len(rows), 6 * len(agreement.CORNERS) * len(agreement.FIGURES))
+        self.assertTrue(all(len(row) == 6 for row in rows))
+
+
 class Totals(unittest.TestCase):
 
     def test_totals_by_hand(self):
