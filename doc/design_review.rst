@@ -545,11 +545,11 @@ concerns is built and its covering test runs.
      - The sizer runs its own loop bench at a 4 ps largest step, whose
        transient figures the engine test holds within 0.1% of sign-off's
        (row R27).
-     - closed
+     - open: 1.40 core-seconds per evaluation in the committed run
      - ``loop_bench_gives_the_transient_figures_of_signoff_at_three_sizings``
-       in ``cargo test --release --test engine``. 1.26 core-seconds per
+       in ``cargo test --release --test engine``. 1.40 core-seconds per
        evaluation in the committed run ``runs/sa_latch_s1_p64_g156``, and
-       2.10 before against 1.15 after on ``tests/cases/batch/cost_sample.csv``
+       2.07 before against 1.12 after on ``tests/cases/batch/cost_sample.csv``
        (Sizer, section "Cost").
    * - W21
      - Polynomial mutation with ηm = 20 seldom moved a finger count: a shift
@@ -653,7 +653,7 @@ concerns is built and its covering test runs.
        run replaced the committed one, and ``make front`` signs off the
        least-energy, middle and fastest points of the committed front.
      - in force
-     - ``make front`` in ``make test``: rows 1, 44 and 86 of the new front
+     - ``make front`` in ``make test``: rows 1, 61 and 121 of the new front
        end with no failing row outside the pending list. Engine test
        ``loop_rejects_the_old_front_points_for_their_alternating_decisions``
        on ``tests/cases/sizing/alternating_*.toml``. Unit test
@@ -670,8 +670,8 @@ concerns is built and its covering test runs.
        The run report states each band and its source (decision 20.10%,
        reset 22.39%, energy 6.01%).
      - in force
-     - The fastest point of the new front predicts 234.4 fJ at ff_cold and
-       signs off at 238.8 fJ in ``make front``. Unit tests
+     - The fastest point of the new front predicts 234.97 fJ at ff_cold and
+       signs off at 237.7 fJ in ``make front``. Unit tests
        ``bands_tighten_the_limits_as_a_hand_calculation``,
        ``a_figure_just_past_each_banded_limit_is_infeasible``,
        ``band_is_the_largest_difference_of_either_sign`` and
@@ -736,7 +736,8 @@ concerns is built and its covering test runs.
      - in force
      - ``loop_bench_gives_the_transient_figures_of_signoff_at_three_sizings``
        and ``loop_rejects_the_old_front_points_for_their_alternating_decisions``.
-       1.26 core-seconds per evaluation in the committed run.
+       1.40 core-seconds per evaluation in the committed run, above the
+       1.3 bar.
    * - R28
      - A count with limit 0 cannot carry a guard band.
      - high
@@ -744,7 +745,7 @@ concerns is built and its covering test runs.
        the last clock rise below 10 mV, half the bench's split, after a
        low phase shortened from 1 ns by the 22.39% reset band, and also
        counts the wrong decisions of its three cycles. On the committed
-       sizes the shortened phase leaves 11.3 mV at ss_hot and a wrong last
+       sizes the shortened phase leaves 14.95 mV at ss_hot and a wrong last
        decision, so the first cut is not feasible in the loop.
      - in force
      - Unit tests ``a_figure_just_past_each_banded_limit_is_infeasible``

@@ -119,12 +119,15 @@ reset delay band. The residue limit of 10 mV is half the 20 mV split of the
 bench. The reset width table of the datasheet (section "Sizes") shows the
 least split that decides without error rising about 1.1 mV per mV of
 residue, from 10.8 mV at 2.8 mV of residue, so the split is used up near
-11 mV. On the committed sizes the shortened low phase leaves 11.3 mV at
-ss_hot, and the last decision goes wrong there, so the committed first cut
-is not feasible in the loop although it passes every row of sign-off. With
-1.0 µm reset switches it leaves 3.6 mV and is feasible at 234.2 fJ at
-ff_cold (``madlatch evaluate`` on those sizes). The count of wrong
-decisions is held as well, with limit 0 and no band.
+11 mV. The residue is read where the last clock edge starts, as that table
+reads it, because half-way up the edge the next decision has already moved
+the outputs (design review, row T1). On the committed sizes the shortened
+low phase leaves 14.95 mV at ss_hot, and the last decision goes wrong
+there, so the committed first cut is not feasible in the loop although it
+passes every row of sign-off. With 1.0 µm reset switches it leaves 5.04 mV
+and is feasible at 234.2 fJ at ff_cold (``madlatch evaluate`` on those
+sizes). The count of wrong decisions is held as well, with limit 0 and no
+band.
 
 Constrained domination ranks a feasible individual above an infeasible one,
 and of two infeasible individuals the one with the smaller total violation.
@@ -283,27 +286,29 @@ a generation over machines. No scheduler is run by the project.
 An evaluation runs the sizing loop bench once at each of three corners. The
 bench simulates 8.2 ns, against the 5 ns of the transient bench, at a 4 ps
 largest step where sign-off steps at 1 ps. Its cost per evaluation was
-measured on one sample of 240 individuals, drawn with seed 22 from the
-individuals of the committed run (``tests/cases/batch/cost_sample.csv``),
-by ``madlatch evaluate --batch tests/cases/batch/cost_sample.csv --workers 4``
-under ``/usr/bin/time`` on 4 cores each. The results are listed in the
-following table.
+measured on samples of 240 individuals, each drawn with Python's
+``random.seed(22)`` from the individuals simulated by a full run, by
+``madlatch evaluate --batch F --workers 4`` under ``/usr/bin/time`` on 4
+otherwise idle cores. The first sample is committed as
+``tests/cases/batch/cost_sample.csv``, drawn from a full run that read the
+residue half-way up the clock edge (design review, row T1), and the second
+was drawn from the committed run. The results are listed in the following
+table.
 
-==================================================  ===========  ======================
-engine                                              CPU time     core-seconds per
-                                                                 evaluation
-==================================================  ===========  ======================
-before: transient bench, 1 ps (commit 0b340f7)      504.4 s      2.10
-after: sizing loop bench, 4 ps (commit aad499d)     275.5 s      1.15
-==================================================  ===========  ======================
+=================================================  ======  =========  ===========
+engine                                             sample  CPU time   core-seconds
+                                                                      per evaluation
+=================================================  ======  =========  ===========
+before: transient bench, 1 ps (commit 0b340f7)     first   495.8 s    2.07
+after: sizing loop bench, 4 ps (commit 0f776fc)    first   268.3 s    1.12
+after: sizing loop bench, 4 ps (commit 0f776fc)    second  304.7 s    1.27
+=================================================  ======  =========  ===========
 
-Both figures hold the start of twelve ngspice processes. The committed run
-of section 8 recorded 1.26 core-seconds per evaluation over 9,028
-simulated individuals (11,417 CPU-seconds and 1,999 s of wall time with 6
-workers on a machine of 8 cores), which includes the wide sizes of its first
-generations. The bar of the plan is 1.3 core-seconds per evaluation with
-noise, so the noise kicks of the next issue have less than 0.05
-core-seconds per evaluation left under it.
+Each figure holds the start of twelve ngspice processes. The second sample
+costs more because the committed front's points carry two nfet latch and
+two reset fingers. The bar of the plan is 1.3 core-seconds per evaluation
+with noise, so the noise kicks of the next issue have almost nothing left
+under it.
 
 The step was chosen by a probe that is not kept in the project. ``ngspice -b``
 runs of the bench at the committed sizes, ``wide_input_latch``, ``smallest``
@@ -321,13 +326,19 @@ its ngspice processes and of madlatch divided by the individuals simulated.
 ===============
 
 The committed run is ``runs/sa_latch_s1_p64_g156`` (64 individuals, 156
-generations, seed 1, mutation probability 0.1, commit aad499d), whose
+generations, seed 1, mutation probability 0.1, commit 0f776fc), whose
 report, front and plot are committed as ``report.rst``, ``front.csv`` and
-``front.png``. It lost no individual to ngspice, 35 failed a measure, and
-1,020 repeats were not simulated again. The front holds 86 sizings from
-162.2 fJ at 0.526 ns to 194.0 fJ at 0.279 ns (energy at tt, decision delay
-at ss_hot). Five of its points are listed in the following table, with
-every width and length in µm. The residue is that of the loop bench at
+``front.png``. It lost no individual to ngspice, 33 failed a measure, and
+860 repeats were not simulated again. It recorded 1.40 core-seconds per
+evaluation over 9,188 simulated individuals (12,822 CPU-seconds and 2,238 s
+of wall time with 6 workers on an otherwise idle machine of 8 cores), above
+the plan's bar of 1.3 and above the 1.27 that ``madlatch evaluate`` took on
+240 of the same individuals (section 7). The difference was not traced:
+madlatch itself took 1.2 CPU-seconds over the first two generations of a
+run of the same settings, so nearly all of it is ngspice time. The front holds 121 sizings
+from 164.1 fJ at 0.510 ns to 194.2 fJ at 0.292 ns (energy at tt, decision
+delay at ss_hot). Five of its points are listed in the following table,
+with every width and length in µm. The residue is that of the loop bench at
 ss_hot after its shortened low phase.
 
 =======  ========  ======  =======  =======  ===========  ===========  ===========  ===========  ===========
@@ -335,43 +346,44 @@ energy   decision  reset   energy   residue  tail         input        latch_n  
 tt (fJ)  ss_hot    ss_hot  ff_cold  ss_hot   W × n / L    W × n / L    W × n / L    W × n / L    W × n / L
          (ns)      (ns)    (fJ)     (mV)
 =======  ========  ======  =======  =======  ===========  ===========  ===========  ===========  ===========
-162.2    0.526     0.352   196.3    5.8      0.42×2/0.15  0.42×4/0.15  1.11×1/0.15  0.42×1/0.15  0.87×1/0.15
-167.1    0.448     0.355   202.3    6.6      0.57×2/0.15  0.42×4/0.15  1.22×1/0.15  0.42×1/0.15  0.87×1/0.15
-175.2    0.364     0.361   212.4    7.4      0.89×2/0.15  0.43×4/0.15  1.25×1/0.15  0.42×1/0.15  0.86×1/0.15
-184.4    0.313     0.362   223.7    7.5      1.37×2/0.15  0.42×4/0.15  1.32×1/0.15  0.42×1/0.16  0.87×1/0.15
-194.0    0.279     0.358   234.4    7.0      1.66×2/0.15  0.44×4/0.15  1.56×1/0.15  0.42×1/0.20  0.91×1/0.15
+164.1    0.510     0.342   198.7    7.0      0.43×2/0.15  0.42×4/0.15  0.65×2/0.15  0.50×1/0.15  0.50×2/0.15
+171.3    0.410     0.345   207.7    7.8      0.65×2/0.15  0.43×4/0.15  0.69×2/0.15  0.50×1/0.16  0.50×2/0.15
+176.9    0.359     0.346   214.7    7.9      0.94×2/0.15  0.42×4/0.15  0.69×2/0.15  0.50×1/0.17  0.50×2/0.15
+184.6    0.318     0.350   224.3    8.6      1.31×2/0.15  0.43×4/0.15  0.74×2/0.15  0.50×1/0.16  0.50×2/0.15
+194.2    0.292     0.355   235.0    9.5      1.36×2/0.15  0.43×4/0.15  1.07×2/0.15  0.42×1/0.16  0.94×1/0.15
 =======  ========  ======  =======  =======  ===========  ===========  ===========  ===========  ===========
 
-Every point of the front has the smallest tail, input and latch counts that
-the rules allow, and 80 of the 86 have one reset finger per switch, 0.84 to
-0.91 µm wide; the other six have two fingers of 0.46 or 0.47 µm. The front
-of the run before, whose loop held no alternating row, used 0.42 µm reset
-switches at every point, and its least-energy, middle and fastest points
-failed the alternating_wrong row of sign-off (design review, row R23). Speed
-is bought with the tail and the nfet latch pair, and the fastest point stops
-at the banded energy limit of 234.975 fJ at ff_cold. None of this answers
-the noise row: the input pair is at its minimum width because nothing yet
-rewards a larger one.
+Every point of the front has the smallest tail and input counts that the
+rules allow, two nfet latch fingers per side and one pfet latch finger.
+Of the 121 points, 118 switch the reset with two fingers of 0.50 or
+0.52 µm and the three fastest with one finger of 0.94 µm. The front of the
+run before this change, whose loop held no alternating row, used one
+0.42 µm reset finger at every point, and its least-energy, middle and
+fastest points failed the alternating_wrong row of sign-off (design review,
+row R23). Speed is bought with the tail and the nfet latch pair, and the
+fastest point stops at the banded energy limit of 234.975 fJ at ff_cold.
+None of this answers the noise row: the input pair is at its minimum width
+because nothing yet rewards a larger one.
 
 ``make front``, which ``make test`` runs, draws the least-energy, middle
-(row 44) and fastest points, extracts them and runs them through every check
-of ``signoff/sense_amp.toml`` but the comparison of committed views. Each
-ends with no failing row outside ``signoff/pending``. Their sign-off
+(row 61) and fastest points, extracts them and runs them through every
+check of ``signoff/sense_amp.toml`` but the comparison of committed views.
+Each ends with no failing row outside ``signoff/pending``. Their sign-off
 figures are listed in the following table.
 
 ============  ===================  ===================  ===================  ===========
 point         decision (ns)        reset (ns)           energy (fJ)          alternating
               tt, ss_hot, ff_cold  tt, ss_hot, ff_cold  tt, ss_hot, ff_cold  wrong
 ============  ===================  ===================  ===================  ===========
-least energy  0.317 0.526 0.210    0.291 0.357 0.244    163.3 132.6 197.6    0 0 0
-middle        0.224 0.364 0.148    0.298 0.367 0.249    176.7 144.0 214.2    0 0 0
-fastest       0.174 0.283 0.115    0.297 0.364 0.253    197.2 161.0 238.8    0 0 0
+least energy  0.311 0.512 0.204    0.276 0.344 0.219    164.3 133.1 199.1    0 0 0
+middle        0.218 0.360 0.140    0.279 0.349 0.221    178.0 144.7 216.3    0 0 0
+fastest       0.179 0.296 0.117    0.290 0.358 0.249    196.4 160.5 237.7    0 0 0
 ============  ===================  ===================  ===================  ===========
 
 The slowest decision of the alternating bench equals the decision delay of
 the transient bench at every corner of the three points. The fastest
-point's energy at ff_cold is 238.8 fJ on the extraction against 234.4 fJ on
-the sizing netlist (+1.9%), inside the 6.01% band.
+point's energy at ff_cold is 237.7 fJ on the extraction against 234.97 fJ
+on the sizing netlist (+1.2%), inside the 6.01% band.
 
 9 Open points
 =============
@@ -384,8 +396,12 @@ the sizing netlist (+1.9%), inside the 6.01% band.
   agreement at those sizings, or a table that covers only the sizer's
   ranges, would narrow them. The committed first cut is not feasible under
   them.
+- The committed run recorded 1.40 core-seconds per evaluation, above the
+  plan's bar of 1.3, before any noise kick is added.
 - The residue limit of 10 mV rests on the reset width table of the
-  datasheet, which was measured at the committed sizes only.
+  datasheet, which was measured at the committed sizes only, and the
+  residue has no agreement row of its own, so its band is only the shorter
+  low phase (design review, row T2).
 - A transient that never ends, or an ngspice that stops answering, would
   hold its worker, because the engine sets no limit in seconds. ngspice's
   own step control has ended every failing run so far with an error.

@@ -48,9 +48,9 @@ fn sizing_netlist(design: &str) -> String {
     sa_latch::sizing_netlist(&sizes, &drawing, &Wiring::load(Path::new(WIRING)).unwrap(), design, WIRING).unwrap()
 }
 
-/// The figures of the transient bench that `signoff sim` gives for a
-/// netlist, read from the log of each corner, where ngspice prints them.
-fn signoff_figures(netlist: &str, work: &Path) -> Figures {
+/// Run one bench of `signoff sim` on a netlist at every corner and give
+/// the lines of each corner's log, where ngspice prints the figures.
+fn signoff_logs(netlist: &str, work: &Path, bench: &str) -> Vec<(String, Vec<String>)> {
     let netlists = work.join("netlist");
     std::fs::create_dir_all(&netlists).unwrap();
     std::fs::write(netlists.join("sa_latch.spice"), netlist).unwrap();
@@ -58,20 +58,30 @@ fn signoff_figures(netlist: &str, work: &Path) -> Figures {
     // do; the figures are taken from the logs whatever the verdict
     let out = work.join("signoff");
     Command::new("signoff")
-        .args(["sim", "signoff/sense_amp.toml", "transient", "--schematic", "-j", "2", "--corner", &CORNERS.join(",")])
+        .args(["sim", "signoff/sense_amp.toml", bench, "--schematic", "-j", "2", "--corner", &CORNERS.join(",")])
         .arg("-D")
         .arg(format!("netlist={}", netlists.display()))
         .arg("--out")
         .arg(&out)
         .status()
         .expect("signoff is not on the PATH");
+    CORNERS
+        .iter()
+        .map(|corner| {
+            let log = std::fs::read_to_string(out.join("spec").join(bench).join(corner).join("run.log")).unwrap();
+            (corner.to_string(), log.lines().map(str::to_string).collect())
+        })
+        .collect()
+}
+
+/// The figures of the transient bench that `signoff sim` gives for a
+/// netlist.
+fn signoff_figures(netlist: &str, work: &Path) -> Figures {
     let mut figures = Figures::new();
-    for corner in CORNERS {
-        let log = std::fs::read_to_string(out.join("spec/transient").join(corner).join("run.log")).unwrap();
-        let lines: Vec<String> = log.lines().map(str::to_string).collect();
+    for (corner, lines) in signoff_logs(netlist, work, "transient") {
         for name in Bench::transient().unwrap().figures {
             let value = printed_value(&lines, &name).unwrap_or_else(|| panic!("signoff's log at {corner} has no {name}"));
-            figures.entry(corner.to_string()).or_default().insert(name, value);
+            figures.entry(corner.clone()).or_default().insert(name, value);
         }
     }
     figures
@@ -175,25 +185,12 @@ fn loop_rejects_the_old_front_points_for_their_alternating_decisions() {
 /// The slowest decision and the count of wrong ones of sign-off's
 /// 8-decision alternating bench on a netlist, per corner.
 fn signoff_alternating(netlist: &str, work: &Path) -> Vec<(String, f64, f64)> {
-    let netlists = work.join("netlist");
-    std::fs::create_dir_all(&netlists).unwrap();
-    std::fs::write(netlists.join("sa_latch.spice"), netlist).unwrap();
-    let out = work.join("signoff");
-    Command::new("signoff")
-        .args(["sim", "signoff/sense_amp.toml", "alternating", "--schematic", "-j", "2", "--corner", &CORNERS.join(",")])
-        .arg("-D")
-        .arg(format!("netlist={}", netlists.display()))
-        .arg("--out")
-        .arg(&out)
-        .status()
-        .expect("signoff is not on the PATH");
-    CORNERS
-        .iter()
-        .map(|corner| {
-            let log = std::fs::read_to_string(out.join("spec/alternating").join(corner).join("run.log")).unwrap();
-            let lines: Vec<String> = log.lines().map(str::to_string).collect();
+    signoff_logs(netlist, work, "alternating")
+        .into_iter()
+        .map(|(corner, lines)| {
             let read = |name: &str| printed_value(&lines, name).unwrap_or_else(|| panic!("signoff's log at {corner} has no {name}"));
-            (corner.to_string(), read("slowest_ns"), read("wrong"))
+            let (slowest, wrong) = (read("slowest_ns"), read("wrong"));
+            (corner, slowest, wrong)
         })
         .collect()
 }

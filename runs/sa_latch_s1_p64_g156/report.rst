@@ -37,24 +37,24 @@ crossover                         SBX, probability 0.9, eta 20
 mutation                          polynomial, eta 20
 design file                       designs/sense_amp.toml
 wiring file                       netlist/sa_latch.wiring.toml (41f8960d0375c258)
-code version                      madlatch 0.1.0 at aad499d6aba3
+code version                      madlatch 0.1.0 at 0f776fcca5aa
 workers                           6
 cores of the machine              8
 individuals asked                 10048
-individuals simulated             9028
-repeats not simulated again       1020
+individuals simulated             9188
+repeats not simulated again       860
 lost to ngspice                   0
-failed a measure                  35
+failed a measure                  33
 not drawable                      0
-wall time                         1999 s
-CPU time, ngspice and madlatch    11417 s
-core-seconds per evaluation       1.26
+wall time                         2238 s
+CPU time, ngspice and madlatch    12822 s
+core-seconds per evaluation       1.40
 ================================= ===============================================
 
-An evaluation simulates one transient of the sizing loop bench at each of tt, ss_hot, ff_cold. The kernel benchmark, run by the process that wrote this report: ZDT1, 30 variables, 100 individuals, 250 generations, seed 1: IGD 0.00501, hypervolume 0.6593, 25100 evaluations in 0.08 s wall and 0.08 s CPU.
+An evaluation simulates one transient of the sizing loop bench at each of tt, ss_hot, ff_cold. The kernel benchmark, run by the process that wrote this report: ZDT1, 30 variables, 100 individuals, 250 generations, seed 1: IGD 0.00501, hypervolume 0.6593, 25100 evaluations in 0.09 s wall and 0.08 s CPU.
 
-The Pareto front holds the 86 feasible individuals of the run that no other feasible individual dominates, each once, and is written to runs/sa_latch_s1_p64_g156/front.csv with every figure at every corner. The plot is runs/sa_latch_s1_p64_g156/front.png.
+The Pareto front holds the 121 feasible individuals of the run that no other feasible individual dominates, each once, and is written to runs/sa_latch_s1_p64_g156/front.csv with every figure at every corner. The plot is runs/sa_latch_s1_p64_g156/front.png.
 
-Finger counts on the front, with the number of points that use each: tail 2 (86); input 4 (86); latch_n 1 (86); latch_p 1 (86); reset 1 (80), 2 (6).
+Finger counts on the front, with the number of points that use each: tail 2 (121); input 4 (121); latch_n 2 (121); latch_p 1 (121); reset 1 (3), 2 (118).
 
 The committed sizes are not feasible on the sizing netlist.
