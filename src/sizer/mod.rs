@@ -196,7 +196,6 @@ pub struct Goals {
     pub unheld:      Vec<Unheld>,
     pub corners:     Vec<String>,
     pub low_phase:   f64,
-    pub reset_band:  spec::Band,
 }
 
 impl Goals {
@@ -257,7 +256,7 @@ impl Goals {
             }
         }
         let low_phase = ALTERNATING_LOW_NS * (1.0 - reset_band.fraction());
-        Ok(Goals { objectives, constraints, bounds, unheld, corners, low_phase, reset_band })
+        Ok(Goals { objectives, constraints, bounds, unheld, corners, low_phase })
     }
 
     /// The parameters that the bench takes from the goals.
