@@ -792,6 +792,14 @@ concerns is built and its covering test runs.
      - listed miss
      - ``loop_bench_misses_by_a_fifth_of_a_percent_at_many_narrow_fingers``,
        which fails when the miss no longer occurs.
+   * - W30
+     - The datasheet and pending list called the offset and noise rows
+       unbuilt, though the committed latch misses both, gave no input
+       level, and said cells flipped at a rail share it.
+     - medium
+     - Documents corrected.
+     - closed
+     - None; documents only.
    * - T1
      - The loop read the residue at the half-rise crossing of the last clock
        edge, 50 ps after the edge starts, while the 10 mV limit rests on the

@@ -26,15 +26,15 @@ diffusion on VSS.
 
 The ports are listed in the following table.
 
-==========  =========  ==================================================
+==========  =========  ====================================================================
 port        direction  meaning
-==========  =========  ==================================================
+==========  =========  ====================================================================
 CLK         in         sense enable, evaluate while high, reset while low
-INP, INN    in         bit line and complement, gates of the input pair
+INP, INN    in         bit line and complement, precharged to VDD, gates of the input pair
 OUTP, OUTN  out        decision, both high during reset
 VDD         supply     1.8 V nominal
 VSS         supply     ground and substrate
-==========  =========  ==================================================
+==========  =========  ====================================================================
 
 2 Sizes
 =======
@@ -204,8 +204,10 @@ input row join its lanes, and its two lanes span all of its landings, so the
 lanes above and below the input row stay images of each other when the tail
 row is the wider one. CLK, INP, INN, OUTP and OUTN are ports on their met3
 trunks, and VDD and VSS are ports on the met1 rails, which also tie the well
-and the substrate. The rails and the implants of their taps run to the cell
-edge, so that cells placed side by side, or flipped at a rail, share them.
+and the substrate. The rails and the implants of their taps run to the left
+and right cell edges, so that cells placed side by side share them. The
+rails end 0.145 µm inside the top and bottom edges, so cells flipped and
+abutted there do not share a rail.
 
 The tail row lands nothing on the TAIL lane above it. Its TAIL stripes end on
 a met1 bar, placed a met1 spacing above the highest stripe end of the row, and
@@ -616,12 +618,14 @@ OUTN, so a wrong decision leaves those measures without a value and the run
 fails. The alternating bench runs eight decisions at a 2 ns period with the
 split changing sign every cycle. It prints the slowest of the eight decision
 delays and the count of cycles in which the output difference, sampled late
-in the high phase, is not at least VDD/2 in the expected direction.
+in the high phase, is not at least VDD/2 in the expected direction. The
+figures hold for inputs precharged to VDD, with the higher input at VDD.
 
 The limits are a decision delay, reset delay and slowest alternating
 decision of at most 1 ns, an energy of at most 250 fJ, and no wrong
-decision, at every corner. They bind the figures of the extracted netlist,
-which sign-off extracts with resistance and capacitance.
+decision, at every corner. These figures are taken without mismatch. The
+limits bind the figures of the extracted netlist, which sign-off extracts
+with resistance and capacitance.
 
 The extracted figures at the three corners are listed in the following table.
 The decision, reset, energy, slowest and wrong columns are the figures of
@@ -904,9 +908,8 @@ gives a sigma of 3.356 mV / √0.15 × 1.419 × 1.210 × 1.372 = 8.67 mV × 2.35
 20.4 mV. An ngspice operating point of 400 such fingers with mismatch
 switched on gives a sample sigma of 21.8 mV, within two standard errors of
 that value. Four fingers per side give 10.2 mV, and the pair alone has an
-offset sigma of 14.4 mV. The latch pairs add to it, so the offset sigma is
-expected above the 12 mV row, and the offset sizing must enlarge the input
-pair.
+offset sigma of 14.4 mV. The latch pairs add to it, and the committed
+latch misses the 12 mV row. The offset sizing must enlarge the input pair.
 
 The wiring gives the extracted latch a systematic offset of +0.01 to
 +0.14 mV over the corners (section 3), which favours OUTP falling. The output
@@ -938,10 +941,11 @@ extraction of an older drawing, before the substrate tap strip, which left
 the devices where they are, and before the dummies were tied to VSS. It has
 not been repeated. A gradient rising to the left changes their sign.
 
-Noise is not sized for yet. The noise row needs 12 to 14 fF on DP and DN
-beyond the outputs (Design review of the architecture, section 2). The
-extracted DP and DN hold 5.61 fF of wiring each (section 3), and DP loads
-the integration with 7.69 fF in all (section 4).
+Noise is not sized for yet, and the committed latch misses the 300 µV row.
+The noise row needs 12 to 14 fF on DP and DN beyond the outputs (Design
+review of the architecture, section 2). The extracted DP and DN hold 5.61 fF
+of wiring each (section 3), and DP loads the integration with 7.69 fF in all
+(section 4).
 
 The energy at ff_cold of the extracted latch, 229.3 fJ, leaves 20.7 fJ below
 its 250 fJ limit (section 2). A larger input pair for offset, or more
